@@ -1,0 +1,38 @@
+ARGIC idd bench: supply current of the whole macro while converting
+* Zero input, trim code 32, FBEN high, from reset; the VDD current (the macro's alone: the bench's sources
+* hang from VBENCH) averaged over 32 whole clocks, clocks 8 to 40 after the reset is released.
+* Sources as in the other macro benches: IREF 1 uA with 1 GOhm and 50 fF; IIN 0 A with 10 GOhm and 100 fF;
+* CLK 32.768 kHz, 5 ns edges, through 1 kOhm; RSTN released at 1.5 T + 2 us; BS loaded by 10 fF.
+.include cells/argic_integ.spice
+.include cells/argic_top.spice
+.param tclk=30.517578125u
+VDD vdd 0 {vdd}
+VBENCH vb 0 {vdd}
+IREF vb iref 1u
+RIREF vb iref 1G
+CIREF iref 0 50f
+IIN 0 iin 0
+RIIN iin 0 10G
+CIIN iin 0 100f
+VCLK clks 0 pulse(0 {vdd} {tclk/2} 5n 5n {tclk/2-5n} {tclk})
+RCLK clks clk 1k
+VRST rsts 0 pwl(0 0 {1.5*tclk+2u} 0 {1.5*tclk+2.005u} {vdd})
+RRST rsts rstn 1k
+VFB fbs 0 {vdd}
+RFB fbs fben 1k
+VTL tls 0 0
+RTL tls tlo 1k
+VTH ths 0 {vdd}
+RTH ths thi 1k
+XDUT vdd 0 iref iin clk rstn fben tlo tlo tlo tlo tlo thi bs argic_top
+CBS bs 0 10f
+.options klu
+.save i(VDD)
+.tran 1u 1.3m
+.control
+run
+meas tran iavg avg i(VDD) from=305.17578125u to=1281.73828125u
+let idd_ua = -iavg*1e6
+echo "idd_ua = $&idd_ua"
+.endc
+.end

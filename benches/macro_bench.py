@@ -1,0 +1,132 @@
+"""Shared bench code for the ARGIC macro decks (loop, offset, idd): the deck around argic_top, the decimator
+in ngspice through d_cosim, and the timing of a run from reset. Bench code, not product: the product's
+session, trim search and THD extraction are the package argic.
+
+A deck is the signoff header ($SIGNOFF_HEADER: models, corner, .temp, vdd), the leaf cells
+($SIGNOFF_NETLIST), the two levels above (cells/argic_integ.spice, cells/argic_top.spice), and the bench:
+- supplies: VDD = {vdd} feeds the macro alone; the bench's own sources hang from a separate VBENCH, so the
+  VDD current is the macro's;
+- IREF: 1.0 uA into the pin from a current source with 1 GOhm and 50 fF across it (an outside reference);
+- IIN: {iin} into the pin from a current source with 10 GOhm and 100 fF (the shunt transconductor's output);
+- CLK 32.768 kHz, 5 ns edges, through 1 kOhm; RSTN low from 0, high at T_RSTN (2 us after a rising CLK
+  edge), through 1 kOhm; FBEN and T0..T5 static levels {fben*vdd}, {tK*vdd} through 1 kOhm;
+- BS: loaded by the decimator's input bridge and 10 fF of wire;
+- the decimator rtl/argic_dec.sv with win_sel from .params ws2..ws0 (0: 256-clock windows), fed CLK, RSTN and BS through ADC
+  bridges at vdd/2; its win_count and win_valid come back through DAC bridges (0 / 1 V) as wc16..wc0, wv.
+
+Timing from reset (T = 1/32768 s): CLK rises at (k + 1/2) T; RSTN rises at 1.5 T + 2 us; the clock
+generator releases the analog reset at the falling edge at 2 T; decision n (n = 1, 2, ...) is taken as P1
+falls at (2 + n) T. The decimator's reset is released through two flops, so it counts on the rising edges
+from 4.5 T on: edge m (m = 1..256) at (3.5 + m) T sees decision m + 1, and the first window (256 counts)
+is complete at 259.5 T.
+"""
+
+import os
+import subprocess
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+T = 1.0 / 32768.0
+T_RSTN = 1.5 * T + 2e-6
+WINDOW = 256
+
+
+def t_decision(n):
+    """Time at which decision n (1-based) has been taken and BS has settled (P1 falls at (2 + n) T)."""
+    return (2 + n) * T + 3e-6
+
+
+def t_window_end(clocks=WINDOW):
+    """A stop time just after the decimator's first window of `clocks` counts (256 x 2^win_sel) has closed."""
+    return (3.5 + clocks) * T + 2e-6
+
+
+def env(name):
+    value = os.environ.get(name)
+    if not value:
+        raise SystemExit(f"{name} is not set: this bench runs under signoff (signoff sim / signoff run)")
+    return value
+
+
+def compile_decimator(run_dir):
+    """Compile the decimator and its d_cosim wrapper into run_dir (each run its own copy: no cache)."""
+    vvp = Path(run_dir) / "argic_dec_cosim.vvp"
+    cmd = ["iverilog", "-g2012", "-o", str(vvp), str(ROOT / "rtl/argic_dec.sv"),
+           str(ROOT / "benches/argic_dec_cosim.sv")]
+    done = subprocess.run(cmd, capture_output=True, text=True)
+    if done.returncode != 0 or not vvp.is_file():
+        raise SystemExit(f"iverilog failed: {done.stderr.strip() or done.stdout.strip()}")
+    return vvp
+
+
+def deck_text(header, netlist, vvp, extra="", params=None):
+    """The macro deck. params: initial .param values (t0..t5, fben, iin)."""
+    p = {"t0": 0, "t1": 0, "t2": 0, "t3": 0, "t4": 0, "t5": 1, "fben": 1, "iin": 0.0, "ws0": 0, "ws1": 0, "ws2": 0}
+    p.update(params or {})
+    plist = " ".join(f"{k}={v:.12g}" for k, v in p.items())
+    bits_wc = " ".join(f"wc{b}" for b in range(16, -1, -1))
+    bits_acc = " ".join(f"acc{b}" for b in range(13, -1, -1))
+    awc = " ".join(f"awc{b}" for b in range(16, -1, -1))
+    return f"""* ARGIC macro bench deck (written by benches/macro_bench.py)
+.include {header}
+.include {netlist}
+.include {ROOT}/cells/argic_integ.spice
+.include {ROOT}/cells/argic_top.spice
+.param {plist}
+.param tclk={T:.12g}
+* XSPICE would cut the truncation-error tolerance to 1 for the whole circuit (a 1.7x slower run); the
+* decimator's events are exact either way. KLU: 1.6x faster on this ~300-device deck.
+.options xtrtol=7 klu
+* supplies: VDD feeds the macro only
+VDD vdd 0 {{vdd}}
+VBENCH vb 0 {{vdd}}
+* reference current into IREF, 1 GOhm and 50 fF across the source
+IREF vb iref 1u
+RIREF vb iref 1G
+CIREF iref 0 50f
+* input current into IIN, 10 GOhm and 100 fF across the source
+IIN 0 iin {{iin}}
+RIIN iin 0 10G
+CIIN iin 0 100f
+* clock and reset through 1 kOhm, 5 ns edges
+VCLK clks 0 pulse(0 {{vdd}} {{tclk/2}} 5n 5n {{tclk/2-5n}} {{tclk}})
+RCLK clks clk 1k
+VRST rsts 0 pwl(0 0 {T_RSTN:.12g} 0 {T_RSTN + 5e-9:.12g} {{vdd}})
+RRST rsts rstn 1k
+* static controls through 1 kOhm
+VFB fbs 0 {{fben*vdd}}
+RFB fbs fben 1k
+VT0 t0s 0 {{t0*vdd}}
+RT0 t0s t0 1k
+VT1 t1s 0 {{t1*vdd}}
+RT1 t1s t1 1k
+VT2 t2s 0 {{t2*vdd}}
+RT2 t2s t2 1k
+VT3 t3s 0 {{t3*vdd}}
+RT3 t3s t3 1k
+VT4 t4s 0 {{t4*vdd}}
+RT4 t4s t4 1k
+VT5 t5s 0 {{t5*vdd}}
+RT5 t5s t5 1k
+* the macro
+XDUT vdd 0 iref iin clk rstn fben t0 t1 t2 t3 t4 t5 bs argic_top
+CBS bs 0 10f
+* the decimator (d_cosim, Icarus); win_sel from the params ws2 ws1 ws0
+VWS0 ws0a 0 {{ws0*vdd}}
+VWS1 ws1a 0 {{ws1*vdd}}
+VWS2 ws2a 0 {{ws2*vdd}}
+abrg [clk rstn bs ws2a ws1a ws0a] [dclk drstn dbs ws2 ws1 ws0] bridge_in
+.model bridge_in adc_bridge in_low={{vdd/2}} in_high={{vdd/2}}
+adec [dclk drstn dbs ws2 ws1 ws0] [wv {bits_wc} {bits_acc}] argic_dec
+.model argic_dec d_cosim simulation="ivlng" sim_args=["{vvp}"]
+aout [wv {bits_wc}] [awv {awc}] bridge_out
+.model bridge_out dac_bridge out_low=0 out_high=1
+{extra}
+.end
+"""
+
+
+def win_count_expr():
+    """An ngspice vector expression for the signed 17-bit win_count from the DAC-bridged bits."""
+    terms = [f"(v(awc{b}) gt 0.5)*{2 ** b}" for b in range(16)]
+    return "(" + " + ".join(terms) + f") - (v(awc16) gt 0.5)*{2 ** 16}"

@@ -1,0 +1,46 @@
+"""Post-processing of the thd bench (runs after each run of benches/thd.sp, in its run folder).
+
+Reads thd.dat (time, i(VAM), time, v(p2a)); takes one held sample per clock: the ammeter current 1 us before
+each falling edge of P2A (the end of phase 2, cell A+ holding, its output settled into the tracking load);
+drops the first signal period (settling) and passes the next 4 whole periods (128 samples at 32.768 kHz) to
+argic.thd.harmonics. Prints thd_db, hd2_db, hd3_db. Any missing file, short record or unreadable value fails.
+"""
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from argic.thd import harmonics  # noqa: E402
+
+FS = 32768.0
+F0 = 1024.0
+PERIODS = 4
+
+
+def main():
+    run_dir = Path(os.environ.get("SIGNOFF_DIR", "."))
+    data = np.loadtxt(run_dir / "thd.dat")
+    if data.ndim != 2 or data.shape[1] < 4 or len(data) < 100:
+        raise SystemExit("thd.dat is not a record of time, i(VAM), time, v(p2a)")
+    t, iam, p2a = data[:, 0], data[:, 1], data[:, 3]
+    vdd = float(np.max(p2a))
+    high = p2a > vdd / 2
+    falls = t[1:][high[:-1] & ~high[1:]]
+    per = int(round(FS / F0))
+    first = 1 + per  # skip the first edge (after reset) and one signal period
+    need = first + PERIODS * per
+    if len(falls) < need:
+        raise SystemExit(f"only {len(falls)} phase-2 ends in thd.dat, {need} needed")
+    t_samp = falls[first:need] - 1e-6
+    samples = -np.interp(t_samp, t, iam)  # current out of A+ into the load
+    h = harmonics(samples, FS, F0, n_harm=5)
+    print(f"thd_db = {h['thd_db']:.3f}")
+    print(f"hd2_db = {h['hd2_db']:.3f}")
+    print(f"hd3_db = {h['hd3_db']:.3f}")
+
+
+if __name__ == "__main__":
+    main()
