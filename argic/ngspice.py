@@ -287,13 +287,27 @@ class NgspiceSession:
             raise SimError(f"tran {step:.12g} {stop:.12g}: " + _summary(problems))
         return output
 
+    def _length(self, name):
+        """The length of vector `name` (1 for a scalar)."""
+        text = self.command(f"unlet argic_len\nlet argic_len = length({name})\nprint argic_len")
+        found = re.findall(r"^\s*argic_len\s*=\s*(\S+)\s*$", text, re.M)
+        if len(found) != 1 or not _is_float(found[0]) or float(found[0]) < 1:
+            raise SimError(f"no readable length for {name}: {text.strip()!r}")
+        return int(float(found[0]))
+
     def value_at_end(self, expr):
         """The last value of a vector expression (e.g. 'v(bs)') of the current run, as a finite float."""
         if not isinstance(expr, str) or not expr.strip() or re.search(r"[\n;]", expr):
             raise ValueError(f"not a vector expression: {expr!r}")
-        text = self.command(f"unlet {_END_NAME}\nlet {_END_NAME} = {expr.strip()}\n"
-                            f"print {_END_NAME}[length({_END_NAME})-1]")
-        pattern = rf"^\s*{_END_NAME}\[length\({_END_NAME}\)-1\]\s*=\s*(\S+)\s*$"
+        # A scalar (vecmax(...), a device parameter) can't be indexed in ngspice: it is read whole.
+        self.command(f"unlet {_END_NAME}\nlet {_END_NAME} = {expr.strip()}")
+        length = self._length(_END_NAME)
+        if length == 1:
+            text = self.command(f"print {_END_NAME}")
+            pattern = rf"^\s*{_END_NAME}\s*=\s*(\S+)\s*$"
+        else:
+            text = self.command(f"print {_END_NAME}[length({_END_NAME})-1]")
+            pattern = rf"^\s*{_END_NAME}\[length\({_END_NAME}\)-1\]\s*=\s*(\S+)\s*$"
         found = re.findall(pattern, text, re.M)
         if len(found) != 1:
             raise SimError(f"no single value for {expr} at the end of the run; ngspice printed: {text.strip()!r}")

@@ -2,12 +2,14 @@
 +0.125 uA and at -0.125 uA at the corner, with the trim code found; the decimator (rtl/argic_dec.sv, in
 ngspice through d_cosim) gives the count ratio win_count / 256.
 
-Prints: trim_code, trim_status, ratio_pos, ratio_neg, ratio_err_pct (the larger error of the two, in % FS),
-cm_peak_ua (the largest common-mode signal of the A cells, held values over both runs, in uA).
+Prints: trim_code, ratio_pos, ratio_neg, ratio_err_pct (the larger error of the two, in % FS), cm_peak_ua
+(the largest common-mode signal of the A cells, held values, over both runs, in uA), trim_saturated,
+cmp_wrong (decisions against the sign of s, |s| > 5 nA: a check on the simulation, see macro_bench).
 
-One ngspice session is the whole of one sample (argic.NgspiceSession): the trim and the two closed-loop runs
-keep its mismatch across alterparam and reset. Any failed simulation, stale reading or failed trim check
-exits non-zero (R10).
+Sessions (argic.NgspiceSession): the trim in one session of the deck without the decimator (alterparam and
+reset between readings); each closed-loop run in a fresh session of the deck with it (macro_bench
+DECIMATOR_NOTE). All read the same deck and seed: their mismatch signatures must agree. Any failed
+simulation, stale reading or failed trim check exits non-zero (R10).
 
 The common mode is read through three bench-only copies of the memory NMOS (W=2 L=8, drain at 0.3 V), whose
 gates follow the A+ and A- memory gates and the core's replica gate VCMR (the gate voltage at zero signal):
@@ -37,28 +39,58 @@ VCPR dcpr 0 0.3
 XCPA dcpa gcpa 0 0 sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XCPN dcpn gcpn 0 0 sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XCPR dcpr gcpr 0 0 sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-.save v(bs) v(xdut.p2) i(vcpa) i(vcpn) i(vcpr) v(awv) """ + " ".join(f"v(awc{b})" for b in range(17))
+.save v(bs) v(xdut.p2) v(xdut.p1a) i(vcpa) i(vcpn) i(vcpr) v(awv) """ + " ".join(f"v(awc{b})" for b in range(17))
 
 
-def closed_loop(session, code, iin, temp, vdd):
-    """256 clocks from reset with FBEN high at `iin`; returns (ratio, cm_peak in A)."""
-    for bit in range(6):
-        session.alterparam(f"t{bit}", (code >> bit) & 1)
-    session.alterparam("fben", 1)
-    session.alterparam("iin", iin)
-    session.alterparam("vdd", vdd)
-    session.set_temp(temp)
-    session.reset()
-    session.tran(1e-6, mb.t_window_end())
-    count = session.value_at_end(mb.win_count_expr())
-    if abs(count - round(count)) > 1e-6 or abs(count) > mb.WINDOW:
-        raise SimError(f"win_count reads {count}, not a count of {mb.WINDOW} clocks")
-    if count == 0 and abs(iin) > 0:
-        # 0 is also the reset value: a window that never closed would read 0
-        raise SimError("win_count is 0 at a nonzero input: the first window did not close")
-    cm = session.value_at_end(
-        f"vecmax(abs((-i(vcpa) - i(vcpn))/2 + i(vcpr)) * (v(xdut.p2) gt {vdd / 2:.6g}))")
-    return count / mb.WINDOW, cm
+def trim(run_dir, header, netlist):
+    """The production trim search at 27 C, 1.8 V; returns (TrimResult, mismatch signature)."""
+    deck = run_dir / "trim_deck.sp"
+    deck.write_text(mb.deck_text(header, netlist, None))
+    with NgspiceSession(deck, cwd=run_dir, timeout_s=900) as session:
+        session.alterparam("vdd", TRIM_VDD)
+        session.set_temp(TRIM_TEMP)
+        device = SpiceTrimDevice(session, lambda clocks: mb.t_decision(clocks))
+        result = search(device)
+        return result, mb.mismatch_signature(session)
+
+
+def wrong_decisions(session, run_dir, name, vdd):
+    """Decisions whose sign disagrees with the state s = a+ - a- read 0.3 us before P1A falls (|s| > 5 nA,
+    0.5 mV at the comparator: a simulation check; nothing in the macro should ever decide those wrong)."""
+    import numpy as np
+    path = run_dir / f"{name}_s.dat"
+    session.command(f"wrdata {path} i(vcpa) i(vcpn) v(bs) v(xdut.p1a)")
+    d = np.loadtxt(path)
+    t, ia, ineg, bs, p1a = d[:, 0], d[:, 1], d[:, 3], d[:, 5], d[:, 7]
+    high = p1a > vdd / 2
+    falls = t[1:][high[:-1] & ~high[1:]]
+    if len(falls) < mb.WINDOW:
+        raise SimError(f"{name}: only {len(falls)} P1A edges in the run")
+    wrong = 0
+    for tf in falls[1:]:
+        state = -np.interp(tf - 0.3e-6, t, ia) + np.interp(tf - 0.3e-6, t, ineg)
+        y = np.interp(tf + 2e-6, t, bs) > vdd / 2
+        if abs(state) > 5e-9 and (state > 0) != y:
+            wrong += 1
+    return wrong
+
+
+def closed_loop(run_dir, name, header, netlist, vvp, code, iin, temp):
+    """256 clocks from reset with FBEN high at `iin`; returns (ratio, cm_peak in A, wrong decisions, signature)."""
+    params = dict(mb.code_params(code), fben=1, iin=iin)
+    session = mb.closed_loop_session(run_dir, name, header, netlist, vvp, params, mb.t_window_end(), temp,
+                                     extra=CM_PROBE)
+    with session:
+        count = session.value_at_end(mb.win_count_expr())
+        if abs(count - round(count)) > 1e-6 or abs(count) > mb.WINDOW:
+            raise SimError(f"{name}: win_count reads {count}, not a count of {mb.WINDOW} clocks")
+        if session.value_at_end("vecmax(v(awv))") < 0.5:
+            raise SimError(f"{name}: win_valid never rose: the first window did not close")
+        vdd = float(mb.env("SIGNOFF_VDD"))
+        cm = session.value_at_end(
+            f"vecmax(abs((-i(vcpa) - i(vcpn))/2 + i(vcpr)) * (v(xdut.p2) gt {vdd / 2:.6g}))")
+        wrong = wrong_decisions(session, run_dir, name, vdd)
+        return count / mb.WINDOW, cm, wrong, mb.mismatch_signature(session)
 
 
 def main():
@@ -66,20 +98,15 @@ def main():
     netlist = mb.env("SIGNOFF_NETLIST")
     run_dir = Path(mb.env("SIGNOFF_DIR"))
     temp = float(mb.env("SIGNOFF_TEMP"))
-    vdd = float(mb.env("SIGNOFF_VDD"))
-    vvp = mb.compile_decimator(run_dir)
-    deck = run_dir / "loop_deck.sp"
-    deck.write_text(mb.deck_text(header, netlist, vvp, extra=CM_PROBE))
     try:
-        with NgspiceSession(deck, cwd=run_dir, timeout_s=900) as session:
-            session.alterparam("vdd", TRIM_VDD)
-            session.set_temp(TRIM_TEMP)
-            device = SpiceTrimDevice(session, lambda clocks: mb.t_decision(clocks))
-            result = search(device)
-            print(f"trim_code = {result.code}")
-            print(f"# trim: {result.status}; readings (code, bs): {result.readings}")
-            pos, cm_pos = closed_loop(session, result.code, +IIN, temp, vdd)
-            neg, cm_neg = closed_loop(session, result.code, -IIN, temp, vdd)
+        vvp = mb.compile_decimator(run_dir)
+        result, sig0 = trim(run_dir, header, netlist)
+        print(f"trim_code = {result.code}")
+        print(f"# trim at {TRIM_TEMP:g} C, {TRIM_VDD:g} V: {result.status}; readings (code, bs): {result.readings}")
+        pos, cm_pos, wrong_pos, sig1 = closed_loop(run_dir, "loop_pos", header, netlist, vvp, result.code, +IIN, temp)
+        neg, cm_neg, wrong_neg, sig2 = closed_loop(run_dir, "loop_neg", header, netlist, vvp, result.code, -IIN, temp)
+        if not sig0 == sig1 == sig2:
+            raise SimError(f"the sessions drew different mismatch: {sig0} / {sig1} / {sig2}")
     except (SimError, TrimError) as error:
         print(f"loop bench failed: {error}", file=sys.stderr)
         return 1
@@ -89,6 +116,7 @@ def main():
     print(f"ratio_err_pct = {err:.4f}")
     print(f"cm_peak_ua = {max(cm_pos, cm_neg) * 1e6:.5f}")
     print(f"trim_saturated = {1 if result.saturated else 0}")
+    print(f"cmp_wrong = {wrong_pos + wrong_neg}")
     return 0
 
 

@@ -22,6 +22,7 @@ is complete at 259.5 T.
 """
 
 import os
+import re
 import subprocess
 from pathlib import Path
 
@@ -60,13 +61,11 @@ def compile_decimator(run_dir):
 
 
 def deck_text(header, netlist, vvp, extra="", params=None):
-    """The macro deck. params: initial .param values (t0..t5, fben, iin)."""
+    """The macro deck. params: initial .param values (t0..t5, fben, iin, ws0..ws2). vvp None: no decimator
+    (the trim session: ngspice-45's Icarus shim does not survive a reset, see DECIMATOR_NOTE)."""
     p = {"t0": 0, "t1": 0, "t2": 0, "t3": 0, "t4": 0, "t5": 1, "fben": 1, "iin": 0.0, "ws0": 0, "ws1": 0, "ws2": 0}
     p.update(params or {})
     plist = " ".join(f"{k}={v:.12g}" for k, v in p.items())
-    bits_wc = " ".join(f"wc{b}" for b in range(16, -1, -1))
-    bits_acc = " ".join(f"acc{b}" for b in range(13, -1, -1))
-    awc = " ".join(f"awc{b}" for b in range(16, -1, -1))
     return f"""* ARGIC macro bench deck (written by benches/macro_bench.py)
 .include {header}
 .include {netlist}
@@ -74,9 +73,11 @@ def deck_text(header, netlist, vvp, extra="", params=None):
 .include {ROOT}/cells/argic_top.spice
 .param {plist}
 .param tclk={T:.12g}
-* XSPICE would cut the truncation-error tolerance to 1 for the whole circuit (a 1.7x slower run); the
-* decimator's events are exact either way. KLU: 1.6x faster on this ~300-device deck.
-.options xtrtol=7 klu
+* Gear integration with the truncation-error tolerance at ngspice's analog default (7; XSPICE would cut it
+* to 1, a 2.7x slower run). With the trapezoidal rule at 7, 18 of 69 comparator decisions came out wrong in
+* simulation (states of up to 0.35 uA, 33 mV); gear at 7 and the trapezoidal rule at 1 got all right. KLU:
+* 1.6x faster on this ~300-device deck. The loop bench counts wrong decisions in every run.
+.options xtrtol=7 trtol=7 method=gear klu
 * supplies: VDD feeds the macro only
 VDD vdd 0 {{vdd}}
 VBENCH vb 0 {{vdd}}
@@ -111,7 +112,17 @@ RT5 t5s t5 1k
 * the macro
 XDUT vdd 0 iref iin clk rstn fben t0 t1 t2 t3 t4 t5 bs argic_top
 CBS bs 0 10f
-* the decimator (d_cosim, Icarus); win_sel from the params ws2 ws1 ws0
+{decimator_text(vvp) if vvp else "* no decimator in this deck"}
+{extra}
+.end
+"""
+
+
+def decimator_text(vvp):
+    bits_wc = " ".join(f"wc{b}" for b in range(16, -1, -1))
+    bits_acc = " ".join(f"acc{b}" for b in range(13, -1, -1))
+    awc = " ".join(f"awc{b}" for b in range(16, -1, -1))
+    return f"""* the decimator (d_cosim, Icarus); win_sel from the params ws2 ws1 ws0
 VWS0 ws0a 0 {{ws0*vdd}}
 VWS1 ws1a 0 {{ws1*vdd}}
 VWS2 ws2a 0 {{ws2*vdd}}
@@ -120,10 +131,56 @@ abrg [clk rstn bs ws2a ws1a ws0a] [dclk drstn dbs ws2 ws1 ws0] bridge_in
 adec [dclk drstn dbs ws2 ws1 ws0] [wv {bits_wc} {bits_acc}] argic_dec
 .model argic_dec d_cosim simulation="ivlng" sim_args=["{vvp}"]
 aout [wv {bits_wc}] [awv {awc}] bridge_out
-.model bridge_out dac_bridge out_low=0 out_high=1
-{extra}
-.end
-"""
+.model bridge_out dac_bridge out_low=0 out_high=1"""
+
+
+DECIMATOR_NOTE = """ngspice-45's Icarus shim (d_cosim, ivlng) loads Icarus once per process: after a reset the co-simulator
+has no ports ("mismatched XSPICE/co-simulator input counts: 3/0", seen here) and the next run gives nothing. So a
+run that reads the decimator is the first and only run of its ngspice process: the trim runs in a session of
+the deck without the decimator, and each closed-loop run in a fresh session of the deck with it. The sessions of
+one sample read the same deck with the same .option seed, so they draw the same mismatch; mismatch_signature()
+reads it back in each, and the bench fails unless they agree."""
+
+SIGNATURE_DEVICES = [("xdut.xint.xcore.xmmap", "nfet"), ("xdut.xint.xcore.xmman", "nfet"),
+                     ("xdut.xint.xcore.xmjap", "pfet"), ("xdut.xtrim.xref", "nfet"), ("xdut.xdac.xms", "nfet")]
+
+
+def mismatch_signature(session):
+    """Threshold shifts (delvto, V) of a few devices: equal in every session of one sample."""
+    from argic import SimError
+    values = []
+    for dev, kind in SIGNATURE_DEVICES:
+        name = f"@m.{dev}.msky130_fd_pr__{kind}_01v8[delvto]"
+        found = re.findall(r"=\s*(\S+)\s*$", session.command(f"print {name}"), re.M)
+        try:
+            values.append(float(found[-1]))
+        except (IndexError, ValueError):
+            raise SimError(f"can't read {name}") from None
+    return values
+
+
+def closed_loop_session(run_dir, name, header, netlist, vvp, params, stop, temp, extra=""):
+    """One closed-loop run in a fresh ngspice process (the decimator's only run in it). Returns the session
+    after the run, for readings; the caller closes it. Fails unless the run was at `temp`."""
+    from argic import NgspiceSession, SimError
+    deck = Path(run_dir) / f"{name}.sp"
+    deck.write_text(deck_text(header, netlist, vvp, extra=extra, params=params))
+    session = NgspiceSession(deck, cwd=run_dir, timeout_s=1800)
+    try:
+        out = session.tran(1e-6, stop)
+        temps = [float(x) for x in re.findall(r"Doing analysis at TEMP\s*=\s*(\S+)", out)]
+        if not temps or any(abs(t - temp) > 1e-6 for t in temps):
+            raise SimError(f"{name}: the run was at TEMP {temps}, not {temp}")
+        if any("mismatched XSPICE/co-simulator" in line for line in session.log):
+            raise SimError(f"{name}: the decimator's co-simulation lost its ports")
+    except Exception:
+        session.close()
+        raise
+    return session
+
+
+def code_params(code):
+    return {f"t{bit}": (code >> bit) & 1 for bit in range(6)}
 
 
 def win_count_expr():

@@ -1,26 +1,27 @@
 * argic_clkgen: non-overlapping clock phases and synchronised reset (ARGIC, SKY130, 1.62 to 1.98 V)
 *
-* Phases: P1A = ck . not(P2 late) , P2A = not ck . not(P1 late) (AOI21 gates, forced high by reset).
-*   Each advanced phase runs through a delay line (long-channel inverter + MOS capacitor + inverter) to
-*   make its late phase: P1 follows P1A by the line delay on both edges, so P1A falls one line delay
-*   before P1, and the other phase starts only after the late phase has fallen (gap = AOI + line + NOR).
-*   Gate: P1 = y1 . g, P2 = y2 . g (NOR2 of the line outputs' complements and gn).
-* Reset: RSTN low clears (asynchronously, no clock needed) a falling-edge flip-flop built of two
+* Phases: P1A = ck . not(P2 late) + reset, P2A = not ck . not(P1 late) + reset (AOI21 gates a1n, a2n).
+*   Each advanced phase runs through a delay line (long-channel inverter into a MOS capacitor, then an
+*   inverter) that makes its late phase, so P1 follows P1A by one line delay on both edges: P1A falls a
+*   line delay (10 to 14 ns) before P1, and the other phase starts only after the late phase has fallen
+*   (gap = AOI + line + NOR, 12 to 26 ns). P1 = y1 . g, P2 = y2 . g (NOR2 of y1b or y2b and gn).
+* Reset: RSTN low clears (asynchronously, no clock needed) a falling-edge flip-flop made of two
 *   set/clear latches with D = 1: master m = RSTN.(ck + m), slave RSTI = RSTN.(m.ckb + RSTI).
-*   rb = not RSTI forces P1A, P2A high and clears g, so P1, P2 fall at once. Both lines then read "late
-*   phase high", which keeps both AOI gates off: at release (RSTI rises on a falling CLK edge, after
-*   RSTN has risen and CLK has been high once) P1A and P2A fall, the lines fall one delay later, then
-*   P2A rises and P2 follows: the release is an ordinary end of a P1 phase. g sets only once both
-*   lines read low (y1b . y2b), so neither late phase can glitch while the lines unwind.
-* Outputs: each complement is the true output through one inverter (30 fF loads), skew one gate delay.
-* Static CMOS only; no path from VDD to VSS at rest.
-* Devices: W/L in um; junctions ad=as=0.29*W um2, pd=ps=2*(W+0.29) um. Logic is minimum size; the
-*   drivers of the 30 fF outputs have 2x PMOS (3x for the series PMOS of the NOR).
+*   rb = not RSTI forces P1A, P2A high and clears the gate latch g, so P1, P2 fall at once. Both lines
+*   then read "late phase high", which holds both AOI gates off: at release (RSTI rises on the first
+*   CLK fall after RSTN has risen and CLK has been high) P1A and P2A fall, the lines fall one delay
+*   later, then P2A rises and P2 follows: the release is an ordinary end of a P1 phase. g sets only
+*   once both lines read low (y1b . y2b), so neither late phase glitches while the lines unwind.
+* Outputs: each complement is its true output through one inverter with a sharp input (0.2 to 0.4 ns).
+* Static CMOS only; no path from VDD to VSS at rest. 78 devices.
+* Devices: W/L in um; junctions ad=as=0.29*W um2, pd=ps=2*(W+0.29) um. Logic at L = 0.18: at 0.15 the
+*   kit's leakage (DIBL) made 0.19 uA at ff_hot against 0.06 uA at 0.18. The drivers of the 30 fF
+*   outputs are 0.84/1.68 (series PMOS of the NOR 2.52 each).
 .subckt argic_clkgen CLK RSTN P1 P1B P1A P1AB P2 P2B P2A P2AB RSTI VDD VSS
 
 * ---- clock input: Schmitt trigger CLK -> ckb (sharp whatever the pad edge), then ck = not ckb.
-*      A soft ckb fall let the master set while ckb was still half high, and the slave released at a
-*      CLK rise (ff_hot); with a sharp ckb it is low two gates before m can rise.
+*      With two plain inverters ckb was still 0.38 V when m rose at a CLK rise (ff_hot): the slave's
+*      m.ckb path half on. With the Schmitt ckb is 0.05 V by then.
 XMi1n ckb CLK sn VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMi2n sn CLK VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMi3n VDD ckb sn VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -54,7 +55,8 @@ XMs5n RSTI rb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 
 XMs5p RSTI rb VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * ---- advanced phase 1: a1n = not(ck.y2b + rb) ; drives only the delay line and the P1A driver, so
-*      its slow edge (the line's long gates) delays P1A past the fall of P2 without skewing P1A/P1AB
+*      its slow edge (the line's long gates) delays P1A past the fall of P2 without skewing P1A/P1AB.
+*      The series NMOS are L = 1 so P1A rises >= 1.1 ns after P2 falls (0.2 ns with L = 0.15).
 XMa1n a1n ck a1x VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMa2n a1x y2b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMa3n a1n rb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -80,6 +82,9 @@ XMb5n P2AB P2A VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.18 ad=0.2436 as=0.2436
 XMb5p P2AB P2A VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.18 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 
 * ---- delay line 1: a1n -> d1 (long-channel inverter into a MOS capacitor) -> y1b = not(P1 late)
+*      N 0.42/4 discharges d1 (about 130 fF: the 4x4 NMOS capacitor in inversion) in ~10 ns at tt, P
+*      0.42/2 charges it (sets the gap). A large capacitor with moderate L keeps the long gates' Miller
+*      kick on d1 small: d1 stays within -0.19 V .. VDD+0.05 V (it reached -0.5 V with 0.42/6 into 3x3).
 XMd1n d1 a1n VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMd1p d1 a1n VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMd1c VSS d1 VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -106,7 +111,7 @@ XMg4p gz y2b VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 p
 XMg5n g gn VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMg5p g gn VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* ---- late phase 1: P1 = not(y1b + gn) ; 30 fF load, series PMOS 3x
+* ---- late phase 1: P1 = not(y1b + gn) ; 30 fF load, series PMOS 2.52 each; P1B = not P1
 XMp1n P1 y1b VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.18 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMp2n P1 gn VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMp1p P1 y1b p1y VDD sky130_fd_pr__pfet_01v8 w=2.52 l=0.18 ad=0.7308 as=0.7308 pd=5.62 ps=5.62

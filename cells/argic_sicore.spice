@@ -21,7 +21,9 @@
 *   with cascodes W=2 L=1 (the J cascode's current density); sinks: two tap devices each (W=0.5 L=16,
 *   cascoded W=0.5 L=1) on VCMR, the gate of a replica cell (a J copy into a memory-geometry NMOS diode,
 *   1 uA): the sinks equal the taps at zero common mode whatever the tap ratio (0.116 not 0.125 at tt)
-*   CM output switches W=1 L=0.15 (TG into the node; a single NMOS to VSS / PMOS to VDD when parked)
+*   CM output switches W=1 L=0.15 (TG into the node; a single NMOS to VSS / PMOS to VDD when parked); the
+*   PMOS that face a VDD-level net when off (sink switch halves, park devices) L=1: at L=0.15 each leaked
+*   ~14 nA into a B node at ff_hot, varying with the node voltage, and retention fell to 0.9933 (ret_tb)
 * Wire loads: 15 fF estimated on each summing-node net and 5 fF on each memory gate (schematic only).
 * Junction areas: ad=as=0.29*W, pd=ps=2*(W+0.29).
 .subckt argic_sicore NAP NBP NAN NBN P1A P1AB P2A P2AB P2 P2B VBP VBPC VBN VBNC VDD VSS
@@ -152,9 +154,9 @@ XOSPP cmop P2B NBP VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.5
 XODNP cmop P2B VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * sink from the node on P2
 XKSNP cmsp P2 NBP VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XKSPP cmsp P2B NBP VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XKSPP cmsp P2B NBP VDD sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * parked on VDD off P2
-XKDPP cmsp P2 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XKDPP cmsp P2 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * mirror output and sink for NBN
 * mirror output (J + cm)/4
 XCMON cmons cmd VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -171,7 +173,7 @@ XOSPN cmon P2B NBN VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.5
 XODNN cmon P2B VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * sink from the node on P2
 XKSNN cmsn P2 NBN VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XKSPN cmsn P2B NBN VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XKSPN cmsn P2B NBN VDD sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * parked on VDD off P2
-XKDPN cmsn P2 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XKDPN cmsn P2 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends argic_sicore

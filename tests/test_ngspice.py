@@ -195,3 +195,13 @@ def test_a_stalling_spice_device_makes_the_search_raise(tmp_path):
         with pytest.raises(TrimError, match="stalled"):
             search(device)
         assert time.monotonic() - start < 10
+
+
+def test_a_scalar_expression_reads_whole(rc):
+    """vecmax() and device parameters are scalars, which ngspice can't index: they are read whole."""
+    run_rc(rc)
+    assert rc.value_at_end("vecmax(v(out))") == pytest.approx(0.5, abs=1e-6)
+    assert rc.value_at_end("vecmin(v(out))") == pytest.approx(0.0, abs=1e-6)
+    assert rc.value_at_end("vecmax(v(out)) * 2") == pytest.approx(1.0, abs=1e-6)
+    with pytest.raises(SimError):
+        rc.value_at_end("vecmax(v(no_such_node))")

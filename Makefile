@@ -1,0 +1,36 @@
+# ARGIC: switched-current coulomb-counter front end on SKY130.
+# make run      simulate the macro at typical: the production trim, then the two count ratios (loop bench)
+# make test     what CI runs: the Python tests, then the whole sign-off, whose last line must be
+#               SIGNOFF PASS or SIGNOFF OPEN (everything failing is on signoff/pending)
+# make blocks   each block's own bench at typical
+# make pytest   the Python product code's tests only
+PYTHON ?= python3
+CONFIG := signoff/argic.toml
+
+.PHONY: run test pytest signoff blocks lock linearity
+
+run:
+	signoff sim $(CONFIG) loop --corner tt
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+lock:
+	signoff lock
+
+signoff:
+	@echo "== signoff/pending (open items, printed by every CI run) =="
+	@cat signoff/pending
+	@echo "== signoff run $(CONFIG) =="
+	signoff run $(CONFIG) 2>&1 | tee build/signoff-run.log
+	@tail -n 1 build/signoff-run.log | grep -Eq '^SIGNOFF (PASS|OPEN)' || { echo "sign-off did not end PASS or OPEN"; exit 1; }
+
+test: pytest lock
+	@mkdir -p build
+	$(MAKE) --no-print-directory signoff
+
+blocks:
+	for b in clkgen_tb cmp_tb trim_tb idd thd; do signoff sim $(CONFIG) $$b --corner tt || exit 1; done
+
+linearity:
+	@echo "make linearity: the real-number model is not built yet (signoff/pending: model)"; exit 1

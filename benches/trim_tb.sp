@@ -1,0 +1,50 @@
+ARGIC trim DAC bench: transfer, DNL at every carry, the half-LSB sink (R4)
+* argic_trimdac with argic_bias (IREF 1 uA with 1 GOhm across it); OUT held at 0.72 V by a source (the
+* summing-node voltage it sees through IIN); the current into OUT (positive = sourced into the node) at
+* every code 0..63, with FBEN high and low (a DC sweep of a code voltage; bench-only behavioural sources
+* turn it into the six bit levels).
+* Prints: trim_lsb_na (mean step), trim_range_na (code 63 minus code 0), trim_zero_na (code 32, FBEN high:
+* zero by construction), trim_dnl_max_lsb (largest |step/LSB - 1| over the 63 steps), trim_dnl_carry_lsb
+* (the 31/32 carry), trim_half_sink_lsb (at code 32, FBEN high minus FBEN low, in LSB: +0.5 is the
+* half-LSB sink that makes the search round; a source would read -0.5).
+.param fb=1
+VDD vdd 0 {vdd}
+IREF vdd iref 1u
+RIREF vdd iref 1G
+XB iref vbp vbpc vbnc vdd 0 argic_bias
+VCODE code 0 0
+B0 t0 0 v = {vdd} * (floor(v(code) + 0.5) - 2 * floor((v(code) + 0.5) / 2))
+B1 t1 0 v = {vdd} * (floor((v(code) + 0.5) / 2) - 2 * floor((v(code) + 0.5) / 4))
+B2 t2 0 v = {vdd} * (floor((v(code) + 0.5) / 4) - 2 * floor((v(code) + 0.5) / 8))
+B3 t3 0 v = {vdd} * (floor((v(code) + 0.5) / 8) - 2 * floor((v(code) + 0.5) / 16))
+B4 t4 0 v = {vdd} * (floor((v(code) + 0.5) / 16) - 2 * floor((v(code) + 0.5) / 32))
+B5 t5 0 v = {vdd} * (floor((v(code) + 0.5) / 32) - 2 * floor((v(code) + 0.5) / 64))
+VF fben 0 {fb*vdd}
+XT t0 t1 t2 t3 t4 t5 fben out iref vbnc vdd 0 argic_trimdac
+VO out 0 0.72
+.control
+dc VCODE 0 63 1
+let ihigh = i(VO)
+let lsb = (ihigh[63] - ihigh[0]) / 63
+let steps = abs((ihigh[1,63] - ihigh[0,62]) / lsb - 1)
+let dnl = vecmax(steps)
+let carry = steps[31]
+let izero = ihigh[32]
+let trim_lsb_na = lsb * 1e9
+let trim_range_na = (ihigh[63] - ihigh[0]) * 1e9
+let trim_zero_na = izero * 1e9
+echo "trim_lsb_na = $&trim_lsb_na"
+echo "trim_range_na = $&trim_range_na"
+echo "trim_zero_na = $&trim_zero_na"
+echo "trim_dnl_max_lsb = $&dnl"
+echo "trim_dnl_carry_lsb = $&carry"
+set lsbv = $&lsb
+set izv = $&izero
+alterparam fb = 0
+reset
+dc VCODE 32 32 1
+let ilow = i(VO)
+let half = ($izv - ilow) / $lsbv
+echo "trim_half_sink_lsb = $&half"
+.endc
+.end

@@ -103,3 +103,219 @@ then rises only once P1A is low, so the comparator makes a valid first decision 
 While RSTN is low with P1A held high, the StrongARM stays precharged and Y = 0. In the bench the clocks run
 through reset, so at release Y takes the decision the StrongARM made during reset. Y, YB settle within 80 ns
 after P1 falls at every corner, which is later than the 5-50 ns gap. The DAC therefore follows y only after that.
+
+## argic_clkgen
+
+Clock generator (cells/argic_clkgen.spice, 78 devices, static CMOS; bench benches/clkgen_tb.sp). A Schmitt
+trigger makes ckb from CLK, and ck = not ckb. AOI21 gates make the advanced phases: a1n = not(ck.y2b + rb),
+and P1A = not a1n. P1AB is P1A through one more inverter. Each a1n/a2n feeds a delay line: a 0.42/4 NMOS and
+0.42/2 PMOS inverter into a 4x4 NMOS capacitor, then an inverter to y1b. The late phases are P1 = NOR(y1b, gn)
+and P1B = not P1. So P1 follows P1A by one line delay on both edges, and a phase starts only after the other
+late phase has fallen. Reset uses a falling-edge flip-flop made of two set/clear latches (D = 1), which RSTN
+clears with no clock: master m = RSTN.(ck + m), slave RSTI = RSTN.(m.ckb + RSTI). rb = not RSTI forces P1A and
+P2A high and clears a gate latch g, so P1 and P2 fall at once. Both lines then read "late phase high", which
+holds the AOIs off. At release, P1A and P2A fall, the lines unwind, and P2A, then P2, start after the gap, like
+an ordinary end of P1. g sets only when y1b.y2b, so neither late phase glitches during that unwinding.
+
+Figures: `signoff sim signoff/argic.toml clkgen_tb --corner X`, final cell. Loads: 30 fF plain capacitors on
+the eight phases and 20 fF on RSTI. CLK is 32.768 kHz with 5 ns edges through 1 kOhm. Times are 50% to 50%.
+
+| corner | gap12_ns | gap21_ns | adv1_ns | adv2_ns | skew_ns | lead1/2_ns | p1_tail_ns | rel_ns | ent_ns | gaprel_ns | rst_ok | idd_ua |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 16.18 | 16.17 | 11.38 | 11.38 | 0.27 | 1.34 / 1.35 | 14.1 | 2.46 | 1.09 | 19.2 | 1 | 0.038 |
+| ss_cold | 25.66 | 25.64 | 14.34 | 14.33 | 0.40 | 1.60 / 1.62 | 18.0 | 3.23 | 1.87 | 34.5 | 1 | 0.031 |
+| ff_hot | 12.40 | 12.40 | 10.24 | 10.23 | 0.19 | 1.11 / 1.12 | 12.3 | 1.93 | 0.80 | 15.3 | 1 | 0.068 |
+| ff 1.62 V 85 C (*) | 19.60 | 19.58 | 12.99 | 12.99 | 0.28 | 1.49 / 1.50 | 15.6 | 2.33 | 0.96 | 21.3 | 1 | 0.046 |
+| ss 1.98 V -40 C (*) | 11.87 | 11.86 | 9.52 | 9.52 | 0.27 | 1.11 / 1.12 | 12.3 | 2.54 | 1.22 | 16.3 | 1 | 0.040 |
+
+(*) Crossing corners, run outside signoff: the tt run.sp from build/signoff/argic.sim.clkgen_tb/spec/clkgen_tb/tt/,
+with the fet parameter and corner includes switched to ff or ss, and with .temp and vdd changed (res/cap left
+typical). Run under ngspice's hsa mode, as signoff runs it.
+
+Limits are gap 5 to 50 ns, adv >= 3 ns and complements within about 1 ns. lead1 is P1A's rise after P2's fall
+and lead2 is P2A's rise after P1's fall; both must be >= 0. At tt, idd is 0.038 uA (limit 0.1); the loads alone
+take 8 x 30 fF x 1.8 V x 32.768 kHz = 14 nA. rst_ok covers these checks:
+- reset with CLK running: levels held;
+- release within gate delays of a CLK fall;
+- P1A and P2A fall at release, P2A stays low for a real pulse, and P2 follows after >= 5 ns, with no glitch on P1 or P2;
+- a second reset with CLK stopped low: RSTI falls within 2 ns of RSTN;
+- the levels hold through the RSTN rise and the next CLK rise;
+- the release comes on the following CLK fall.
+
+Design failures met (cause, fix):
+- Delay too short at first (adv 1.9 ns at tt, 1.7 ns at ff_hot; 0.42/4 into a 1x1 capacitor). Fix: a longer
+  channel and a 4x4 capacitor. The line inverter's long gate then kicked d1 by its Miller charge, forward-biasing the
+  junctions: to VDD + 0.76 V with 0.42/12 into 1x1, and to -0.5 V with 0.42/6 into 3x3. Fix: a 4x4 capacitor with
+  L = 4/2. d1 now stays within -0.19 V and VDD + 0.05 V.
+- Complement skew of 0.93 ns at ss_cold. Cause: P1AB was the AOI output itself, loaded by the line's long gates,
+  and P1A followed it through an inverter, so the skew included the slow edge. Fix: the AOI node drives only the
+  line and the P1A driver, and P1AB is P1A inverted (0.84/1.68 drivers). Worst skew is now 0.40 ns at ss_cold.
+- P1A rose only 0.17 ns after P2 fell (ff_hot). Both start from y2b: P2 through one NOR, P1A through the AOI and
+  an inverter. Fix: series AOI NMOS at L = 1 (lead >= 1.11 ns at every corner). P2B could feed the AOI instead,
+  but that costs 4 devices, and the gate still needs y2b for the release.
+- Supply current at ff_hot: 0.19 to 0.25 uA of leakage with L = 0.15 logic (sky130 DIBL). Fix: all logic at
+  L = 0.18, 0.068 uA. (tt was 0.02 to 0.04 uA either way.)
+- Release at a CLK rise at ff_hot, with CLK stopped and RSTN released. Partly physical: with two plain input
+  inverters, ckb was still 0.38 V when the master set, so the slave's m.ckb path was half on. Fix: a Schmitt
+  input, after which ckb is 0.05 V by then. Mostly numerical (next item).
+- Numerical, the bench's: ngspice with only the 1 us step cap jumps latches to their other state at edges. Seen:
+  the master set with ck still low, and g set with both lines still high. The bench then showed a spurious
+  release at a CLK rise, or a glitch at release (ff_hot). A 10 ps step cap shows neither, so these are artifacts.
+  They appear even with a 20 ns cap. My reading is that a rejected long step leaves Newton's next guess in the
+  other state. Fix in the bench: Vstp, a 1 mV PWL on a 1 MOhm dummy, repeated every half period (r=0). It puts
+  breakpoints every 0.5 ns in the first 100 ns after each CLK edge time, and the RSTN edges sit inside those
+  windows. The final cell without Vstp still fails the stopped-clock reset at ff_hot. With 0.1 ns or 0.25 ns
+  spacing, every figure agrees with 0.5 ns to within 0.03 ns.
+  **For the macro benches:** the clock generator's latches need the same treatment (breakpoints or a fine step
+  around the CLK edges). Otherwise a 1 us cap may flip them.
+- Measurement: a `meas ... when` result near 100 us keeps only 7 digits, which is 0.1 ns. All timings are now
+  trig/targ differences. The trapezoidal rule rang on the supply source's current (+-6 uA alternating), so a
+  first idd read -0.16 uA. Fix: method=gear (reltol=1e-4). Coarse and 0.1 ns-capped runs then agree within 1.3%.
+- ngspice compatibility: signoff runs sky130 decks with `set ngbehavior=hsa`. At ss_cold this gives a 0.6 ns
+  shorter gap than the default mode (25.6 against 26.2 ns). Scratch runs now use the same .spiceinit.
+
+Open:
+- 78 devices, against the brief's aim of about 70. The extra devices are the Schmitt input (+4) and the
+  separate P1A/P1AB drivers (+4); the gate latch g is needed for the release sequence.
+- P1 ends 12 to 18 ns after the CLK fall (p1_tail_ns; P2 is symmetric and was not measured). Causally, P1A must fall before P1, and both can only follow
+  the CLK fall, so "P1 inside CLK high" is met as: rise after the CLK rise, end within the gap after the CLK fall.
+- RSTN released within a gate delay of a CLK fall can leave the master latch metastable, and the release then
+  comes late in that CLK-low phase. Not simulated (one flip-flop, as the brief allows; the decimator adds its own
+  two flops).
+
+## vr bench
+
+benches/vr.sp (deck) with benches/vr_post.py (numpy post, uses argic.thd.harmonics). This is the track-and-hold mirror
+of Figure 1.2d of "Distortion Analysis of Switched Current Circuits", set against its sections 3.1 to 3.3. M1
+(diode) and M2 are the memory device, nfet_01v8 W=2 L=8. The switch between the gates is a TG W=1 L=0.15, closed
+(tracking), with half-size dummies and the core's W=16 L=15 gate capacitor on M2's gate. Idc = 1.0 uA comes from a
+source with 1 GOhm and 50 fF across it, and i1 from a source with 10 GOhm and 100 fF, both into M1's drain. M2's
+drain is held at M1's drain voltage at every point by a unity-gain VCVS (bench only), so lambda*Vds does not enter.
+Iout is read by a 0 V source in that drain. The shift is set on the device. The deck reads M2's kit delvto (0 at tt,
++16.35 mV at ss, -16.35 mV at ff), then sets it to that value minus dVt, with dVt = Vt1 - Vt2 as in the reference:
++10 (main), +5, -5 and -10 mV. It reads the shift back as vth(M1) - vth(M2): 9.999 mV. Each shift gets one
+operating point at i1 = 0, two at +-10 nA and 64 at 0.25 uA cos(2 pi k/64), so about 0.5 s a corner. The unshifted
+device's own figures are subtracted: offset_self 1e-4 %, gain_err_self -0.011 % (the two source resistors), HD2
+-108 dBc. Vgst of M1 at Idc is taken two ways. vr_vgst_mv = 2 Idc/gm is the main one: the square-law Vgst of the
+device's own gm. vr_vgst_vth_mv = Vgs - vth uses the model's vth, and those figures are suffixed _vth. HD2 is
+signed: the real part of (X_j[2] - X_0[2]) / X_j[1] of the cosine records, so hd2_ratio > 0 means the reference's
+sign.
+
+Figures, `signoff sim /tmp/w_vr/argic_vr.toml vr --corner X` (argic.toml plus this bench, include made absolute),
+dVt = +10 mV:
+
+| corner | Vgst gm / vth mV | offset % meas / pred / ratio | gain err % meas / pred / ratio | HD2 dBc meas / pred / ratio |
+|---|---|---|---|---|
+| tt | 194.6 / 188.1 | 10.674 / 10.541 / 1.013 | 5.655 / 5.139 / 1.100 | -52.58 / -56.33 / 1.540 |
+| ss_cold | 167.8 / 146.8 | 12.461 / 12.275 / 1.015 | 6.812 / 5.960 / 1.143 | -52.02 / -55.11 / 1.427 |
+| ff_hot | 214.4 / 226.1 | 9.652 / 9.547 / 1.011 | 5.119 / 4.665 / 1.097 | -52.75 / -57.13 / 1.656 |
+
+The ratios with Vgs - vth are wider: offset 0.978 / 0.884 / 1.068, gain 1.064 / 1.000 / 1.157 and HD2 1.491 /
+1.259 / 1.743 (tt / ss_cold / ff_hot). At the other shifts (+5, -5, -10 mV) the ratios agree with +10 mV within 1%
+at every corner: offset 1.006 to 1.015, gain 1.102 to 1.149, HD2 1.427 to 1.657. So every error scales with dVt
+and has the reference's sign. The HD2 of the shifted record alone, through argic.thd.harmonics, is within 0.02 dB
+of the subtracted figure. Loosening the tolerances to reltol 1e-5 changed no ratio in its sixth digit.
+
+Verdict: the three expressions are reproduced with the right sign and scaling. The offset (eq. 3.20) holds within
++1.5 % at every corner. The gain error (eq. 3.22) holds within +10 to +15 %. HD2 (eq. 3.15) is 1.43 to 1.66 times
+the prediction, 3.1 to 4.4 dB above it. For limits: offset_ratio near 1 (1.00 to 1.02) at tt, ss_cold and ff_hot.
+gain_ratio near 1.1 to 1.15. hd2_ratio near 1.4 to 1.7, positive. Why:
+- Offset. To first order the offset is (dI/dVt) dVt / Idc in any inversion level, and 2 Idc/gm turns that into the
+  expression. The remaining +1 % is the model's own: in the sky130 nfet a delvto shift moves the current by 1.0098
+  gm per volt at 1 uA (scratch .op, /tmp/w_vr/dvchk.sp), and by 1.094 gm at 11.5 uA. So a threshold shift is not
+  quite a gate-voltage shift in BSIM4, probably through its vth-dependent mobility term. The +-dVt pair gives the
+  first-order part, 1.0097.
+- Gain and HD2. With g(I) = dI/dVt along the diode curve, Iout - i1 - Idc = dVt g(Idc + i1). So the gain ratio is
+  2 dln g/dln I (square law: 2 x 1/2), and the HD2 ratio is -4 I^2 g''/g (square law: 1). At Vgst ~0.2 V the device
+  is in moderate inversion. Its log slope of gm there is 0.55, not 0.5, and it falls with current from the weak
+  inversion's 1 towards 1/2, which adds curvature. A scratch DC sweep of g(I) at tt (/tmp/w_vr/gsweep.sp) gives a
+  log slope of 0.547 and an HD2 ratio of 1.50 at 1 uA, against the bench's 1.10 and 1.54. The HD2 ratio peaks
+  near 1.54 at 0.75 uA, crosses 1 near 2.5 uA and is 0.78 at 6 uA.
+- The bench at other Idc (tt, i1/Idc = 0.25, scratch): offset / gain / HD2 ratios were 1.025 / 1.54 / 1.40 at
+  0.25 uA (Vgst 119 mV), 1.013 / 1.10 / 1.54 at 1 uA (195 mV), 1.035 / 1.02 / 0.87 at 4 uA (400 mV), and 1.13 / 1.26
+  / 0.96 at 16 uA (844 mV, where mobility degradation and the delvto effect above take over). The square-law
+  expressions hold best near 4 uA. At ARGIC's 1 uA they hold for the offset, and they read low by 10 % for the gain
+  and by 3 to 4 dB for HD2.
+- For ARGIC's budget: the THD budget's HD2 ~ (Vr/8)(i/Idc) should be taken about 1.5x (4 dB) higher for a
+  threshold-like step on the memory gate. The -50 dBc row needs Vr <= 0.1/1.7, about 0.06 rather than 0.1.
+
+Bench failures met (cause, fix):
+1. ngspice `let` inside the loop created vectors in the operating point's plot, and `destroy op1` then deleted
+   them ("RHS invalid"). Fix: every vector that the loop writes is created first in the const plot, where `let`
+   then finds and updates it.
+2. `wrdata` of const-plot vectors wrote one row only, because the const plot has no scale. Fix: each file is
+   written from a plot of its own (`setplot new`, `setscale`). A name that also exists in const (vgst) was written
+   back into const instead, which gave rows of unequal length. Fix: new names.
+3. `alter ...[delvto] = $&v` is an error in ngspice-45. Fix: `alter ... = v`, with the vector's name.
+
+Not done: the hold phase (switch open, feedthrough as the reference's effective dVt), mismatch samples, and tests
+for vr_post.py in tests/ (outside this bench's files; it fails on a missing file, a wrong shape, NaN or points out
+of order, checked by hand).
+
+## review benches (R1, R6, R8)
+
+Three decks that test the review's findings on the memory core as drawn: benches/sw_tb.sp (R6), ret_tb.sp (R8)
+and cm_tb.sp (R1). No cell was changed. Run with `signoff sim` from a scratch copy of signoff/argic.toml that
+adds the three benches, at tt, ss_cold and ff_hot. Run times at one corner: sw_tb 1 s, cm_tb 15 s, ret_tb
+95 to 105 s.
+
+- sw_tb: the memory-gate switch (NMOS + PMOS W=1 L=0.15, both on) in a DC sweep of its node from 0.5 to 1.05 V,
+  with 1 mV across it. The memory node's voltage is the Vgs of a diode copy of the memory NMOS (W=2 L=8) at
+  1 uA, and at 1.5 uA for the top of a cell's range. gm comes from copies at 0.95 and 1.05 uA.
+  sw_tau_us = 2.1 pF x (Ron + 1/gm).
+- ret_tb: two integrators (XI at +4 nA, XJ at -4 nA, 16 clocks from reset, so s = +126 and -131 nA) on one
+  clock generator and one bias, with no comparator or DAC. s is then held open-loop for 64 clocks and read at
+  the end of each phase 1 from memory-NMOS copies whose gates follow the A gates. The fit is s[n+1] = rho s[n] + c.
+  The pair of signs is there because one trajectory falls almost in a straight line, so rho and c trade against
+  each other. With both signs, a leak (proportional to s) is told apart from a step (the same on both). Here
+  the single fits agree with the joint one to 4e-5 at every corner.
+- cm_tb: +0.3 uA into both summing nodes during the first phase 1 after the release, gated by P1 (on while the
+  A cells sample, gone before P2A rises). cm = (I(A+) + I(A-))/2 - I(replica) is read from copies on the A
+  gates and on VCMR, over 16 clocks.
+
+| figure | tt | ss_cold | ff_hot | budget |
+|---|---|---|---|---|
+| sw_ron_max_kohm (at V) | 18.4 (1.00) | 1060 (0.90) | 3.70 (1.05) | <= 50 at ss_cold, ff_hot |
+| points over 50 kOhm (of 12) | 0 | 7 (0.75 to 1.05 V) | 0 | 0 |
+| memory node at 1 / 1.5 uA (V) | 0.721 / 0.764 | 0.764 / 0.802 | 0.683 / 0.730 | |
+| sw_ron_at_node_kohm, 1 uA / 1.5 uA | 2.89 / 3.65 | 111.9 / 293.6 | 1.43 / 1.54 | <= 50 |
+| sw_tau_us (15 us / tau) | 0.210 (71) | 0.411 (37) | 0.228 (66) | |
+| rho (joint fit) | 0.99930 | 0.99933 | **0.99332** | >= 0.9975 |
+| ret_leak_pct a clock | 0.070 | 0.067 | **0.668** | <= 0.25 |
+| ret_c_na (step a clock) | -0.151 | -0.155 | -0.065 | |
+| cm_start_ua | 0.305 | 0.305 | 0.309 | |
+| cm_after8_ua | 0.047 | 0.059 | 0.036 | < 0.1 |
+| cm_ratio a clock | 0.793 | 0.814 | 0.771 | (design 0.75) |
+
+Findings (reported to the coordinator; the cells are unchanged):
+
+1. R6, switch at ss_cold: a miss, as the review expected. Between 0.75 and 1.05 V both halves are nearly off.
+   The NMOS has 0.57 to 0.87 V of drive against its body-effect threshold, and the PMOS has |Vt| ~1 V. Ron peaks
+   at 1.06 MOhm at 0.90 V and is 112 kOhm at the node's own 0.764 V (294 kOhm at 1.5 uA, 0.80 V). In practice it
+   is harmless at the node's voltages. C (Ron + 1/gm) is 0.41 us, 37 time constants in a phase (19 at 1.5 uA).
+   That figure is an upper bound: the summing node is high-impedance and moves to push the tracking current
+   through Ron, so the small-signal settling is C/gm. ret_tb and cm_tb at ss_cold show nothing of it. A node
+   near 0.9 V (a cell current well above 1.5 uA) would have tau = 2.4 us, about 6 in a phase. So the row as
+   written (<= 50 kOhm from 0.5 to 1.05 V) fails at ss_cold. Options (not simulated): a low-Vt PMOS half (the
+   kit's pfet_01v8_lvt), a PMOS about 20 times wider (more charge to cancel), or a budget over the node's real
+   range.
+2. R8, retention at ff_hot: a miss, rho = 0.9933 (0.67% a clock against 0.25%). The same on both signs, so it
+   is a leak proportional to s, not a step. Cause: the common-mode output switches put a zero-Vsg PMOS from a
+   VDD-level net onto each B summing node in both phases. On P1 it is the PMOS half of the sink's TG (XKSPP,
+   XKSPN: cmsp parked at VDD); on P2 it is the park PMOS XKDPP, XKDPN (VDD to cmsp, which is then on the node).
+   At ff_hot a W=1 L=0.15 pfet_01v8 with Vsg = 0 and 1.3 V across leaks 14 nA, and through DIBL its slope is
+   -28 nS (tt: 58 pA, 0.16 nS). The node sits at a different voltage in each phase (Vgs of A, then of B:
+   s/gm apart), so the leak differs between the phases and integrates: 1 - rho ~ 2 x 28 nS / gm (9.35 uS) =
+   0.59%. The NMOS parks (Vgs = 0 to VSS) leak only 13 pA. Check (a scratch copy of the run, not a cell change):
+   with those four PMOS at L=1, ff_hot gives rho = 0.99914 (0.086%). Gate droop on the held gates is ~11 uV in
+   12 us, the same on both sides: it is not the cause. J and cascoded memory output conductances (0.2 and
+   0.9 nS) are not either. Not run, same mechanism: argic_fbdac parks its drain d on VDD with the TG PMOS halves
+   (XTPP, XTNP) off at Vsg = 0. In the macro, while FBEN or RSTN is low, that adds another such leak to NP and NN.
+3. R1, common mode: it passes at every corner, 0.036 to 0.059 uA after 8 clocks from +0.3 uA. The ratio is 0.77
+   to 0.81 a clock, not the "at most 0.75" of the architecture (1 - 0.79 = 0.21, not 2 x 0.125: the taps give
+   less than 1/8, and the cell's note gives 0.116 at tt). The 8-clock target allows up to 0.87.
+
+Bench facts: ret_tb needs reltol 1e-4. The default 1e-3 left 8 pA of scatter and moved rho by 3e-4, and 3e-4
+gave 3 pA with single fits 2e-4 apart. A maximum step of 5 us did not shorten the run. Gear integration is used,
+as the brief asks. Reads are taken from `linearize` on the 1 us grid, 0.5 us before the CLK fall. From mid phase 1
+to its end, the differential A current moved by 2 pA (tt).
