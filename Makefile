@@ -4,10 +4,11 @@
 #               SIGNOFF PASS or SIGNOFF OPEN (everything failing is on signoff/pending)
 # make blocks   each block's own bench at typical
 # make pytest   the Python product code's tests only
+# make offset   the offset bench, 10 mismatch samples at each corner (~13 CPU-hours; not in CI)
 PYTHON ?= python3
 CONFIG := signoff/argic.toml
 
-.PHONY: run test pytest signoff blocks lock linearity
+.PHONY: run test pytest signoff blocks lock linearity offset
 
 run:
 	signoff sim $(CONFIG) loop --corner tt
@@ -34,3 +35,10 @@ blocks:
 
 linearity:
 	@echo "make linearity: the real-number model is not built yet (signoff/pending: model)"; exit 1
+
+# The offset bench in a configuration of its own, written to build/ (the CI configuration leaves it out).
+offset:
+	@mkdir -p build
+	cp $(CONFIG) build/offset.toml
+	printf '\n[[bench]]\nname = "offset"\ncommand = "python3 benches/offset.py"\ncell = ["argic_bias", "argic_sicore", "argic_steer", "argic_cmp", "argic_fbdac", "argic_trimdac", "argic_clkgen"]\nminutes = 120\n' >> build/offset.toml
+	for c in tt ss_cold ff_hot; do signoff sim build/offset.toml offset --corner $$c || exit 1; done

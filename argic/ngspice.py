@@ -43,7 +43,9 @@ _ERROR_PATTERNS = [
     r"doanalyses",  # "doAnalyses: TRAN: Timestep too small", "doAnalyses: pause requested"
     r"no such vector",
     r"not available or has zero length",  # a missing vector
-    r"singular matrix",
+    # "Warning: singular matrix" is not here: ngspice prints it during the operating point's first
+    # iterations and then recovers by gmin stepping (seen on the macro at ss); a run that does not recover
+    # fails by "timestep too small", by stopping before its stop time, or by a garbled reading.
     r"no such command",
     r"there aren't any circuits loaded",
     r"could not be simulated",

@@ -77,7 +77,9 @@ def deck_text(header, netlist, vvp, extra="", params=None):
 * to 1, a 2.7x slower run). With the trapezoidal rule at 7, 18 of 69 comparator decisions came out wrong in
 * simulation (states of up to 0.35 uA, 33 mV); gear at 7 and the trapezoidal rule at 1 got all right. KLU:
 * 1.6x faster on this ~300-device deck. The loop bench counts wrong decisions in every run.
-.options xtrtol=7 trtol=7 method=gear klu
+* rshunt: 1 TOhm from every node to ground (0.7 pA at a memory gate: 5 nV of droop a phase); without it the
+* operating point at ss reported a singular matrix at the latch output and VBNC.
+.options xtrtol=7 trtol=7 method=gear klu rshunt=1e12
 * supplies: VDD feeds the macro only
 VDD vdd 0 {{vdd}}
 VBENCH vb 0 {{vdd}}

@@ -1,3 +1,8 @@
+# ARGIC design notes
+
+Design failures met while building the macro, each with its cause and fix, and the figures of the runs that
+showed them. Sections by block; "seen here" means on this machine with ngspice-45 and sky130A.
+
 
 ## argic (Python)
 
@@ -319,3 +324,54 @@ Bench facts: ret_tb needs reltol 1e-4. The default 1e-3 left 8 pA of scatter and
 gave 3 pA with single fits 2e-4 apart. A maximum step of 5 us did not shorten the run. Gear integration is used,
 as the brief asks. Reads are taken from `linearize` on the 1 us grid, 0.5 us before the CLK fall. From mid phase 1
 to its end, the differential A current moved by 2 pA (tt).
+
+## argic_sicore, argic_bias (memory core and bias)
+
+Runs: scratch decks on the leaf cells with bench clocks (ideal-edged pulses through the cells' own switches),
+tt unless said; figures read from device currents (@m...[id]) in those scratch runs.
+
+1. Binned models: the kit's pfet_01v8 jumps between width bins. A single W=8 L=4 PMOS carried 0.39 uA where
+   four W=2 L=4 fingers carry 1.06 uA at the same bias (a W=2 L=8 diode had given J = 0.86 uA). Fix: J and
+   the replica are W=8 nf=4 (fingers of the bias diode's width and length).
+2. Memory NMOS in triode: with VBNC from a W/L 1/20 diode the memory drain sat at 0.12 V against a Vdsat of
+   0.19 V; gds ~ gm, and the held cells lost ~1% of their signal a transfer (integrator increments fell from
+   2.46 to 1.36 nA/clock over 35 clocks). Fix: VBNC diode W=0.42 L=20 and memory cascode W=8 L=1: drain
+   0.27 V (tt), 0.24 V (ss_cold), 0.29 V (ff_hot), above Vdsat; retention then 0.99946 a clock in the same
+   scratch run (ret_tb: 0.9993 tt, 0.9993 ss_cold).
+3. Common-mode offset: the first sink (IREF/4 from VBN) did not equal the taps' current at zero signal (J was
+   0.86 uA and the W=0.5 L=16 tap is 0.116, not 0.125, of the memory NMOS), so the A cells settled 0.13 to
+   0.27 uA away from J. Fix: a replica cell (a J copy into a memory-geometry diode, gate VCMR) drives sinks
+   made of tap devices, so sinks equal taps at zero common mode by construction.
+4. Tap drains at ~0.7 V and sink drains at ~0.2 V moved the L=16 devices' currents apart by ~10%; the A
+   cells settled 24 mV (~0.24 uA) below VCMR. Fix: a cascode on the taps (W=0.5 L=1 on VBNC) like the
+   sinks'. The common mode then settled within 0.3 mV (~3 nA) of VCMR.
+5. Retention at ff_hot (ret_tb, by the review-bench run): rho 0.9933. Off PMOS at L=0.15 between a
+   VDD-level net and each B node (sink switch halves, park devices) leaked ~14 nA each, varying with the
+   node voltage. Fix: those four PMOS at L=1 (and the feedback DAC's park PMOS); in a scratch copy rho at
+   ff_hot became 0.99914.
+
+## argic_trimdac
+
+1. The kit's binning again: the bit sources are fingers of one unit width (W=1 L=8), never wide single
+   devices.
+2. Half-LSB cell at ff_hot (trim_tb): its park PMOS (L=0.15) leaked ~1.8 nA into the 1 nA mirror and the
+   sink became a source: trim_half_sink_lsb = -0.17. Fix: park PMOS and bit dumps at L=1; trim_tb then read
+   +0.554 (ff_hot), +0.537 (tt).
+3. The half-LSB cell is a sink (second review, case 1): with a source the search leaves -3/2 to -1/2 LSB.
+
+## Macro benches (loop, offset, idd, thd)
+
+1. d_cosim with Icarus passes at most 32 bits a port (seen here: a 33-bit output crashed the run, 40 and 50
+   bits stayed at 0). The wrapper's output is {win_valid, win_count, acc[13:0]}.
+2. d_cosim does not survive a reset: after `reset` the co-simulator reports 0 ports and the next run gives
+   nothing (the first loop run read win_count = 0). The decimator's run is the first and only run of its
+   ngspice process; the trim runs in a session without it; all sessions of a sample read the same deck and
+   seed, and the benches compare the devices' delvto across them.
+3. Trapezoidal ringing: the thd bench's ammeter current jumped by +-1.5 uA from sample to sample (THD read
+   -0.7 dBc). Fix: gear integration in that deck; THD then -81 dBc at tt (scratch copy of the signoff run).
+4. Comparator decisions in simulation: with XSPICE's trtol of 1 the macro ran at 1.5 s a clock; at trtol 7
+   with the trapezoidal rule 18 of 69 decisions were against the sign of the state (up to 0.35 uA, 33 mV),
+   at 5 six of 47, at 4 fourteen of 47. Gear at 7 and trapezoidal at 1 to 3 got 47 of 47 right. The macro
+   decks use gear at trtol 7 (0.93 s a clock), and the loop bench counts wrong decisions (cmp_wrong).
+5. CI time: at ~0.9 s a clock, the offset bench (trim plus 512 plus 1024 clocks, 10 samples at 3 corners) is
+   ~13 CPU-hours. It is not in the CI configuration; `make offset` runs it (signoff/pending).

@@ -1,0 +1,94 @@
+# ARGIC: a switched-current coulomb-counter front end on SKY130
+
+ARGIC is an analog hard macro for the always-on battery monitor of a power-management chip. It turns the
+signed sense current of a shunt transconductor, +-0.25 uA full scale (FS), into a bitstream BS and a count,
+on SKY130 (sky130A) from 1.62 to 1.98 V over -40 to 85 C, at about 7 uA. It is a first-order current-mode
+delta-sigma loop whose integrator is made of second-generation switched-current memory cells: no op-amp and
+no precision capacitor. The 32.768 kHz clock and the 1.0 uA reference current come from outside. A production
+trim (six bits, a sign search at zero input, 27 C, 1.8 V) nulls the offset; the decimator rtl/argic_dec.sv
+counts BS up and down and gives a window count.
+
+State: first cut at transistor level (schematics; nothing is drawn yet). What is met and what is open is in
+the results table below and in signoff/pending.
+
+## Block diagram
+
+```
+            IREF 1.0 uA                                         CLK 32.768 kHz   RSTN
+                |                                                    |             |
+          +-----v------+   VBP VBPC VBNC (VBN = IREF)     +---------v-------------v--+
+          | argic_bias |------------------+               | argic_clkgen             | P1 P2 P1A P2A
+          | cascoded   |---------+        |               | non-overlapping phases,  |--- (+ complements)
+          | mirror     |         |        |               | RSTI released in a gap   |    RSTI
+          +------------+         |        |               +--------------------------+
+ T0..T5 ---> +---------------+   |        |
+ FBEN -----> | argic_trimdac |---+ (code-32) x 2.2 nA, half-LSB sink while FBEN low
+             +---------------+   |
+ IIN (+-0.25 uA) ----------------+--> +-------------------------------------+  NP,NN  +-----------+
+                                      | argic_integ = argic_steer           |-------->| argic_cmp |--+--> BS
+                 +------------------->|   + argic_sicore (A+ B+ A- B-,      |         | sample on |  |
+                 |  DAC current       |     CM feedforward, replica)        |         | P1A, latch|  |
+                 |                    +-------------------------------------+         +-----------+  |
+           +-----+-------+                                                                           |
+           | argic_fbdac |<-- Y (FBEN = 1); parked on VDD while FBEN = 0 or RSTI = 0 ----------------+
+           | 0.25 uA     |
+           +-------------+      BS, CLK, RSTN --> rtl/argic_dec.sv: acc, win_count, win_valid
+```
+
+Per clock the differential state s = a+ - a- moves as s[n+1] = rho s[n] + 2 (i_in + i_trim) - 2 I_FB y[n],
+with I_FB = FS = IREF/4 and y = BS; the count ratio (ups - downs)/N is the input in units of FS.
+
+## Files
+
+| path | what |
+|---|---|
+| cells/argic_bias.spice, argic_sicore.spice, argic_steer.spice, argic_cmp.spice, argic_fbdac.spice, argic_trimdac.spice, argic_clkgen.spice | the leaf blocks, hand-written SPICE on sky130_fd_pr nfet_01v8 / pfet_01v8, each device's size explained beside it |
+| cells/argic_integ.spice, cells/argic_top.spice | the levels above (leaves only) |
+| rtl/argic_dec.sv | the decimator (synthesisable SystemVerilog) |
+| argic/ | product Python: THD extraction (thd), production trim search over a device interface (trim), ngspice session and trim device (ngspice) |
+| benches/ | ngspice decks and command benches; benches/macro_bench.py is the shared macro deck |
+| signoff/argic.toml, signoff/argic.limits.toml, signoff/pending | the sign-off configuration, the locked limits (an unchanged copy), the open items |
+| tests/ | pytest tests of argic/; tests/cases/ the small decks they use |
+| docs/design-notes.md, doc/design_review.rst | design failures (cause and fix); the second review's cases |
+
+## Port changes against the architecture
+
+- argic_bias: `IREF VBP VBPC VBNC VDD VSS`. VBN is the IREF pin itself (the gate of the cascoded IREF
+  diode), so the macro's VBN net is IREF.
+- argic_steer: `IIN NP NN P1 P1B P2 P2B VDD VSS`: no RSTN; reset reaches it as P1 = P2 = 0 (the clock
+  generator holds both low in reset), which sends the input to both nodes.
+- argic_trimdac: `T0..T5 FBEN OUT VBN VBNC VDD VSS`: no VBP, VBPC (the bit sources have their own diode);
+  VBNC added for its cascoded sinks. Its half-LSB cell is a sink while FBEN is low (second review, case 1).
+- argic_cmp's RSTN and argic_fbdac's RSTN are fed RSTI, the clock generator's reset released in a gap.
+
+## Sign-off
+
+`signoff` is a tool this project needs: CI runs `signoff run signoff/argic.toml`, whole, and prints
+signoff/pending. Only a last line of **SIGNOFF PASS** is signed off; SIGNOFF OPEN means that everything that
+failed stands in signoff/pending, which holds every unmet figure and every part not built yet.
+
+- `make test`: what .ci/run calls (after installing numpy and pytest): the Python tests, `signoff lock`,
+  then the whole sign-off, which must end PASS or OPEN.
+- `make run`: the macro at typical: the production trim on the transistor-level macro at 27 C, 1.8 V, then
+  256 clocks from reset at +0.125 uA and at -0.125 uA; prints trim_code, ratio_pos, ratio_neg,
+  ratio_err_pct and cm_peak_ua.
+- `make blocks`, `make offset` (the offset bench, ~13 CPU-hours, outside CI), `make pytest`.
+
+## Design review: findings R1 to R10 and what shows each handled
+
+The findings of ../shared/design-review.md (the review of the plan) and the test or run of this project that
+shows each one handled; where that test is not built or not met, its row in signoff/pending.
+
+| # | finding | test or run here | state |
+|---|---|---|---|
+| R1 | common-mode feedforward sign | loop bench prints cm_peak_ua in every run (row loop_cm_peak, <= 0.1 uA); cm_tb: +0.3 uA forced start, cm_after8_ua (row cm_decay) | see results |
+| R2 | comparator kickback | cmp_tb (decisions to 0.1 mV, kick_uv); the offset bench prints the closed- and open-loop nulls at tt (null_diff_na) | offset bench outside CI (pending) |
+| R3 | reset did not give s = 0 | the loop bench's trim on the macro: trim_code 32 at tt (no mismatch, zero offset by construction); clk_reset, cmp_reset rows | see results |
+| R4 | sign search truncates | trim_tb: DNL at every carry (trim_dnl), half-LSB sink (trim_half_lsb_*); tests/test_trim.py: nulls between 31 and 32 in both orders, codes 0 and 63 | met (see results) |
+| R5 | offset bench used the trim's instrument | benches/offset.py: closed loop at zero input, 512 clocks at code 32 and 1024 at the found code; FBEN low parks the DAC (argic_fbdac) | offset bench outside CI (pending); the 64 nA comparator-offset test copy not built (pending) |
+| R6 | NMOS switches off at ss_cold | CMOS transmission gates throughout; sw_tb (row sw_ron) | missed at ss_cold (pending) |
+| R7 | offset before trim too loose | offset bench, offset_before_pct over 10 samples a corner | outside CI (pending) |
+| R8 | retention | ret_tb: rho over 64 clocks (row ret_rho) | see results |
+| R9 | decimator reset needs a clock | rtl/argic_dec.sv: asynchronous assert, two-flop release | reset test not built (pending) |
+| R10 | failed runs pass silently | argic/ngspice.py (tran clears old vectors, must reach its stop time), argic/trim.py (end checks); tests/test_ngspice.py, tests/test_trim.py with failing, stalled and garbled devices | met (pytest) |
+
