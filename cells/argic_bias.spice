@@ -31,4 +31,11 @@ XMPC VBPC VBPC VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=10 ad=0.145 as=0.145 pd=1
 * at 0.12 V, in triode, and the held cells lost ~1% of their signal a transfer)
 XMP3 VBNC VBP VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMNCD VBNC VBNC VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* -- decoupling: MOS capacitors (~0.8 pF each, W=10 L=10) hold the bias nets against the clock edges that
+* couple in through the gates they feed (DAC, common-mode sinks, trim DAC, J sources). Without them the
+* macro's transient at ss_cold failed at a clock edge with "timestep too small" at this cell's IREF diode.
+XCDN VSS IREF VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XCDNC VSS VBNC VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XCDP VDD VBP VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XCDPC VDD VBPC VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
 .ends argic_bias
