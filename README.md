@@ -74,6 +74,47 @@ failed stands in signoff/pending, which holds every unmet figure and every part 
   ratio_err_pct and cm_peak_ua.
 - `make blocks`, `make offset` (the offset bench, ~13 CPU-hours, outside CI), `make pytest`.
 
+## Results
+
+Every figure below comes from one run, `signoff run signoff/argic.toml` in this tree on 2026-12-23 (the
+whole configuration, 14 minutes on 8 cores), and its source is the **schematic** (hand-written netlists with
+junction areas and estimated wire loads; nothing is drawn or extracted yet). Corners: tt (1.8 V, 27 C),
+ss_cold (ss, 1.62 V, -40 C), ff_hot (ff, 1.98 V, 85 C). The offset figures come from a separate run, named
+in their row.
+
+| row | limit | tt | ss_cold | ff_hot | state |
+|---|---|---|---|---|---|
+| ratio_tt: count ratio error after trim, +-0.125 uA, 256 clocks | <= 1.5 % FS (tt) | 1.5625 (ratio 0.5000 / -0.4844, trim code 32) | | | missed by one count (pending) |
+| ratio_corners: the same, every corner | <= 3 % FS, extracted | 1.5625 | 1.5625 (0.5156 / -0.5000, code 32) | 0.0000 (0.5000 / -0.5000, code 32) | met on the schematic; extraction pending |
+| idd_tt: supply current while converting | <= 12 uA | 7.05 | | | met |
+| thd_cell: memory-cell THD, 0.25 uA at 1.024 kHz on 1 uA | <= -50 dBc, extracted | -80.9 | -71.8 | -57.1 | met on the schematic; extraction pending |
+| thd_cell_stretch | <= -60 dBc | | | -57.1 | missed (stretch) |
+| offset_after_trim (10 samples a corner) | <= 2 % FS | 0.20 to 9.57 (6 samples; `make offset`-style run of build/offset.toml at tt, stopped after 6) | not run | not run | missed; bench outside CI (pending) |
+| model_ratio, dec_* | | | | | not built (pending) |
+
+The project's own rows, same run:
+
+| row | figure | tt | ss_cold | ff_hot | limit |
+|---|---|---|---|---|---|
+| loop_cm_peak (R1) | common-mode peak, uA | 0.039 | 0.038 | 0.049 | <= 0.1 |
+| cm_decay (R1) | cm 8 clocks after a +0.3 uA start, uA | 0.047 | 0.059 | 0.038 | <= 0.1 |
+| loop_cmp_wrong | decisions against the state's sign | 0 | 0 | 0 | 0 |
+| ret_rho (R8) | retention a clock | 0.99933 | 0.99933 | 0.99914 | >= 0.9975 |
+| sw_ron (R6) | switch on-resistance over 0.5-1.05 V, kOhm | | 1060.6 | 3.70 | <= 50 (missed at ss_cold, pending) |
+| clk gaps | P1-P2 / P2-P1 gap, ns | 16.2 / 16.2 | 25.7 / 25.6 | 12.4 / 12.4 | 5 to 50 |
+| clk_adv1, clk_adv2 | P1A, P2A ahead of P1, P2, ns | 11.4 | 14.3 | 10.2 | >= 3 |
+| cmp_decisions (R2) | wrong decisions, +-100 mV to +-0.1 mV | 0 | 0 | 0 | 0 |
+| trim_dnl (R4) | largest DNL over the 63 steps, LSB | 0.002 | 0.17 | 0.13 | <= 0.5 |
+| trim_half_lsb (R4, second review case 1) | half-LSB sink while FBEN low, LSB | 0.54 | 0.52 | 0.55 | 0.25 to 0.75 |
+| vr_offset / vr_gain / vr_hd2 | measured over the reference's expression (eqs. 3.20, 3.22, 3.15) | 1.013 / 1.101 / 1.54 | 1.015 / 1.143 / 1.43 | 1.011 / 1.097 / 1.66 | 0.9-1.1 / 0.9-1.25 / 1.0-2.0 |
+
+The vr bench reproduces the three error expressions of "Distortion Analysis of Switched Current Circuits"
+(sections 3.1 to 3.3) with a 10 mV threshold shift set on M2 (delvto): the offset within 1.5 %; the gain error
+10 to 15 % and HD2 1.4 to 1.7 times above the square-law expressions, because the memory device runs in
+moderate inversion at Vgst ~0.2 V (docs/design-notes.md).
+
+The trim DAC step is 2.24 nA at tt (1.81 ss_cold, 2.62 ff_hot), so its range is about +-70 nA.
+
 ## Design review: findings R1 to R10 and what shows each handled
 
 The findings of ../shared/design-review.md (the review of the plan) and the test or run of this project that
@@ -81,14 +122,14 @@ shows each one handled; where that test is not built or not met, its row in sign
 
 | # | finding | test or run here | state |
 |---|---|---|---|
-| R1 | common-mode feedforward sign | loop bench prints cm_peak_ua in every run (row loop_cm_peak, <= 0.1 uA); cm_tb: +0.3 uA forced start, cm_after8_ua (row cm_decay) | see results |
-| R2 | comparator kickback | cmp_tb (decisions to 0.1 mV, kick_uv); the offset bench prints the closed- and open-loop nulls at tt (null_diff_na) | offset bench outside CI (pending) |
-| R3 | reset did not give s = 0 | the loop bench's trim on the macro: trim_code 32 at tt (no mismatch, zero offset by construction); clk_reset, cmp_reset rows | see results |
+| R1 | common-mode feedforward sign | loop bench prints cm_peak_ua in every run (row loop_cm_peak, <= 0.1 uA); cm_tb: +0.3 uA forced start, cm_after8_ua (row cm_decay) | met |
+| R2 | comparator kickback | cmp_tb (decisions to 0.1 mV, kick_uv); the offset bench prints the closed- and open-loop nulls at tt (null_diff_na) | the nulls differ by -8.8 to +23 nA under mismatch (6 samples): open (pending) |
+| R3 | reset did not give s = 0 | the loop bench's trim on the macro finds code 32 at every corner (no mismatch: zero offset by construction); clk_reset, cmp_reset rows | met |
 | R4 | sign search truncates | trim_tb: DNL at every carry (trim_dnl), half-LSB sink (trim_half_lsb_*); tests/test_trim.py: nulls between 31 and 32 in both orders, codes 0 and 63 | met (see results) |
 | R5 | offset bench used the trim's instrument | benches/offset.py: closed loop at zero input, 512 clocks at code 32 and 1024 at the found code; FBEN low parks the DAC (argic_fbdac) | offset bench outside CI (pending); the 64 nA comparator-offset test copy not built (pending) |
 | R6 | NMOS switches off at ss_cold | CMOS transmission gates throughout; sw_tb (row sw_ron) | missed at ss_cold (pending) |
 | R7 | offset before trim too loose | offset bench, offset_before_pct over 10 samples a corner | outside CI (pending) |
-| R8 | retention | ret_tb: rho over 64 clocks (row ret_rho) | see results |
+| R8 | retention | ret_tb: rho over 64 clocks (row ret_rho) | met |
 | R9 | decimator reset needs a clock | rtl/argic_dec.sv: asynchronous assert, two-flop release | reset test not built (pending) |
 | R10 | failed runs pass silently | argic/ngspice.py (tran clears old vectors, must reach its stop time), argic/trim.py (end checks); tests/test_ngspice.py, tests/test_trim.py with failing, stalled and garbled devices | met (pytest) |
 
