@@ -15,7 +15,8 @@
 * Sizes:
 *   unit finger PMOS W=1 L=8 (2 nA, weak inversion); one finger geometry throughout, so the binned
 *   models see one width (a single W=8 device and four W=2 fingers differ by 2.7x in this kit)
-*   reference and constant sinks NMOS W=0.5 L=6 on VBN (~1/4 of a W=2 L=8 unit at 0.25 uA), cascoded
+*   reference and constant sinks NMOS W=0.5 L=6 on VBN (W/L 1/3 of a W=2 L=8 unit at 0.25 uA, less the narrow
+*   width: I_R = 32 LSB = 72 nA at tt in trim_tb, so I_LSB = 2.24 nA there, 1.81 ss_cold, 2.62 ff_hot), cascoded
 *   W=0.42 L=1 on VBNC
 *   steering: CMOS transmission gates W=0.42 L=0.3 (longer than minimum: less off-state leakage into OUT
 *   at ff_hot); dumps: one NMOS to VSS (a rail needs one device); no dummies (static code)
