@@ -15,8 +15,10 @@
 *   gate capacitor NMOS W=16 L=15 (240 um^2, ~2 pF in inversion): R8 charge step <= 0.25 mV, tau = C/gm ~0.2 us
 *   J PMOS W=8 L=4 as 4 fingers of W=2 (1 uA; each finger the bias diode W=2 L=4 at 0.25 uA: the kit's
 *   binned models jump between W=2 and W=8 single fingers, 0.39 uA against 1.06 uA); cascode W=8 L=1 on VBPC
-*   gate switch NMOS and PMOS W=1 L=0.15 (the PMOS has |Vt| ~1 V at ss_cold, see the switch bench);
-*   dummies W=0.5 L=0.15, gates on the complementary phase, drain and source on the memory gate
+*   gate switch NMOS and PMOS W=2 L=0.15, each body on the summing node (NMOS in an isolated p-well in
+*   deep n-well, PMOS in an n-well of its own): no body effect, so at ss_cold (PMOS |Vt| ~1 V) the gap
+*   between the two halves closes to <= 35 kOhm over 0.5 to 1.05 V (grounded bodies, W=4/16: 147 kOhm)
+*   dummies W=1 L=0.15, gates on the complementary phase, drain and source on the memory gate, same bodies
 *   CM tap NMOS W=0.5 L=16 (W/L 1/32 = 1/8 of the memory NMOS), cascoded W=0.5 L=1 on VBNC, diode and mirror PMOS W=2 L=4 at 0.25 uA
 *   with cascodes W=2 L=1 (the J cascode's current density); sinks: two tap devices each (W=0.5 L=16,
 *   cascoded W=0.5 L=1) on VCMR, the gate of a replica cell (a J copy into a memory-geometry NMOS diode,
@@ -40,13 +42,13 @@ XMMAP xap gap VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps
 * gate capacitor ~2 pF
 XCGAP VSS gap VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=15 ad=4.64 as=4.64 pd=32.58 ps=32.58
 * gate switch, NMOS half
-XSNAP NAP P1A gap VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSNAP NAP P1A gap NAP sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * gate switch, PMOS half
-XSPAP NAP P1AB gap VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSPAP NAP P1AB gap NAP sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * dummy: takes the NMOS half's gate-side charge
-XDNAP gap P1AB gap VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XDNAP gap P1AB gap NAP sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * dummy: takes the PMOS half's gate-side charge
-XDPAP gap P1A gap VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XDPAP gap P1A gap NAP sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * wire load estimate, summing-node net
 CWAPN NAP VSS 15f
 * wire load estimate, memory gate net
@@ -63,13 +65,13 @@ XMMBP xbp gbp VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps
 * gate capacitor ~2 pF
 XCGBP VSS gbp VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=15 ad=4.64 as=4.64 pd=32.58 ps=32.58
 * gate switch, NMOS half
-XSNBP NBP P2A gbp VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSNBP NBP P2A gbp NBP sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * gate switch, PMOS half
-XSPBP NBP P2AB gbp VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSPBP NBP P2AB gbp NBP sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * dummy: takes the NMOS half's gate-side charge
-XDNBP gbp P2AB gbp VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XDNBP gbp P2AB gbp NBP sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * dummy: takes the PMOS half's gate-side charge
-XDPBP gbp P2A gbp VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XDPBP gbp P2A gbp NBP sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * wire load estimate, summing-node net
 CWBPN NBP VSS 15f
 * wire load estimate, memory gate net
@@ -86,13 +88,13 @@ XMMAN xan gan VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps
 * gate capacitor ~2 pF
 XCGAN VSS gan VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=15 ad=4.64 as=4.64 pd=32.58 ps=32.58
 * gate switch, NMOS half
-XSNAN NAN P1A gan VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSNAN NAN P1A gan NAN sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * gate switch, PMOS half
-XSPAN NAN P1AB gan VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSPAN NAN P1AB gan NAN sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * dummy: takes the NMOS half's gate-side charge
-XDNAN gan P1AB gan VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XDNAN gan P1AB gan NAN sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * dummy: takes the PMOS half's gate-side charge
-XDPAN gan P1A gan VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XDPAN gan P1A gan NAN sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * wire load estimate, summing-node net
 CWANN NAN VSS 15f
 * wire load estimate, memory gate net
@@ -109,13 +111,13 @@ XMMBN xbn gbn VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps
 * gate capacitor ~2 pF
 XCGBN VSS gbn VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=15 ad=4.64 as=4.64 pd=32.58 ps=32.58
 * gate switch, NMOS half
-XSNBN NBN P2A gbn VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSNBN NBN P2A gbn NBN sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * gate switch, PMOS half
-XSPBN NBN P2AB gbn VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSPBN NBN P2AB gbn NBN sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * dummy: takes the NMOS half's gate-side charge
-XDNBN gbn P2AB gbn VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XDNBN gbn P2AB gbn NBN sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * dummy: takes the PMOS half's gate-side charge
-XDPBN gbn P2A gbn VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XDPBN gbn P2A gbn NBN sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * wire load estimate, summing-node net
 CWBNN NBN VSS 15f
 * wire load estimate, memory gate net
