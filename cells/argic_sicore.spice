@@ -10,16 +10,18 @@
 * out again, so each B cell takes +cm/4 that it gives back on P1: cm keeps 0.75 of itself a clock.
 * On P1 and in the gaps the mirror outputs are dumped to VSS and the sinks to VDD.
 * Sizes:
-*   memory NMOS W=2 L=8: Vgst ~0.2 V at 1 uA (gm ~10 uS), node 0.68 to 0.76 V over the corners
+*   memory NMOS two units W=2 L=16 in parallel (W/L of one W=2 L=8, within 3%; two W=1 units would
+*   fall in another model bin, 15% weaker): Vgst ~0.2 V at 1 uA (gm ~10 uS), node 0.68 to 0.76 V
+*   units of the memory NMOS, gate capacitor and J are placed in common centroid in the layout
 *   memory cascode NMOS W=8 L=1 on VBNC: wide, so the memory drain sits ~0.35 V, above Vdsat (0.17 to 0.2 V), gm.ro of the pair >> 1600
-*   gate capacitor NMOS W=16 L=15 (240 um^2, ~2 pF in inversion): R8 charge step <= 0.25 mV, tau = C/gm ~0.2 us
-*   J PMOS W=8 L=4 as 4 fingers of W=2 (1 uA; each finger the bias diode W=2 L=4 at 0.25 uA: the kit's
+*   gate capacitor NMOS two units W=8 L=15 (240 um^2, ~2 pF in inversion): R8 step <= 0.25 mV, tau ~0.2 us
+*   J PMOS two units W=4 L=4 nf=2, fingers of W=2 (1 uA; each finger the bias diode W=2 L=4 at 0.25 uA: the kit's
 *   binned models jump between W=2 and W=8 single fingers, 0.39 uA against 1.06 uA); cascode W=8 L=1 on VBPC
 *   gate switch NMOS and PMOS W=2 L=0.15, each body on the summing node (NMOS in an isolated p-well in
 *   deep n-well, PMOS in an n-well of its own): no body effect, so at ss_cold (PMOS |Vt| ~1 V) the gap
 *   between the two halves closes to <= 35 kOhm over 0.5 to 1.05 V (grounded bodies, W=4/16: 147 kOhm)
 *   dummies W=1 L=0.15, gates on the complementary phase, drain and source on the memory gate, same bodies
-*   CM tap NMOS W=0.5 L=16 (W/L 1/32 = 1/8 of the memory NMOS), cascoded W=0.5 L=1 on VBNC, diode and mirror PMOS W=2 L=4 at 0.25 uA
+*   CM tap NMOS W=0.5 L=16 (W/L 1/32 = 1/8 of the memory NMOS's 1/4), cascoded W=0.5 L=1 on VBNC, diode and mirror PMOS W=2 L=4 at 0.25 uA
 *   with cascodes W=2 L=1 (the J cascode's current density); sinks: two tap devices each (W=0.5 L=16,
 *   cascoded W=0.5 L=1) on VCMR, the gate of a replica cell (a J copy into a memory-geometry NMOS diode,
 *   1 uA): the sinks equal the taps at zero common mode whatever the tap ratio (0.116 not 0.125 at tt)
@@ -31,16 +33,19 @@
 .subckt argic_sicore NAP NBP NAN NBN P1A P1AB P2A P2AB P2 P2B VBP VBPC VBN VBNC VDD VSS
 
 * ---- cell A+ (tracks on P1A)
-* J source, 1 uA
-XMJAP jap VBP VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=4 nf=4 ad=0.87 as=1.16 pd=6.32 ps=8.32
+* J source, two units, 1 uA
+XMJAP1 jap VBP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+XMJAP2 jap VBP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 * J cascode
 XMJCAP NAP VBPC jap VDD sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * memory cascode
 XMCAP NAP VBNC xap VSS sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* memory device, Vgst ~0.2 V
-XMMAP xap gap VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* gate capacitor ~2 pF
-XCGAP VSS gap VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=15 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* memory device, two units, Vgst ~0.2 V
+XMMAP1 xap gap VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMMAP2 xap gap VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* gate capacitor, two units, ~2 pF
+XCGAP1 VSS gap VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XCGAP2 VSS gap VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * gate switch, NMOS half
 XSNAP NAP P1A gap NAP sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * gate switch, PMOS half
@@ -54,16 +59,19 @@ CWAPN NAP VSS 15f
 * wire load estimate, memory gate net
 CWAPG gap VSS 5f
 * ---- cell B+ (tracks on P2A)
-* J source, 1 uA
-XMJBP jbp VBP VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=4 nf=4 ad=0.87 as=1.16 pd=6.32 ps=8.32
+* J source, two units, 1 uA
+XMJBP1 jbp VBP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+XMJBP2 jbp VBP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 * J cascode
 XMJCBP NBP VBPC jbp VDD sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * memory cascode
 XMCBP NBP VBNC xbp VSS sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* memory device, Vgst ~0.2 V
-XMMBP xbp gbp VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* gate capacitor ~2 pF
-XCGBP VSS gbp VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=15 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* memory device, two units, Vgst ~0.2 V
+XMMBP1 xbp gbp VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMMBP2 xbp gbp VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* gate capacitor, two units, ~2 pF
+XCGBP1 VSS gbp VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XCGBP2 VSS gbp VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * gate switch, NMOS half
 XSNBP NBP P2A gbp NBP sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * gate switch, PMOS half
@@ -77,16 +85,19 @@ CWBPN NBP VSS 15f
 * wire load estimate, memory gate net
 CWBPG gbp VSS 5f
 * ---- cell A- (tracks on P1A)
-* J source, 1 uA
-XMJAN jan VBP VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=4 nf=4 ad=0.87 as=1.16 pd=6.32 ps=8.32
+* J source, two units, 1 uA
+XMJAN1 jan VBP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+XMJAN2 jan VBP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 * J cascode
 XMJCAN NAN VBPC jan VDD sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * memory cascode
 XMCAN NAN VBNC xan VSS sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* memory device, Vgst ~0.2 V
-XMMAN xan gan VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* gate capacitor ~2 pF
-XCGAN VSS gan VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=15 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* memory device, two units, Vgst ~0.2 V
+XMMAN1 xan gan VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMMAN2 xan gan VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* gate capacitor, two units, ~2 pF
+XCGAN1 VSS gan VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XCGAN2 VSS gan VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * gate switch, NMOS half
 XSNAN NAN P1A gan NAN sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * gate switch, PMOS half
@@ -100,16 +111,19 @@ CWANN NAN VSS 15f
 * wire load estimate, memory gate net
 CWANG gan VSS 5f
 * ---- cell B- (tracks on P2A)
-* J source, 1 uA
-XMJBN jbn VBP VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=4 nf=4 ad=0.87 as=1.16 pd=6.32 ps=8.32
+* J source, two units, 1 uA
+XMJBN1 jbn VBP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+XMJBN2 jbn VBP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 * J cascode
 XMJCBN NBN VBPC jbn VDD sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * memory cascode
 XMCBN NBN VBNC xbn VSS sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* memory device, Vgst ~0.2 V
-XMMBN xbn gbn VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* gate capacitor ~2 pF
-XCGBN VSS gbn VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=15 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* memory device, two units, Vgst ~0.2 V
+XMMBN1 xbn gbn VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMMBN2 xbn gbn VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* gate capacitor, two units, ~2 pF
+XCGBN1 VSS gbn VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XCGBN2 VSS gbn VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * gate switch, NMOS half
 XSNBN NBN P2A gbn NBN sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * gate switch, PMOS half
@@ -136,10 +150,12 @@ XCMD cmds cmd VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps
 XCMDC cmd VBPC cmds VDD sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * replica cell at zero signal: a J copy (same fingers and cascode) into a cascoded memory-geometry diode;
 * its gate VCMR is what an A gate holds at zero signal, so taps on it give the sinks' exact current
-XRJ rj VBP VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=4 nf=4 ad=0.87 as=1.16 pd=6.32 ps=8.32
+XRJ1 rj VBP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+XRJ2 rj VBP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 XRJC VCMR VBPC rj VDD sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XRMC VCMR VBNC rx VSS sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XRM rx VCMR VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XRM1 rx VCMR VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XRM2 rx VCMR VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * mirror output and sink for NBP
 * mirror output (J + cm)/4
 XCMOP cmops cmd VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
