@@ -4,11 +4,14 @@
 #               SIGNOFF PASS or SIGNOFF OPEN (everything failing is on signoff/pending)
 # make blocks   each block's own bench at typical
 # make pytest   the Python product code's tests only
+# make layout   the memory core's layout (build/layout/argic_sicore.gds) from its Magic script
 # make offset   the offset bench, 10 mismatch samples at each corner (~13 CPU-hours; not in CI)
 PYTHON ?= python3
 CONFIG := signoff/argic.toml
 
-.PHONY: run test pytest signoff blocks lock linearity offset
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+.PHONY: run test pytest signoff blocks lock linearity offset layout layout-png
 
 run:
 	signoff sim $(CONFIG) loop --corner tt
@@ -26,7 +29,17 @@ signoff:
 	signoff run $(CONFIG) 2>&1 | tee build/signoff-run.log
 	@tail -n 1 build/signoff-run.log | grep -Eq '^SIGNOFF (PASS|OPEN)' || { echo "sign-off did not end PASS or OPEN"; exit 1; }
 
-test: pytest lock
+layout:
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/argic_sicore.tcl > build/layout/magic.log 2>&1 \
+		|| { tail -n 20 build/layout/magic.log; exit 1; }
+	@grep "argic_sicore size" build/layout/magic.log
+	@test -s build/layout/argic_sicore.gds
+
+layout-png: layout
+	$(PYTHON_EXE) layout/plot_layout.py build/layout/argic_sicore.gds doc/argic_sicore_layout.png
+
+test: pytest lock layout
 	@mkdir -p build
 	$(MAKE) --no-print-directory signoff
 

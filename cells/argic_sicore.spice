@@ -28,7 +28,6 @@
 *   CM output switches W=1 L=0.15 (TG into the node; a single NMOS to VSS / PMOS to VDD when parked); the
 *   PMOS that face a VDD-level net when off (sink switch halves, park devices) L=1: at L=0.15 each leaked
 *   ~14 nA into a B node at ff_hot, varying with the node voltage, and retention fell to 0.9933 (ret_tb)
-* Wire loads: 15 fF estimated on each summing-node net and 5 fF on each memory gate (schematic only).
 * Junction areas: ad=as=0.29*W, pd=ps=2*(W+0.29).
 .subckt argic_sicore NAP NBP NAN NBN P1A P1AB P2A P2AB P2 P2B VBP VBPC VBN VBNC VDD VSS
 
@@ -54,10 +53,6 @@ XSPAP NAP P1AB gap NAP sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.5
 XDNAP gap P1AB gap NAP sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * dummy: takes the PMOS half's gate-side charge
 XDPAP gap P1A gap NAP sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* wire load estimate, summing-node net
-CWAPN NAP VSS 15f
-* wire load estimate, memory gate net
-CWAPG gap VSS 5f
 * ---- cell B+ (tracks on P2A)
 * J source, two units, 1 uA
 XMJBP1 jbp VBP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
@@ -80,10 +75,6 @@ XSPBP NBP P2AB gbp NBP sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.5
 XDNBP gbp P2AB gbp NBP sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * dummy: takes the PMOS half's gate-side charge
 XDPBP gbp P2A gbp NBP sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* wire load estimate, summing-node net
-CWBPN NBP VSS 15f
-* wire load estimate, memory gate net
-CWBPG gbp VSS 5f
 * ---- cell A- (tracks on P1A)
 * J source, two units, 1 uA
 XMJAN1 jan VBP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
@@ -106,10 +97,6 @@ XSPAN NAN P1AB gan NAN sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.5
 XDNAN gan P1AB gan NAN sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * dummy: takes the PMOS half's gate-side charge
 XDPAN gan P1A gan NAN sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* wire load estimate, summing-node net
-CWANN NAN VSS 15f
-* wire load estimate, memory gate net
-CWANG gan VSS 5f
 * ---- cell B- (tracks on P2A)
 * J source, two units, 1 uA
 XMJBN1 jbn VBP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
@@ -132,10 +119,6 @@ XSPBN NBN P2AB gbn NBN sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.5
 XDNBN gbn P2AB gbn NBN sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * dummy: takes the PMOS half's gate-side charge
 XDPBN gbn P2A gbn NBN sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* wire load estimate, summing-node net
-CWBNN NBN VSS 15f
-* wire load estimate, memory gate net
-CWBNG gbn VSS 5f
 * ---- common-mode feedforward (R1)
 * tap of 1/8 on the A+ gate
 XTAPP cmt gap VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=16 ad=0.145 as=0.145 pd=1.58 ps=1.58
