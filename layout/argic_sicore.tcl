@@ -264,6 +264,27 @@ proc place_row {rowdef x0 y record} {
     return [list [expr {$x - [u $dev_gap] - $x0}] $ytop]
 }
 
+# Track order in a channel: gate-only nets, shared, strip-only; a grounded shield ("|") is laid on
+# each side of a memory gate or summing node, whose neighbours otherwise couple tens of fF into it.
+set sensitive {gap gbp gan gbn NAP NBP NAN NBN}
+proc channel_slots {ln un} {
+    global sensitive
+    set order {}
+    foreach n $ln { if {$n ni $un} { lappend order $n } }
+    foreach n $ln { if {$n in $un} { lappend order $n } }
+    foreach n $un { if {$n ni $ln} { lappend order $n } }
+    set slots {}
+    foreach n $order {
+        if {$n in $sensitive} {
+            if {[lindex $slots end] ne "|"} { lappend slots | }
+            lappend slots $n |
+        } else {
+            lappend slots $n
+        }
+    }
+    return $slots
+}
+
 # ---- measure ----
 set nrows [llength $rows]
 set row_width {}
@@ -281,7 +302,7 @@ set below {}
 for {set r 0} {$r < $nrows} {incr r} {
     set rowdef [lindex $rows $r]
     lassign [channel_nets $rowdef] gates sds
-    set ntracks [llength [lsort -unique [concat $below $sds]]]
+    set ntracks [llength [channel_slots [lsort -unique $below] $sds]]
     set h [expr {2 * $chan_pad + $ntracks * $pitch}]
     if {[info exists chan_min($r)] && $chan_min($r) > $h} { set h $chan_min($r) }
     set y [expr {$y + [u $h]}]
@@ -371,6 +392,7 @@ foreach t $ties {
 set half_stub [expr {[u $stub] / 2}]
 set half_wire [expr {[u $wire] / 2}]
 set track_y {}
+set shields {}
 proc via {x y} {
     global half_stub
     rect via1 [expr {$x - $half_stub}] [expr {$y - $half_stub}] [expr {$x + $half_stub}] [expr {$y + $half_stub}]
@@ -386,14 +408,17 @@ for {set c 0} {$c <= $nrows} {incr c} {
     foreach t $upper { lappend un [lindex $t 0] }
     set ln [lsort -unique $ln]
     set un [lsort -unique $un]
-    set order {}
-    foreach n $ln { if {$n ni $un} { lappend order $n } }
-    foreach n $ln { if {$n in $un} { lappend order $n } }
-    foreach n $un { if {$n ni $ln} { lappend order $n } }
+    set xright 0
+    foreach t [concat $lower $upper] { set xright [expr {max($xright, [lindex $t 1])}] }
 
-    set k 0
-    foreach n $order {
+    set k -1
+    foreach n [channel_slots $ln $un] {
+        incr k
         set ty [expr {$ybase + [u $chan_pad] + $k * [u $pitch] + [u $pitch] / 2}]
+        if {$n eq "|"} {
+            lappend shields [list $ty $xright]
+            continue
+        }
         set xs {}
         foreach t $lower {
             lassign $t net x yt
@@ -410,7 +435,6 @@ for {set c 0} {$c <= $nrows} {incr c} {
             lappend xs $x
         }
         dict lappend track_y $n [list $ty [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]]
-        incr k
     }
 }
 
@@ -420,8 +444,16 @@ set ports {NAP NBP NAN NBN P1A P1AB P2A P2AB P2 P2B VBP VBPC VBN VBNC VDD VSS}
 set probes {gap gbp gan gbn VCMR}
 set tx [expr {$rx0 - [u 1.2]}]
 set label_at {}
+set shield_cols {}
+set last_shield 0
 foreach n [lsort [dict keys $track_y]] {
     set tracks [dict get $track_y $n]
+    set guard [expr {$n in $sensitive && [llength $tracks] > 1}]
+    if {$guard && !$last_shield} {
+        lappend shield_cols [list $tx [lindex $tracks 0 0] [lindex $tracks end 0]]
+        set tx [expr {$tx - [u $trunk_gap]}]
+    }
+    set last_shield 0
     if {$n eq "VSS"} {
         set x $rx0
     } elseif {$n eq "VDD"} {
@@ -431,6 +463,11 @@ foreach n [lsort [dict keys $track_y]] {
         set tx [expr {$tx - [u $trunk_gap]}]
     } else {
         set x ""
+    }
+    if {$guard} {
+        lappend shield_cols [list $tx [lindex $tracks 0 0] [lindex $tracks end 0]]
+        set tx [expr {$tx - [u $trunk_gap]}]
+        set last_shield 1
     }
     set ymin 1e12
     set ymax -1e12
@@ -455,6 +492,30 @@ foreach n [lsort [dict keys $track_y]] {
     } else {
         lassign [lindex $tracks 0] ty xa xb
         dict set label_at $n [list metal2 [expr {($xa + $xb) / 2}] $ty]
+    }
+}
+
+# ---- shields ----
+# Grounded metal2 tracks and metal1 columns, tied to the VSS trunk and to each other.
+set xfar [expr {$tx + [u $trunk_gap] - [u 0.6]}]
+set symin $nbot
+set symax $ntop
+foreach sh $shields {
+    lassign $sh ty xb
+    rect metal2 $xfar [expr {$ty - $half_wire}] [expr {$xb + [u 0.6]}] [expr {$ty + $half_wire}]
+    via $rx0 $ty
+    set symin [expr {min($symin, $ty)}]
+    set symax [expr {max($symax, $ty)}]
+}
+rect metal1 [expr {$rx0 - $half_stub}] [expr {$symin - $half_stub - 20}] [expr {$rx0 + $half_stub}] [expr {$symax + $half_stub + 20}]
+foreach col $shield_cols {
+    lassign $col x ya yb
+    set ya [expr {$ya - [u 1.0]}]
+    set yb [expr {$yb + [u 1.0]}]
+    rect metal1 [expr {$x - $half_stub}] $ya [expr {$x + $half_stub}] $yb
+    foreach sh $shields {
+        set ty [lindex $sh 0]
+        if {$ty > $ya + $half_stub && $ty < $yb - $half_stub} { via $x $ty }
     }
 }
 
