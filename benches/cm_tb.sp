@@ -10,12 +10,12 @@ ARGIC cm_tb: decay of the common mode in the integrator (R1)
 * (2.5 T to 3 T); its edges fall where P1 is low. Each source has 10 GOhm across it and no capacitor (a
 * capacitor would sit on a summing node).
 * Read-out at the end of each phase 1 (A cells tracking), clocks 0 to 16 after the release: bench-only
-* copies of the memory NMOS (W=2 L=8, drains held at 0.3 V by VRAP, VRAN, VRR, the ammeters) on the A+ and
+* copies of the memory NMOS (2 x W=2 L=16, drains held at 0.3 V by VRAP, VRAN, VRR, the ammeters) on the A+ and
 * A- gates and on the core's replica gate VCMR (the A gate voltage at zero signal), through behavioural
 * sources that do not load them: cm = (I(A+ copy) + I(A- copy))/2 - I(replica copy).
 * cm_ratio: fit of cm[n+1] = r cm[n] + c over the 16 transitions; cm_floor_ua = c / (1 - r), where cm
 * settles (a common-mode charge step).
-* Sources as in the macro benches: IREF 1 uA with 1 GOhm and 50 fF; CLK 32.768 kHz, 5 ns edges, through
+* Sources as in the macro benches: IREF 1 uA from a PMOS mirror on the bench supply; CLK 32.768 kHz, 5 ns edges, through
 * 1 kOhm; RSTN released at 1.5 T + 2 us (the clock generator releases it at the CLK fall at 2 T). IIN is
 * 0 A with 10 GOhm and 100 fF. Loads: NP, NN 30 fF each (wire, comparator sampling gates, parked DAC
 * switches in the macro).
@@ -23,8 +23,10 @@ ARGIC cm_tb: decay of the common mode in the integrator (R1)
 .param tclk=30.517578125u icm=0.3u
 VDD vdd 0 {vdd}
 VBENCH vb 0 {vdd}
-IREF vb iref 1u
-RIREF vb iref 1G
+* reference: 1.0 uA from a PMOS mirror on the bench supply (compliance up to VBENCH)
+IREFS irs 0 1u
+XIRD irs irs vb vb sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XIRO iref irs vb vb sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 CIREF iref 0 50f
 VCLK clks 0 pulse(0 {vdd} {tclk/2} 5n 5n {tclk/2-5n} {tclk})
 RCLK clks clk 1k
@@ -47,13 +49,16 @@ BCN 0 nn I={icm} * v(p1) / {vdd} * ((time > 2.4 * {tclk}) && (time < 3.1 * {tclk
 RCN nn 0 10G
 * ---- read-out: copies of the memory NMOS on the A+, A- and replica gate voltages, drains at 0.3 V
 BGAP gcp 0 V=v(xi.xcore.gap)
-XRAP dap gcp 0 0 sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XRAP1 dap gcp 0 0 sky130_fd_pr__nfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XRAP2 dap gcp 0 0 sky130_fd_pr__nfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
 VRAP dap 0 0.3
 BGAN gcn 0 V=v(xi.xcore.gan)
-XRAN dan gcn 0 0 sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XRAN1 dan gcn 0 0 sky130_fd_pr__nfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XRAN2 dan gcn 0 0 sky130_fd_pr__nfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
 VRAN dan 0 0.3
 BGR gcr 0 V=v(xi.xcore.vcmr)
-XRR drr gcr 0 0 sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XRR1 drr gcr 0 0 sky130_fd_pr__nfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XRR2 drr gcr 0 0 sky130_fd_pr__nfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
 VRR drr 0 0.3
 .options klu method=gear reltol=1e-4
 .save i(VRAP) i(VRAN) i(VRR)

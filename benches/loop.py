@@ -4,14 +4,14 @@ ngspice through d_cosim) gives the count ratio win_count / 256.
 
 Prints: trim_code, ratio_pos, ratio_neg, ratio_err_pct (the larger error of the two, in % FS), cm_peak_ua
 (the largest common-mode signal of the A cells, held values, over both runs, in uA), trim_saturated,
-cmp_wrong (decisions against the sign of s, |s| > 5 nA: a check on the simulation, see macro_bench).
+spurious_bs (BS changes more than 1 us after a decision edge, both runs: argic.bitstream).
 
 Sessions (argic.NgspiceSession): the trim in one session of the deck without the decimator (alterparam and
 reset between readings); each closed-loop run in a fresh session of the deck with it (macro_bench
 DECIMATOR_NOTE). All read the same deck and seed: their mismatch signatures must agree. Any failed
 simulation, stale reading or failed trim check exits non-zero (R10).
 
-The common mode is read through three bench-only copies of the memory NMOS (W=2 L=8, drain at 0.3 V), whose
+The common mode is read through three bench-only copies of the memory NMOS (2 x W=2 L=16, drain at 0.3 V), whose
 gates follow the A+ and A- memory gates and the core's replica gate VCMR (the gate voltage at zero signal):
 cm = (I(A+ copy) + I(A- copy)) / 2 - I(VCMR copy), taken while P2 is high (the A cells hold).
 """
@@ -36,10 +36,13 @@ BCPR gcpr 0 v=v(xdut.xint.xcore.vcmr)
 VCPA dcpa 0 0.3
 VCPN dcpn 0 0.3
 VCPR dcpr 0 0.3
-XCPA dcpa gcpa 0 0 sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XCPN dcpn gcpn 0 0 sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XCPR dcpr gcpr 0 0 sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-.save v(bs) v(xdut.p2) v(xdut.p1a) i(vcpa) i(vcpn) i(vcpr) v(awv) """ + " ".join(f"v(awc{b})" for b in range(17))
+XCPA1 dcpa gcpa 0 0 sky130_fd_pr__nfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XCPA2 dcpa gcpa 0 0 sky130_fd_pr__nfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XCPN1 dcpn gcpn 0 0 sky130_fd_pr__nfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XCPN2 dcpn gcpn 0 0 sky130_fd_pr__nfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XCPR1 dcpr gcpr 0 0 sky130_fd_pr__nfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XCPR2 dcpr gcpr 0 0 sky130_fd_pr__nfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
+.save v(bs) v(xdut.p1) v(xdut.p2) v(xdut.p1a) i(vcpa) i(vcpn) i(vcpr) v(awv) """ + " ".join(f"v(awc{b})" for b in range(17))
 
 
 def trim(run_dir, header, netlist):
@@ -54,29 +57,8 @@ def trim(run_dir, header, netlist):
         return result, mb.mismatch_signature(session)
 
 
-def wrong_decisions(session, run_dir, name, vdd):
-    """Decisions whose sign disagrees with the state s = a+ - a- read 0.3 us before P1A falls (|s| > 5 nA,
-    0.5 mV at the comparator: a simulation check; nothing in the macro should ever decide those wrong)."""
-    import numpy as np
-    path = run_dir / f"{name}_s.dat"
-    session.command(f"wrdata {path} i(vcpa) i(vcpn) v(bs) v(xdut.p1a)")
-    d = np.loadtxt(path)
-    t, ia, ineg, bs, p1a = d[:, 0], d[:, 1], d[:, 3], d[:, 5], d[:, 7]
-    high = p1a > vdd / 2
-    falls = t[1:][high[:-1] & ~high[1:]]
-    if len(falls) < mb.WINDOW:
-        raise SimError(f"{name}: only {len(falls)} P1A edges in the run")
-    wrong = 0
-    for tf in falls[1:]:
-        state = -np.interp(tf - 0.3e-6, t, ia) + np.interp(tf - 0.3e-6, t, ineg)
-        y = np.interp(tf + 2e-6, t, bs) > vdd / 2
-        if abs(state) > 5e-9 and (state > 0) != y:
-            wrong += 1
-    return wrong
-
-
 def closed_loop(run_dir, name, header, netlist, vvp, code, iin, temp):
-    """256 clocks from reset with FBEN high at `iin`; returns (ratio, cm_peak in A, wrong decisions, signature)."""
+    """256 clocks from reset with FBEN high at `iin`; returns (ratio, cm_peak in A, late BS changes, signature)."""
     params = dict(mb.code_params(code), fben=1, iin=iin)
     session = mb.closed_loop_session(run_dir, name, header, netlist, vvp, params, mb.t_window_end(), temp,
                                      extra=CM_PROBE)
@@ -89,8 +71,10 @@ def closed_loop(run_dir, name, header, netlist, vvp, code, iin, temp):
         vdd = float(mb.env("SIGNOFF_VDD"))
         cm = session.value_at_end(
             f"vecmax(abs((-i(vcpa) - i(vcpn))/2 + i(vcpr)) * (v(xdut.p2) gt {vdd / 2:.6g}))")
-        wrong = wrong_decisions(session, run_dir, name, vdd)
-        return count / mb.WINDOW, cm, wrong, mb.mismatch_signature(session)
+        late, times = mb.spurious_bs(session, run_dir, name, vdd)
+        if late:
+            print(f"# {name}: BS changed away from a decision at {', '.join(f'{x * 1e6:.2f}' for x in times[:8])} us")
+        return count / mb.WINDOW, cm, late, mb.mismatch_signature(session)
 
 
 def main():
@@ -103,8 +87,8 @@ def main():
         result, sig0 = trim(run_dir, header, netlist)
         print(f"trim_code = {result.code}")
         print(f"# trim at {TRIM_TEMP:g} C, {TRIM_VDD:g} V: {result.status}; readings (code, bs): {result.readings}")
-        pos, cm_pos, wrong_pos, sig1 = closed_loop(run_dir, "loop_pos", header, netlist, vvp, result.code, +IIN, temp)
-        neg, cm_neg, wrong_neg, sig2 = closed_loop(run_dir, "loop_neg", header, netlist, vvp, result.code, -IIN, temp)
+        pos, cm_pos, late_pos, sig1 = closed_loop(run_dir, "loop_pos", header, netlist, vvp, result.code, +IIN, temp)
+        neg, cm_neg, late_neg, sig2 = closed_loop(run_dir, "loop_neg", header, netlist, vvp, result.code, -IIN, temp)
         if not sig0 == sig1 == sig2:
             raise SimError(f"the sessions drew different mismatch: {sig0} / {sig1} / {sig2}")
     except (SimError, TrimError) as error:
@@ -116,7 +100,7 @@ def main():
     print(f"ratio_err_pct = {err:.4f}")
     print(f"cm_peak_ua = {max(cm_pos, cm_neg) * 1e6:.5f}")
     print(f"trim_saturated = {1 if result.saturated else 0}")
-    print(f"cmp_wrong = {wrong_pos + wrong_neg}")
+    print(f"spurious_bs = {late_pos + late_neg}")
     return 0
 
 

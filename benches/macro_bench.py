@@ -42,6 +42,17 @@ def t_window_end(clocks=WINDOW):
     return (3.5 + clocks) * T + 2e-6
 
 
+# The outside reference: 1.0 uA through a PMOS mirror from the bench supply, so the IREF pin can never rise
+# above VBENCH (an ideal source with 1 GOhm let the operating point park the pin at 974 V, the bias's
+# zero-current state). W=4 L=8 units: ~1% mismatch sigma; its channel-length error scales J and the DAC
+# alike.
+IREF_SOURCE = """* reference: 1.0 uA from a PMOS mirror on the bench supply (compliance up to VBENCH)
+IREFS irs 0 1u
+XIRD irs irs vb vb sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XIRO iref irs vb vb sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+CIREF iref 0 50f"""
+
+
 def env(name):
     value = os.environ.get(name)
     if not value:
@@ -66,7 +77,7 @@ def deck_text(header, netlist, vvp, extra="", params=None):
     p = {"t0": 0, "t1": 0, "t2": 0, "t3": 0, "t4": 0, "t5": 1, "fben": 1, "iin": 0.0, "ws0": 0, "ws1": 0, "ws2": 0}
     p.update(params or {})
     plist = " ".join(f"{k}={v:.12g}" for k, v in p.items())
-    return f"""* ARGIC macro bench deck (written by benches/macro_bench.py)
+    return f"""* ARGIC macro bench deck, written by benches/macro_bench.py
 .include {header}
 .include {netlist}
 .include {ROOT}/cells/argic_integ.spice
@@ -79,14 +90,13 @@ def deck_text(header, netlist, vvp, extra="", params=None):
 * 1.6x faster on this ~300-device deck. The loop bench counts wrong decisions in every run.
 * rshunt: 1 TOhm from every node to ground (0.7 pA at a memory gate: 5 nV of droop a phase); without it the
 * operating point at ss reported a singular matrix at the latch output and VBNC.
-.options xtrtol=7 trtol=7 method=gear klu rshunt=1e12
+* reltol 1e-4: at the default 1e-3 the comparator's latch flipped late in phase 2 with nothing driving it
+* (every such clock counts with no feedback); 1e-4, 1e-5 and trtol 1 gave the same decisions.
+.options reltol=1e-4 xtrtol=7 trtol=7 method=gear klu rshunt=1e12
 * supplies: VDD feeds the macro only
 VDD vdd 0 {{vdd}}
 VBENCH vb 0 {{vdd}}
-* reference current into IREF, 1 GOhm and 50 fF across the source
-IREF vb iref 1u
-RIREF vb iref 1G
-CIREF iref 0 50f
+{IREF_SOURCE}
 * input current into IIN, 10 GOhm and 100 fF across the source
 IIN 0 iin {{iin}}
 RIIN iin 0 10G
@@ -143,8 +153,9 @@ the deck without the decimator, and each closed-loop run in a fresh session of t
 one sample read the same deck with the same .option seed, so they draw the same mismatch; mismatch_signature()
 reads it back in each, and the bench fails unless they agree."""
 
-SIGNATURE_DEVICES = [("xdut.xint.xcore.xmmap", "nfet"), ("xdut.xint.xcore.xmman", "nfet"),
-                     ("xdut.xint.xcore.xmjap", "pfet"), ("xdut.xtrim.xref", "nfet"), ("xdut.xdac.xms", "nfet")]
+# Devices of blocks that stay schematic: the extracted core's devices are renumbered.
+SIGNATURE_DEVICES = [("xdut.xbias.xmn0", "nfet"), ("xdut.xbias.xmpb", "pfet"), ("xdut.xbias.xms1", "nfet"),
+                     ("xdut.xtrim.xref", "nfet"), ("xdut.xdac.xms", "nfet")]
 
 
 def mismatch_signature(session):
@@ -189,3 +200,18 @@ def win_count_expr():
     """An ngspice vector expression for the signed 17-bit win_count from the DAC-bridged bits."""
     terms = [f"(v(awc{b}) gt 0.5)*{2 ** b}" for b in range(16)]
     return "(" + " + ".join(terms) + f") - (v(awc16) gt 0.5)*{2 ** 16}"
+
+
+def spurious_bs(session, run_dir, name, vdd):
+    """BS changes more than 1 us after the last decision edge over the run (argic.bitstream)."""
+    import numpy as np
+    from argic import SimError
+    from argic.bitstream import late_changes
+    path = Path(run_dir) / f"{name}_bs.dat"
+    session.command(f"wrdata {path} v(bs) v(xdut.p1) v(xdut.p1a)")
+    try:
+        data = np.loadtxt(path)
+        count, times = late_changes(data[:, 0], data[:, 1], data[:, 3], data[:, 5], vdd)
+    except (OSError, ValueError, IndexError) as error:
+        raise SimError(f"{name}: can't read BS, P1 and P1A back: {error}") from None
+    return count, times

@@ -3,7 +3,7 @@ ARGIC ret_tb: retention rho of the integrator, open loop (R8)
 * bias; no comparator and no DAC (open loop). From reset, a bench input of +4 nA (XI) and -4 nA (XJ) for
 * 16 clocks puts s = a+ - a- near +128 and -128 nA (2 i a clock); then both inputs are 0 and the
 * integrators hold s over 64 clocks. s is read as current at the end of each phase 1 (A cells tracking):
-* bench-only copies of the memory NMOS (W=2 L=8, drain held at 0.3 V by VRAP, VRAN, VRJP, VRJN, which are
+* bench-only copies of the memory NMOS (2 x W=2 L=16, drain held at 0.3 V by VRAP, VRAN, VRJP, VRJN, which are
 * the ammeters) with their gates following the A+ and A- memory gates through behavioural sources (they
 * do not load the gates): s = I(A+ copy) - I(A- copy).
 * Fit over the 64 transitions: s[n+1] = rho s[n] + c (c: a steady charge step, as current), on both
@@ -11,7 +11,7 @@ ARGIC ret_tb: retention rho of the integrator, open loop (R8)
 * decays almost in a straight line, so rho and c trade against each other; the pair of opposite signs
 * separates a leak (proportional to s) from a step (the same on both).
 * Budget (architecture.md, Retention): rho >= 0.9975 a clock at every corner.
-* Sources as in the macro benches: IREF 1 uA with 1 GOhm and 50 fF; IIN with 10 GOhm and 100 fF;
+* Sources as in the macro benches: IREF 1 uA from a PMOS mirror on the bench supply; IIN with 10 GOhm and 100 fF;
 * CLK 32.768 kHz, 5 ns edges, through 1 kOhm; RSTN released at 1.5 T + 2 us (the clock generator
 * releases it at the CLK fall at 2 T: phase 2, then the first phase 1 ends at 3 T).
 * Loads: NP and NN carry 30 fF each for the wire and the switches that meet them in the macro (the
@@ -24,8 +24,10 @@ ARGIC ret_tb: retention rho of the integrator, open loop (R8)
 .param tclk=30.517578125u iset=4n
 VDD vdd 0 {vdd}
 VBENCH vb 0 {vdd}
-IREF vb iref 1u
-RIREF vb iref 1G
+* reference: 1.0 uA from a PMOS mirror on the bench supply (compliance up to VBENCH)
+IREFS irs 0 1u
+XIRD irs irs vb vb sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XIRO iref irs vb vb sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 CIREF iref 0 50f
 VCLK clks 0 pulse(0 {vdd} {tclk/2} 5n 5n {tclk/2-5n} {tclk})
 RCLK clks clk 1k
@@ -50,16 +52,20 @@ CJP jp 0 30f
 CJNN jn 0 30f
 * ---- read-out: copies of the memory NMOS on the A+ and A- gate voltages, drains at 0.3 V
 BGAP gcp 0 V=v(xi.xcore.gap)
-XRAP dap gcp 0 0 sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XRAP1 dap gcp 0 0 sky130_fd_pr__nfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XRAP2 dap gcp 0 0 sky130_fd_pr__nfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
 VRAP dap 0 0.3
 BGAN gcn 0 V=v(xi.xcore.gan)
-XRAN dan gcn 0 0 sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XRAN1 dan gcn 0 0 sky130_fd_pr__nfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XRAN2 dan gcn 0 0 sky130_fd_pr__nfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
 VRAN dan 0 0.3
 BGJP gjp 0 V=v(xj.xcore.gap)
-XRJP djp gjp 0 0 sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XRJP1 djp gjp 0 0 sky130_fd_pr__nfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XRJP2 djp gjp 0 0 sky130_fd_pr__nfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
 VRJP djp 0 0.3
 BGJN gjn 0 V=v(xj.xcore.gan)
-XRJN djn gjn 0 0 sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XRJN1 djn gjn 0 0 sky130_fd_pr__nfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XRJN2 djn gjn 0 0 sky130_fd_pr__nfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
 VRJN djn 0 0.3
 .options klu method=gear reltol=1e-4
 .save i(VRAP) i(VRAN) i(VRJP) i(VRJN)

@@ -4,8 +4,8 @@ ARGIC sw_tb: on-resistance of the memory-gate switch of argic_sicore (R6)
 * and source shorted) carry no DC current and are left out. The gates are DC (through 1 kOhm, no current).
 * A DC sweep moves the switch's node from 0.5 to 1.05 V in 0.05 V steps with 1 mV across it (VSW):
 * Ron = 1 mV / I(VSW). The budget (architecture.md, Switches) is 50 kOhm over that range at ss_cold and ff_hot.
-* The memory node's own voltage: the Vgs of the memory NMOS (W=2 L=8) at 1 uA, from a diode-connected copy
-* fed 1 uA (XMD; its drain is at Vgs here, at ~0.35 V under the cascode in the cell: L=8, a small
+* The memory node's own voltage: the Vgs of the memory NMOS (two units W=2 L=16) at 1 uA, from a diode-connected copy
+* fed 1 uA (XMD; its drain is at Vgs here, at ~0.35 V under the cascode in the cell: L=16, a small
 * difference). Two more copies at 0.95 and 1.05 uA give gm by a central difference. A second switch (XSN2,
 * XSP2) sits at that voltage (ENODE copies it, so the diode's 1 uA is not loaded) with 1 mV across it:
 * sw_ron_at_node_kohm; a third (XSN3, XSP3) at the Vgs at 1.5 uA, the top of a cell's range (J + 0.5 uA):
@@ -25,14 +25,18 @@ XSN nb gn na na sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.
 XSP nb gp na na sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * ---- memory NMOS copies, diode-connected, fed 1 uA (and 0.95, 1.05 uA for gm) from VBENCH
 IMD vb dg 1u
-XMD dg dg 0 0 sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMDA dg dg 0 0 sky130_fd_pr__nfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMDB dg dg 0 0 sky130_fd_pr__nfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
 IMDL vb dgl 0.95u
-XMDL dgl dgl 0 0 sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMDLA dgl dgl 0 0 sky130_fd_pr__nfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMDLB dgl dgl 0 0 sky130_fd_pr__nfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
 IMDH vb dgh 1.05u
-XMDH dgh dgh 0 0 sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMDHA dgh dgh 0 0 sky130_fd_pr__nfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMDHB dgh dgh 0 0 sky130_fd_pr__nfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * and at 1.5 uA, the top of a cell's range (J + 0.5 uA): the highest node voltage in operation
 IMD15 vb dg15 1.5u
-XMD15 dg15 dg15 0 0 sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMD15A dg15 dg15 0 0 sky130_fd_pr__nfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMD15B dg15 dg15 0 0 sky130_fd_pr__nfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * ---- switch 2: at the memory node's voltage, 1 mV across it
 ENODE nc 0 dg 0 1
 VSW2 nd nc 1m

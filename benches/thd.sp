@@ -4,7 +4,7 @@ ARGIC thd bench: one memory cell of the core as a track-and-hold
 * Input: 0.25 uA at 1.024 kHz (no DC) from a current source with 10 GOhm and 100 fF across it, steered by
 * argic_steer into A+'s node NAP on phase 1 and into a dump (a 0.7 V source, standing for the other
 * node) on phase 2. A+ carries J + i = 1 uA + 0.25 uA sin: i/Idc = 0.25.
-* Clocks from argic_clkgen (CLK 32.768 kHz, 5 ns edges, through 1 kOhm), bias from argic_bias (1 uA IREF).
+* Clocks from argic_clkgen (CLK 32.768 kHz, 5 ns edges, through 1 kOhm), bias from argic_bias (1 uA IREF from a PMOS mirror).
 * Cell A- gets the same input inverted and B- is its load, so the pair is driven differentially and the
 * common-mode feedforward (taps on the A gates) sits at zero as it does in the integrator; driven on
 * one side only, the idle pair takes the whole feedforward and the B nodes carry microamps of CM current.
@@ -15,8 +15,10 @@ ARGIC thd bench: one memory cell of the core as a track-and-hold
 .param tclk=30.517578125u fsig=1024 isig=0.25u
 VDD vdd 0 {vdd}
 VBENCH vb 0 {vdd}
-IREF vb iref 1u
-RIREF vb iref 1G
+* reference: 1.0 uA from a PMOS mirror on the bench supply (compliance up to VBENCH)
+IREFS irs 0 1u
+XIRD irs irs vb vb sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XIRO iref irs vb vb sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 CIREF iref 0 50f
 VCLK clks 0 pulse(0 {vdd} {tclk/2} 5n 5n {tclk/2-5n} {tclk})
 RCLK clks clk 1k

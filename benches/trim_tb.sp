@@ -1,5 +1,5 @@
 ARGIC trim DAC bench: transfer, DNL at every carry, the half-LSB sink (R4)
-* argic_trimdac with argic_bias (IREF 1 uA with 1 GOhm across it); OUT held at 0.72 V by a source (the
+* argic_trimdac with argic_bias (IREF 1 uA from a PMOS mirror); OUT held at 0.72 V by a source (the
 * summing-node voltage it sees through IIN); the current into OUT (positive = sourced into the node) at
 * every code 0..63, with FBEN high and low (a DC sweep of a code voltage; bench-only behavioural sources
 * turn it into the six bit levels).
@@ -9,8 +9,11 @@ ARGIC trim DAC bench: transfer, DNL at every carry, the half-LSB sink (R4)
 * half-LSB sink that makes the search round; a source would read -0.5).
 .param fb=1
 VDD vdd 0 {vdd}
-IREF vdd iref 1u
-RIREF vdd iref 1G
+* reference: 1.0 uA from a PMOS mirror on the supply (compliance up to VBENCH)
+IREFS irs 0 1u
+XIRD irs irs vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XIRO iref irs vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+CIREF iref 0 50f
 XB iref vbp vbpc vbnc vdd 0 argic_bias
 VCODE code 0 0
 B0 t0 0 v = {vdd} * (floor(v(code) + 0.5) - 2 * floor((v(code) + 0.5) / 2))
