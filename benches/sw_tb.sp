@@ -1,6 +1,6 @@
 ARGIC sw_tb: on-resistance of the memory-gate switch of argic_sicore (R6)
-* The switch as in argic_sicore (XSNAP/XSPAP): NMOS and PMOS W=2 L=0.15 in parallel, NMOS gate at
-* VDD, PMOS gate at 0 (both on), both bodies on the summing-node side as in the cell. The dummies (drain
+* The switch as drawn in argic_sicore (XSNAP/XSPAP): NMOS and PMOS W=1 L=0.15 in parallel, NMOS gate at
+* VDD, PMOS gate at 0 (both on), NMOS body on VSS and PMOS body on VDD as in the cell. The dummies (drain
 * and source shorted) carry no DC current and are left out. The gates are DC (through 1 kOhm, no current).
 * A DC sweep moves the switch's node from 0.5 to 1.05 V in 0.05 V steps with 1 mV across it (VSW):
 * Ron = 1 mV / I(VSW). The budget (architecture.md, Switches) is 50 kOhm over that range at ss_cold and ff_hot.
@@ -21,8 +21,8 @@ RGP 0 gp 1k
 * ---- switch 1: node swept, 1 mV across it
 VN na 0 0.75
 VSW nb na 1m
-XSN nb gn na na sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XSP nb gp na na sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSN nb gn na 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSP nb gp na vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * ---- memory NMOS copies, diode-connected, fed 1 uA (and 0.95, 1.05 uA for gm) from VBENCH
 IMD vb dg 1u
 XMDA dg dg 0 0 sky130_fd_pr__nfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -40,13 +40,13 @@ XMD15B dg15 dg15 0 0 sky130_fd_pr__nfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps
 * ---- switch 2: at the memory node's voltage, 1 mV across it
 ENODE nc 0 dg 0 1
 VSW2 nd nc 1m
-XSN2 nd gn nc nc sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XSP2 nd gp nc nc sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSN2 nd gn nc 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSP2 nd gp nc vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * ---- switch 3: at the 1.5 uA node voltage
 ENODE3 ne 0 dg15 0 1
 VSW3 nf ne 1m
-XSN3 nf gn ne ne sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XSP3 nf gp ne ne sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSN3 nf gn ne 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSP3 nf gp ne vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .options klu
 .control
 dc VN 0.5 1.05 0.05

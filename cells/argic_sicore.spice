@@ -17,10 +17,10 @@
 *   gate capacitor NMOS two units W=8 L=15 (240 um^2, ~2 pF in inversion): R8 step <= 0.25 mV, tau ~0.2 us
 *   J PMOS two units W=4 L=4 nf=2, fingers of W=2 (1 uA; each finger the bias diode W=2 L=4 at 0.25 uA: the kit's
 *   binned models jump between W=2 and W=8 single fingers, 0.39 uA against 1.06 uA); cascode W=8 L=1 on VBPC
-*   gate switch NMOS and PMOS W=2 L=0.15, each body on the summing node (NMOS in an isolated p-well in
-*   deep n-well, PMOS in an n-well of its own): no body effect, so at ss_cold (PMOS |Vt| ~1 V) the gap
-*   between the two halves closes to <= 35 kOhm over 0.5 to 1.05 V (grounded bodies, W=4/16: 147 kOhm)
-*   dummies W=1 L=0.15, gates on the complementary phase, drain and source on the memory gate, same bodies
+*   gate switch NMOS and PMOS W=1 L=0.15, bodies on VSS and VDD (the PMOS has |Vt| ~1 V at ss_cold, see
+*   the switch bench). Bodies on the summing node closed the ss_cold gap to 35 kOhm but left the gate's
+*   diffusion at zero bias to its body: at ff_hot that junction leaked with the signal, rho 0.984 (ret_tb)
+*   dummies W=0.5 L=0.15, gates on the complementary phase, drain and source on the memory gate
 *   CM tap NMOS W=0.5 L=16 (W/L 1/32 = 1/8 of the memory NMOS's 1/4), cascoded W=0.5 L=1 on VBNC, diode and mirror PMOS W=2 L=4 at 0.25 uA
 *   with cascodes W=2 L=1 (the J cascode's current density); sinks: two tap devices each (W=0.5 L=16,
 *   cascoded W=0.5 L=1) on VCMR, the gate of a replica cell (a J copy into a memory-geometry NMOS diode,
@@ -47,13 +47,13 @@ XMMAP2 xap gap VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 
 XCGAP1 VSS gap VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XCGAP2 VSS gap VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * gate switch, NMOS half
-XSNAP NAP P1A gap NAP sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSNAP NAP P1A gap VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * gate switch, PMOS half
-XSPAP NAP P1AB gap NAP sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSPAP NAP P1AB gap VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * dummy: takes the NMOS half's gate-side charge
-XDNAP gap P1AB gap NAP sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XDNAP gap P1AB gap VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 * dummy: takes the PMOS half's gate-side charge
-XDPAP gap P1A gap NAP sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XDPAP gap P1A gap VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 * wire load estimate, summing-node net
 CWAPN NAP VSS 15f
 * wire load estimate, memory gate net
@@ -73,13 +73,13 @@ XMMBP2 xbp gbp VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 
 XCGBP1 VSS gbp VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XCGBP2 VSS gbp VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * gate switch, NMOS half
-XSNBP NBP P2A gbp NBP sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSNBP NBP P2A gbp VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * gate switch, PMOS half
-XSPBP NBP P2AB gbp NBP sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSPBP NBP P2AB gbp VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * dummy: takes the NMOS half's gate-side charge
-XDNBP gbp P2AB gbp NBP sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XDNBP gbp P2AB gbp VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 * dummy: takes the PMOS half's gate-side charge
-XDPBP gbp P2A gbp NBP sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XDPBP gbp P2A gbp VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 * wire load estimate, summing-node net
 CWBPN NBP VSS 15f
 * wire load estimate, memory gate net
@@ -99,13 +99,13 @@ XMMAN2 xan gan VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 
 XCGAN1 VSS gan VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XCGAN2 VSS gan VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * gate switch, NMOS half
-XSNAN NAN P1A gan NAN sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSNAN NAN P1A gan VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * gate switch, PMOS half
-XSPAN NAN P1AB gan NAN sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSPAN NAN P1AB gan VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * dummy: takes the NMOS half's gate-side charge
-XDNAN gan P1AB gan NAN sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XDNAN gan P1AB gan VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 * dummy: takes the PMOS half's gate-side charge
-XDPAN gan P1A gan NAN sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XDPAN gan P1A gan VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 * wire load estimate, summing-node net
 CWANN NAN VSS 15f
 * wire load estimate, memory gate net
@@ -125,13 +125,13 @@ XMMBN2 xbn gbn VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 
 XCGBN1 VSS gbn VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XCGBN2 VSS gbn VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * gate switch, NMOS half
-XSNBN NBN P2A gbn NBN sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSNBN NBN P2A gbn VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * gate switch, PMOS half
-XSPBN NBN P2AB gbn NBN sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSPBN NBN P2AB gbn VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * dummy: takes the NMOS half's gate-side charge
-XDNBN gbn P2AB gbn NBN sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XDNBN gbn P2AB gbn VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 * dummy: takes the PMOS half's gate-side charge
-XDPBN gbn P2A gbn NBN sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XDPBN gbn P2A gbn VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 * wire load estimate, summing-node net
 CWBNN NBN VSS 15f
 * wire load estimate, memory gate net
