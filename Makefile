@@ -4,11 +4,11 @@
 #               SIGNOFF PASS or SIGNOFF OPEN (everything failing is on signoff/pending)
 # make blocks   each block's own bench at typical
 # make pytest   the Python product code's tests only
-# make offset   the offset bench, 10 mismatch samples at each corner (~13 CPU-hours; not in CI)
+# make equivalence  256 clocks at reltol 1e-4 against 1e-5 at each corner (not in CI)
 PYTHON ?= python3
 CONFIG := signoff/argic.toml
 
-.PHONY: run test pytest signoff blocks lock linearity offset
+.PHONY: run test pytest signoff blocks lock linearity offset equivalence
 
 run:
 	signoff sim $(CONFIG) loop --corner tt
@@ -36,9 +36,9 @@ blocks:
 linearity:
 	@echo "make linearity: the real-number model is not built yet (signoff/pending: model)"; exit 1
 
-# The offset bench in a configuration of its own, written to build/ (the CI configuration leaves it out).
-offset:
+# The accuracy check in a configuration of its own, written to build/ (the CI configuration leaves it out).
+equivalence:
 	@mkdir -p build
-	cp $(CONFIG) build/offset.toml
-	printf '\n[[bench]]\nname = "offset"\ncommand = "python3 benches/offset.py"\ncell = ["argic_bias", "argic_sicore", "argic_steer", "argic_cmp", "argic_fbdac", "argic_trimdac", "argic_clkgen"]\nminutes = 120\n' >> build/offset.toml
-	for c in tt ss_cold ff_hot; do signoff sim build/offset.toml offset --corner $$c || exit 1; done
+	cp $(CONFIG) build/equivalence.toml
+	printf '\n[[bench]]\nname = "equivalence"\ncommand = "python3 benches/equivalence.py"\ncell = ["argic_bias", "argic_sicore", "argic_steer", "argic_cmp", "argic_fbdac", "argic_trimdac", "argic_clkgen"]\nminutes = 180\n' >> build/equivalence.toml
+	for c in tt ss_cold ff_hot; do signoff sim build/equivalence.toml equivalence --corner $$c || exit 1; done

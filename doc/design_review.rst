@@ -16,7 +16,7 @@ Held. The cell is a half-LSB *sink* while FBEN is low (cells/argic_trimdac.spice
 residue within +-1/2 LSB. Shown by:
 
 - trim_tb (benches/trim_tb.sp): trim_half_sink_lsb = +0.54 at tt (+0.52 ss_cold, +0.55 ff_hot); the first
-  cut leaked at ff_hot through its park device and read -0.17 there (docs/design-notes.md);
+  cut leaked at ff_hot through its park device and read -0.17 there (doc/design-notes.md);
 - tests/test_trim.py: the search on a simulated device with the sink, nulls at 31.4 and 31.6 (both
   orders), codes 0 and 63;
 - the loop and offset benches, which run the search on the transistor-level macro.

@@ -49,7 +49,7 @@ with I_FB = FS = IREF/4 and y = BS; the count ratio (ups - downs)/N is the input
 | benches/ | ngspice decks and command benches; benches/macro_bench.py is the shared macro deck |
 | signoff/argic.toml, signoff/argic.limits.toml, signoff/pending | the sign-off configuration, the locked limits (an unchanged copy), the open items |
 | tests/ | pytest tests of argic/; tests/cases/ the small decks they use |
-| docs/design-notes.md, doc/design_review.rst | design failures (cause and fix); the second review's cases |
+| doc/design-notes.md, doc/design_review.rst | design failures (cause and fix); the second review's cases |
 
 ## Port changes against the architecture
 
@@ -111,7 +111,7 @@ The project's own rows, same run:
 The vr bench reproduces the three error expressions of "Distortion Analysis of Switched Current Circuits"
 (sections 3.1 to 3.3) with a 10 mV threshold shift set on M2 (delvto): the offset within 1.5 %; the gain error
 10 to 15 % and HD2 1.4 to 1.7 times above the square-law expressions, because the memory device runs in
-moderate inversion at Vgst ~0.2 V (docs/design-notes.md).
+moderate inversion at Vgst ~0.2 V (doc/design-notes.md).
 
 The trim DAC step is 2.24 nA at tt (1.81 ss_cold, 2.62 ff_hot), so its range is about +-70 nA.
 
