@@ -18,8 +18,8 @@ set tapc_l   1
 set cm_w     2    ;# common-mode PMOS diode and mirror
 set cm_l     4
 set cmc_l    1
-set sw_w     2    ;# memory-gate switch halves
-set dum_w    1    ;# their dummies
+set sw_w     1    ;# memory-gate switch halves
+set dum_w    0.5  ;# their dummies
 set cms_w    1    ;# common-mode output switches
 set sw_l     0.15
 set park_l   1    ;# PMOS that face a VDD-level net
@@ -46,7 +46,7 @@ proc rect {layer x0 y0 x1 y1} {
 
 # ---- device table ----
 # Each entry: name kind w l nf gate drain source. For nf=2 the middle diffusion is the drain.
-# Rows run bottom to top; "gap N" inserts N um; "{island ...}" groups get their own wells.
+# Rows run bottom to top.
 set VSSD {VSS VSS VSS}
 set VDDD {VDD VDD VDD}
 set rows {}
@@ -94,24 +94,22 @@ lappend rows [list \
     [list OSNP n $cms_w $sw_l 1 P2 cmop NBP] [list ODNP n $cms_w $sw_l 1 P2B cmop VSS] \
     [list KSNP n $cms_w $sw_l 1 P2 cmsp NBP] [list OSNN n $cms_w $sw_l 1 P2 cmon NBN] \
     [list ODNN n $cms_w $sw_l 1 P2B cmon VSS] [list KSNN n $cms_w $sw_l 1 P2 cmsn NBN]]
+
+# memory-gate switches, NMOS halves and dummies
+set row {}
+foreach {c node g ph phb} {AP NAP gap P1A P1AB BP NBP gbp P2A P2AB AN NAN gan P1A P1AB BN NBN gbn P2A P2AB} {
+    lappend row [list SN$c n $sw_w $sw_l 1 $ph $node $g] [list DN$c n $dum_w $sw_l 1 $phb $g $g]
+}
+lappend rows $row
 set nmos_rows [llength $rows]
-
-# gate switches, NMOS halves: isolated p-wells in deep n-well, bodies on the cell's node
-set row {}
-foreach {c node g ph phb} {AP NAP gap P1A P1AB BP NBP gbp P2A P2AB AN NAN gan P1A P1AB BN NBN gbn P2A P2AB} {
-    lappend row [list island dnw $node \
-        [list SN$c n $sw_w $sw_l 1 $ph $node $g] [list DN$c n $dum_w $sw_l 1 $phb $g $g]]
-}
-lappend rows $row
-
-# gate switches, PMOS halves: n-wells of their own on the cell's node
-set row {}
-foreach {c node g ph phb} {AP NAP gap P1A P1AB BP NBP gbp P2A P2AB AN NAN gan P1A P1AB BN NBN gbn P2A P2AB} {
-    lappend row [list island nw $node \
-        [list SP$c p $sw_w $sw_l 1 $phb $node $g] [list DP$c p $dum_w $sw_l 1 $ph $g $g]]
-}
-lappend rows $row
 set pmos_first [llength $rows]
+
+# memory-gate switches, PMOS halves and dummies
+set row {}
+foreach {c node g ph phb} {AP NAP gap P1A P1AB BP NBP gbp P2A P2AB AN NAN gan P1A P1AB BN NBN gbn P2A P2AB} {
+    lappend row [list SP$c p $sw_w $sw_l 1 $phb $node $g] [list DP$c p $dum_w $sw_l 1 $ph $g $g]
+}
+lappend rows $row
 
 # PMOS cascodes and common-mode output switches
 lappend rows [list \
@@ -143,7 +141,7 @@ lappend rows [list \
 
 # ---- channel spacing (um) ----
 # Least distance from a row's top to the next row's bottom, for the wells between them.
-array set chan_min [list $nmos_rows 9.0 [expr {$nmos_rows + 1}] 11.0 $pmos_first 6.0]
+array set chan_min [list $pmos_first 6.0]
 
 # ---- generator geometry ----
 # Reads a generated device's contacts back from its .mag: polycont = gate pads, diffc = strips.
@@ -211,54 +209,32 @@ set row_gates {}
 set row_sds {}
 set row_bottom {}
 set row_top {}
-set row_islands {}
 
 # Channel c lies below row c: row c-1's gates go up into it, row c's strips down.
 proc channel_nets {rowdef} {
     set gates {}
     set sds {}
-    foreach item $rowdef {
-        set devs [expr {[lindex $item 0] eq "island" ? [lrange $item 3 end] : [list $item]}]
-        foreach dev $devs {
-            lassign $dev name kind w l nf g d s
-            lappend gates $g
-            lappend sds $d $s
-        }
-        if {[lindex $item 0] eq "island"} {
-            lappend sds [lindex $item 2]
-            if {[lindex $item 1] eq "dnw"} { lappend sds VDD }
-        }
+    foreach dev $rowdef {
+        lassign $dev name kind w l nf g d s
+        lappend gates $g
+        lappend sds $d $s
     }
     return [list [lsort -unique $gates] [lsort -unique $sds]]
 }
 
 # Places a row from x0 at height y; returns its width and top. With record 0 it only measures.
 proc place_row {rowdef x0 y record} {
-    global term_gate term_sd islands dev_gap
+    global dev_gap
     set x $x0
     set ytop $y
-    foreach item $rowdef {
-        set island [expr {[lindex $item 0] eq "island"}]
-        set devs [expr {$island ? [lrange $item 3 end] : [list $item]}]
-        if {$island} {
-            set x [expr {$x + [u 7.0]}]
-            set xi $x
-        }
-        foreach dev $devs {
-            lassign [place_device $dev $x $y $record] wd ht
-            set ytop [expr {max($ytop, $y + $ht)}]
-            set x [expr {$x + $wd + [u $dev_gap]}]
-            if {!$record} {
-                select cell [lindex $dev 0]
-                delete
-                select clear
-            }
-        }
-        if {$island} {
-            if {$record} {
-                lappend islands [list [lindex $item 1] [lindex $item 2] $xi $y [expr {$x - [u $dev_gap]}]]
-            }
-            set x [expr {$x + [u 7.0]}]
+    foreach dev $rowdef {
+        lassign [place_device $dev $x $y $record] wd ht
+        set ytop [expr {max($ytop, $y + $ht)}]
+        set x [expr {$x + $wd + [u $dev_gap]}]
+        if {!$record} {
+            select cell [lindex $dev 0]
+            delete
+            select clear
         }
     }
     return [list [expr {$x - [u $dev_gap] - $x0}] $ytop]
@@ -294,7 +270,6 @@ foreach rowdef $rows {
 set width [tcl::mathfunc::max {*}$row_width]
 set term_gate {}
 set term_sd {}
-set islands {}
 
 # ---- place, rows centred ----
 set y 0
@@ -310,21 +285,16 @@ for {set r 0} {$r < $nrows} {incr r} {
 
     set g0 [llength $term_gate]
     set s0 [llength $term_sd]
-    set i0 [llength $islands]
     set x0 [expr {(($width - [lindex $row_width $r]) / 2 / 10) * 10}]
     set ytop [lindex [place_row $rowdef $x0 $y 1] 1]
-    foreach is [lrange $islands $i0 end] {
-        lappend row_islands [list $r {*}$is]
-    }
     lappend row_top $ytop
     lappend row_gates [lrange $term_gate $g0 end]
     lappend row_sds [lrange $term_sd $s0 end]
     set below $gates
     set y $ytop
 }
-set islands $row_islands
 
-# ---- wells, rings and island ties ----
+# ---- wells and rings ----
 set rx0 [expr {-[u $ring_pad]}]
 set rx1 [expr {$width + [u $ring_pad]}]
 set nbot [expr {[lindex $row_bottom 0] - [u $ring_pad]}]
@@ -351,40 +321,6 @@ for {set c 1} {$c < $nmos_rows} {incr c} {
 }
 for {set c [expr {$pmos_first + 1}]} {$c < $nrows} {incr c} {
     rung [expr {([lindex $row_top [expr {$c - 1}]] + [lindex $row_bottom $c]) / 2}] nsc nsd
-}
-
-# islands: ring ties become strips on the row below's channel
-foreach is $islands {
-    lassign $is r kind node x0 y0 x1
-    set y1 [lindex $row_top $r]
-    if {$kind eq "dnw"} {
-        set bx0 [expr {$x0 - [u 3.0]}]
-        set by0 [expr {$y0 - [u 3.0]}]
-        set bx1 [expr {$x1 + [u 3.0]}]
-        set by1 [expr {$y1 + [u 3.0]}]
-        rect pwell $bx0 $by0 $bx1 $by1
-        box values $bx0 $by0 $bx1 $by1
-        sky130::deep_nwell_draw
-        box values [expr {$x0 - [u 1.2]}] [expr {$y0 - [u 1.2]}] [expr {$x1 + [u 1.2]}] [expr {$y1 + [u 1.2]}]
-        sky130::subconn_guard_draw
-        set tie_vdd [list VDD [expr {$bx0 - 6 + [u 0.6]}] [expr {$by0 - 6}]]
-        set tie_node [list $node [expr {$x0 - [u 1.2] + [u 0.6]}] [expr {$y0 - [u 1.2]}]]
-        lappend ties [list $r $tie_vdd] [list $r $tie_node]
-    } else {
-        box values [expr {$x0 - [u 1.2]}] [expr {$y0 - [u 1.2]}] [expr {$x1 + [u 1.2]}] [expr {$y1 + [u 1.2]}]
-        sky130::nwell_draw
-        lappend ties [list $r [list $node [expr {$x0 - [u 1.2] + [u 0.6]}] [expr {$y0 - [u 1.2]}]]]
-    }
-}
-
-# a tie: contact on the ring's local interconnect, then it is routed as a strip
-foreach t $ties {
-    lassign $t r term
-    lassign $term net x y
-    rect locali [expr {$x - 40}] [expr {$y - 40}] [expr {$x + 40}] [expr {$y + 40}]
-    rect viali [expr {$x - 17}] [expr {$y - 17}] [expr {$x + 17}] [expr {$y + 17}]
-    rect metal1 [expr {$x - 29}] [expr {$y - 29}] [expr {$x + 29}] [expr {$y + 29}]
-    lset row_sds $r [concat [lindex $row_sds $r] [list $term]]
 }
 
 # ---- channel routing ----
