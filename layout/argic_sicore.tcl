@@ -26,6 +26,8 @@ set park_l   1    ;# PMOS that face a VDD-level net
 
 # ---- routing grid (um) ----
 set dev_gap    1.2   ;# between devices in a row
+set sw_gap     2.4   ;# rows with switches: room for the jogs
+set jog        0.8   ;# summing-node strip of a switch, moved off its neighbour
 set chan_pad   1.0   ;# row edge to first or last track
 set pitch      0.7   ;# track pitch, metal2
 set wire       0.3   ;# track width, metal2
@@ -98,7 +100,7 @@ lappend rows [list \
 # memory-gate switches, NMOS halves and dummies
 set row {}
 foreach {c node g ph phb} {AP NAP gap P1A P1AB BP NBP gbp P2A P2AB AN NAN gan P1A P1AB BN NBN gbn P2A P2AB} {
-    lappend row [list SN$c n $sw_w $sw_l 1 $ph $node $g] [list DN$c n $dum_w $sw_l 1 $phb $g $g]
+    lappend row [list DN$c n $dum_w $sw_l 1 $phb $g $g] [list SN$c n $sw_w $sw_l 1 $ph $node $g]
 }
 lappend rows $row
 set nmos_rows [llength $rows]
@@ -107,7 +109,7 @@ set pmos_first [llength $rows]
 # memory-gate switches, PMOS halves and dummies
 set row {}
 foreach {c node g ph phb} {AP NAP gap P1A P1AB BP NBP gbp P2A P2AB AN NAN gan P1A P1AB BN NBN gbn P2A P2AB} {
-    lappend row [list SP$c p $sw_w $sw_l 1 $phb $node $g] [list DP$c p $dum_w $sw_l 1 $ph $g $g]
+    lappend row [list DP$c p $dum_w $sw_l 1 $ph $g $g] [list SP$c p $sw_w $sw_l 1 $phb $node $g]
 }
 lappend rows $row
 
@@ -172,7 +174,7 @@ proc dev_geometry {def} {
 
 # Places one device with its lower-left corner at (x, y), internal units; records its terminals.
 proc place_device {dev x y {record 1}} {
-    global top term_gate term_sd
+    global top term_gate term_sd half_stub jog
     lassign $dev name kind w l nf g d s
     set gen [expr {$kind eq "n" ? "sky130::sky130_fd_pr__nfet_01v8" : "sky130::sky130_fd_pr__pfet_01v8"}]
     box values $x $y $x $y
@@ -193,12 +195,28 @@ proc place_device {dev x y {record 1}} {
 
     # strips: S D for one finger, S D S for two
     set nets [expr {$nf == 1 ? [list $s $d] : [list $s $d $s]}]
-    foreach st $strips net $nets {
-        lappend term_sd [list $net [expr {$dx + ([lindex $st 0] + [lindex $st 2]) / 2}] \
-                                   [expr {$dy + ([lindex $st 1] + [lindex $st 3]) / 2}]]
+    foreach st $strips net $nets side [lrange {-1 1 1} 0 [llength $strips]-1] {
+        set sx [expr {$dx + ([lindex $st 0] + [lindex $st 2]) / 2}]
+        set sy [expr {$dy + ([lindex $st 1] + [lindex $st 3]) / 2}]
+
+        # A summing node's strip beside another net's leaves sideways first: running both
+        # strips down together coupled ~2 fF from the node into the held gate (HD2 -57 dBc).
+        if {$record && $l < 0.5 && $s ne $d && $net in {NAP NBP NAN NBN}} {
+            set yj [expr {$dy + [lindex $st 1] - [u 0.5]}]
+            set xj [expr {$sx + $side * [u $jog]}]
+            rect metal1 [expr {$sx - $half_stub}] $yj [expr {$sx + $half_stub}] $sy
+            rect metal1 [expr {min($sx, $xj) - $half_stub}] [expr {$yj - $half_stub}] \
+                        [expr {max($sx, $xj) + $half_stub}] [expr {$yj + $half_stub}]
+            set sx $xj
+            set sy $yj
+        }
+        lappend term_sd [list $net $sx $sy]
     }
     return [list [expr {[lindex $bb 2] - [lindex $bb 0]}] [expr {[lindex $bb 3] - [lindex $bb 1]}]]
 }
+
+set half_stub [expr {[u $stub] / 2}]
+set half_wire [expr {[u $wire] / 2}]
 
 # ---- top cell ----
 set top argic_sicore
@@ -224,20 +242,22 @@ proc channel_nets {rowdef} {
 
 # Places a row from x0 at height y; returns its width and top. With record 0 it only measures.
 proc place_row {rowdef x0 y record} {
-    global dev_gap
+    global dev_gap sw_gap
+    set gap $dev_gap
+    foreach dev $rowdef { if {[lindex $dev 3] < 0.5} { set gap $sw_gap } }
     set x $x0
     set ytop $y
     foreach dev $rowdef {
         lassign [place_device $dev $x $y $record] wd ht
         set ytop [expr {max($ytop, $y + $ht)}]
-        set x [expr {$x + $wd + [u $dev_gap]}]
+        set x [expr {$x + $wd + [u $gap]}]
         if {!$record} {
             select cell [lindex $dev 0]
             delete
             select clear
         }
     }
-    return [list [expr {$x - [u $dev_gap] - $x0}] $ytop]
+    return [list [expr {$x - [u $gap] - $x0}] $ytop]
 }
 
 # Track order in a channel: gate-only nets, shared, strip-only; a grounded shield ("|") is laid on
@@ -325,8 +345,6 @@ for {set c [expr {$pmos_first + 1}]} {$c < $nrows} {incr c} {
 
 # ---- channel routing ----
 # Tracks: metal2, one per net and channel; stubs: metal1, straight from each terminal.
-set half_stub [expr {[u $stub] / 2}]
-set half_wire [expr {[u $wire] / 2}]
 set track_y {}
 set shields {}
 proc via {x y} {
