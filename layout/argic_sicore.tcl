@@ -26,8 +26,8 @@ set park_l   1    ;# PMOS that face a VDD-level net
 
 # ---- routing grid (um) ----
 set dev_gap    1.2   ;# between devices in a row
-set sw_gap     2.4   ;# rows with switches: room for the jogs
-set jog        0.8   ;# summing-node strip of a switch, moved off its neighbour
+set sw_gap     3.4   ;# rows with switches: room for the jogs
+set jog        1.4   ;# summing-node strip of a switch, moved off its neighbour
 set chan_pad   1.0   ;# row edge to first or last track
 set pitch      0.7   ;# track pitch, metal2
 set wire       0.3   ;# track width, metal2
@@ -202,7 +202,7 @@ proc place_device {dev x y {record 1}} {
         # A summing node's strip beside another net's leaves sideways first: running both
         # strips down together coupled ~2 fF from the node into the held gate (HD2 -57 dBc).
         if {$record && $l < 0.5 && $s ne $d && $net in {NAP NBP NAN NBN}} {
-            set yj [expr {$dy + [lindex $st 1] - [u 0.5]}]
+            set yj [expr {$dy + [lindex $st 1] - [u 0.25]}]
             set xj [expr {$sx + $side * [u $jog]}]
             rect metal1 [expr {$sx - $half_stub}] $yj [expr {$sx + $half_stub}] $sy
             rect metal1 [expr {min($sx, $xj) - $half_stub}] [expr {$yj - $half_stub}] \
@@ -388,7 +388,14 @@ for {set c 0} {$c <= $nrows} {incr c} {
             via $x $ty
             lappend xs $x
         }
-        dict lappend track_y $n [list $ty [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]]
+        # stubs of one net that meet a track close together are bridged, or they leave a notch
+        set xs [lsort -integer $xs]
+        foreach xa [lrange $xs 0 end-1] xb [lrange $xs 1 end] {
+            if {$xb - $xa < [u 0.6]} {
+                rect metal1 [expr {$xa - $half_stub}] [expr {$ty - $half_stub - 10}] [expr {$xb + $half_stub}] [expr {$ty + $half_stub + 10}]
+            }
+        }
+        dict lappend track_y $n [list $ty [lindex $xs 0] [lindex $xs end]]
     }
 }
 
