@@ -5,13 +5,14 @@
 # make blocks   each block's own bench at typical
 # make pytest   the Python product code's tests only
 # make layout   the memory core's layout (build/layout/argic_sicore.gds) from its Magic script
+# make signoff-core  the drawn core's own sign-off (signoff/argic_sicore.toml: DRC, LVS, extracted THD)
 # make equivalence  256 clocks at reltol 1e-4 against 1e-5 at each corner (not in CI)
 PYTHON ?= python3
 CONFIG := signoff/argic.toml
 
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: run test pytest signoff blocks lock linearity offset equivalence layout layout-png
+.PHONY: run test pytest signoff signoff-core blocks lock linearity offset equivalence layout layout-png
 
 run:
 	signoff sim $(CONFIG) loop --corner tt
@@ -39,7 +40,11 @@ layout:
 layout-png: layout
 	$(PYTHON_EXE) layout/plot_layout.py build/layout/argic_sicore.gds doc/argic_sicore_layout.png
 
-test: pytest lock layout
+signoff-core: layout
+	signoff run signoff/argic_sicore.toml 2>&1 | tee build/signoff-core.log
+	@tail -n 1 build/signoff-core.log | grep -Eq '^SIGNOFF (PASS|OPEN)' || { echo "core sign-off did not end PASS or OPEN"; exit 1; }
+
+test: pytest lock signoff-core
 	@mkdir -p build
 	$(MAKE) --no-print-directory signoff
 
