@@ -1,10 +1,62 @@
 # ARGIC memory core layout notes
 
-Design failures met while drawing argic_sicore, each with its cause and fix. The layout is built by
-layout/argic_sicore.tcl (`make layout`) and signed off by signoff/argic_sicore.toml.
+The memory core argic_sicore is drawn by layout/argic_sicore.tcl (`make layout`), a Magic script that places
+the kit's nfet_01v8 and pfet_01v8 generators in rows and routes them on two metals. It is signed off by
+signoff/argic_sicore.toml (DRC in the kit's KLayout deck and Magic's full rules, LVS with netgen, extracted
+THD). The plot is doc/argic_sicore_layout.png (`make layout-png`). Design failures met on the way follow
+the description, each with its cause and fix.
 
 
-## 1. Build script
+## 1. Floor plan
+
+The cell is 148.6 x 205.2 um. Rows run bottom to top as listed in the following table.
+
+| Row | Devices | Placement |
+|---|---|---|
+| 1, 2 | memory NMOS, two W=2 L=16 units a cell | A+ B- B+ A- / A- B+ B- A+, a dummy at each end |
+| 3, 4 | gate capacitors, two W=8 L=15 units a cell | same centroid and dummies |
+| 5 | replica memory diode, common-mode taps | RM1 TAPP TAPN RM2 |
+| 6 | common-mode sinks | CMSP1 CMSN1 CMSN2 CMSP2 |
+| 7 | NMOS cascodes, replica cascode, common-mode output switches | |
+| 8 | memory-gate switches, NMOS halves with their dummies | dummy beside its switch, cells 3.4 um apart |
+| 9 | memory-gate switches, PMOS halves with their dummies | as row 8 |
+| 10 | J cascodes, common-mode cascodes and switches | |
+| 11 | common-mode diode and mirrors, replica J | |
+| 12, 13 | J PMOS, two W=4 L=4 nf=2 units a cell | same centroid as rows 1 and 2, dummies at the ends |
+
+Dummies have gate, drain and source on their rail (VSS or VDD), so LVS drops them. Rows 1 to 8 sit in a
+substrate ring on VSS and rows 9 to 13 in one n-well with its ring on VDD. Between every two rows a tap rung
+crosses the ring, so every diffusion lies within the 15 um latch-up distance of a tap.
+
+
+## 2. Routing
+
+Each gate leaves its device upward and each diffusion strip downward, as a metal1 stub, to a metal2 track in
+the channel between two rows; a net has one track in each channel that it reaches. Nets that reach more than
+one channel meet on a vertical metal1 trunk at the left. VSS runs on the substrate ring's left side and VDD on
+the n-well ring's right side, with contacts along the ring. A grounded shield track lies on each side of every
+memory-gate (gap, gbp, gan, gbn) and summing-node (NAP, NBP, NAN, NBN) track, and a grounded column on each side
+of their trunks. Every port is labelled on metal in the top cell, as are gap, gbp, gan, gbn and VCMR. VBN is
+unused inside the core and has a labelled metal2 pad of its own.
+
+
+## 3. Results
+
+The following table gives the last `signoff run signoff/argic_sicore.toml`, extracted core, capacitance only.
+
+| Check | Result |
+|---|---|
+| DRC, KLayout deck and Magic full rules | zero errors |
+| LVS, netgen | match, 81 devices, dummies dropped |
+| Extracted wiring | 2490 fF in all; 131 to 148 fF on each memory gate, 48 fF on NAP |
+| thd_core, tt | -76.5 dBc |
+| thd_core, ss_cold | -61.7 dBc (schematic -71.6) |
+| thd_core, ff_hot | -57.8 dBc |
+
+thd_core is limited to -50 dBc. Note that signoff still lists the row as open, because the thd bench also
+uses argic_bias, argic_clkgen and argic_steer, which are not drawn (signoff/pending).
+
+## 4. Build script
 
 - The first placement drew every row from x = 0 and then moved each row to the centre with `select area` and
   `move`. The paint moved and the generated device instances did not, so every stub landed beside its device.
@@ -19,7 +71,7 @@ layout/argic_sicore.tcl (`make layout`) and signed off by signoff/argic_sicore.t
   `nwell_draw`.
 
 
-## 2. DRC
+## 5. DRC
 
 - LU.2 and LU.3 (every diffusion within 15 um of a tap): the rings alone left the middle of the 100 um rows
   too far. A tap rung in li crosses each ring between every two rows and joins the ring at both sides.
@@ -29,7 +81,7 @@ layout/argic_sicore.tcl (`make layout`) and signed off by signoff/argic_sicore.t
   width) on each strip leaves 0.18 um, so stubs are exactly the via width and never wider.
 
 
-## 3. Extraction and THD
+## 6. Extraction and THD
 
 - thd_core at ss_cold fell from -71.7 dBc (schematic) to -41.5 dBc on the first extraction. The memory-gate
   tracks ran side by side over the full 100 um rows in four channels and the gate trunks lay 0.8 um apart:
@@ -39,7 +91,13 @@ layout/argic_sicore.tcl (`make layout`) and signed off by signoff/argic_sicore.t
 - The remaining HD2 came from 1.2 to 2.3 fF between each summing node and its own memory gate, from the
   switch's two strips running down together to their tracks. With those four capacitors taken out of the
   netlist, HD2 went from -57.5 to -70.8 dBc; with every coupling capacitor out, the netlist gave the
-  schematic's -71.8 dBc. The summing-node strip of every short switch now leaves sideways by 0.8 um before
-  it turns down, and rows with switches are spaced 2.4 um.
-- With those four out, HD3 (-61.7 dBc) came from gate-to-gate coupling between cells (0.4 to 1.0 fF for each
-  pair): with the couplings among the eight gate and node nets taken out it went to -74 dBc.
+  schematic's -71.8 dBc. The summing-node strip of every short switch now leaves sideways by 1.4 um at the
+  strip's foot before it turns down, and rows with switches are spaced 3.4 um. NAP to gap fell to 0.74 fF and
+  thd_core at ss_cold rose to -61.7 dBc (HD2 -62.0, HD3 -73.4).
+- With those four out, HD3 (-61.7 dBc) had come from gate-to-gate coupling between cells (0.4 to 1.0 fF for each
+  pair): with the couplings among the eight gate and node nets taken out it went to -74 dBc. Spacing the
+  switch rows (above) also took HD3 to -73 dBc.
+- ff_hot: the extracted core gives -57.8 dBc, and the same netlist with every parasitic capacitor removed gives
+  -27.4 dBc, as does the schematic without its former wire-load estimates (-27.2 dBc). Any few fF on the
+  nodes or gates (the rail capacitors alone, or the gate capacitors alone) bring it back to -57 dBc. The
+  cause is not found yet; the drawn core is not affected, but a schematic run at ff_hot is.
