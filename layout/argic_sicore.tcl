@@ -172,6 +172,12 @@ proc dev_geometry {def} {
     return $geo($def)
 }
 
+# A short switch's summing-node strip, when its other strip is another net
+proc jogs {dev net} {
+    lassign $dev name kind w l nf g d s
+    return [expr {$l < 0.5 && $s ne $d && $net in {NAP NBP NAN NBN}}]
+}
+
 # Places one device with its lower-left corner at (x, y), internal units; records its terminals.
 proc place_device {dev x y {record 1}} {
     global top term_gate term_sd half_stub jog
@@ -199,16 +205,18 @@ proc place_device {dev x y {record 1}} {
         set sx [expr {$dx + ([lindex $st 0] + [lindex $st 2]) / 2}]
         set sy [expr {$dy + ([lindex $st 1] + [lindex $st 3]) / 2}]
 
-        # A summing node's strip beside another net's leaves sideways first: running both
-        # strips down together coupled ~2 fF from the node into the held gate (HD2 -57 dBc).
-        if {$record && $l < 0.5 && $s ne $d && $net in {NAP NBP NAN NBN}} {
+        # A summing node's strip beside another net's leaves sideways and then upward: run down
+        # beside the gate strip, it coupled ~2 fF from the node into the held gate (HD2 -57 dBc).
+        if {[jogs $dev $net]} {
             set yj [expr {$dy + [lindex $st 1] - [u 0.25]}]
             set xj [expr {$sx + $side * [u $jog]}]
-            rect metal1 [expr {$sx - $half_stub}] $yj [expr {$sx + $half_stub}] $sy
-            rect metal1 [expr {min($sx, $xj) - $half_stub}] [expr {$yj - $half_stub}] \
-                        [expr {max($sx, $xj) + $half_stub}] [expr {$yj + $half_stub}]
-            set sx $xj
-            set sy $yj
+            if {$record} {
+                rect metal1 [expr {$sx - $half_stub}] $yj [expr {$sx + $half_stub}] $sy
+                rect metal1 [expr {min($sx, $xj) - $half_stub}] [expr {$yj - $half_stub}] \
+                            [expr {max($sx, $xj) + $half_stub}] [expr {$yj + $half_stub}]
+            }
+            lappend term_gate [list $net $xj $yj]
+            continue
         }
         lappend term_sd [list $net $sx $sy]
     }
@@ -229,13 +237,16 @@ set row_bottom {}
 set row_top {}
 
 # Channel c lies below row c: row c-1's gates go up into it, row c's strips down.
+# A jogged summing-node strip goes up, with the gates.
 proc channel_nets {rowdef} {
     set gates {}
     set sds {}
     foreach dev $rowdef {
         lassign $dev name kind w l nf g d s
         lappend gates $g
-        lappend sds $d $s
+        foreach net [list $d $s] {
+            if {[jogs $dev $net]} { lappend gates $net } else { lappend sds $net }
+        }
     }
     return [list [lsort -unique $gates] [lsort -unique $sds]]
 }
