@@ -9,7 +9,7 @@ the description, each with its cause and fix.
 
 ## 1. Floor plan
 
-The cell is 148.6 x 205.2 um. Rows run bottom to top as listed in the following table.
+The cell is 148.6 x 207.3 um. Rows run bottom to top as listed in the following table.
 
 | Row | Devices | Placement |
 |---|---|---|
@@ -32,7 +32,8 @@ crosses the ring, so every diffusion lies within the 15 um latch-up distance of 
 ## 2. Routing
 
 Each gate leaves its device upward and each diffusion strip downward, as a metal1 stub, to a metal2 track in
-the channel between two rows; a net has one track in each channel that it reaches. Nets that reach more than
+the channel between two rows. The summing-node strip of a short switch steps 1.4 um aside and goes upward
+instead, away from the switch's gate-side strip; a net has one track in each channel that it reaches. Nets that reach more than
 one channel meet on a vertical metal1 trunk at the left. VSS runs on the substrate ring's left side and VDD on
 the n-well ring's right side, with contacts along the ring. A grounded shield track lies on each side of every
 memory-gate (gap, gbp, gan, gbn) and summing-node (NAP, NBP, NAN, NBN) track, and a grounded column on each side
@@ -48,10 +49,10 @@ The following table gives the last `signoff run signoff/argic_sicore.toml`, extr
 |---|---|
 | DRC, KLayout deck and Magic full rules | zero errors |
 | LVS, netgen | match, 81 devices, dummies dropped |
-| Extracted wiring | 2490 fF in all; 131 to 148 fF on each memory gate, 48 fF on NAP |
-| thd_core, tt | -76.5 dBc |
-| thd_core, ss_cold | -61.7 dBc (schematic -71.6) |
-| thd_core, ff_hot | -57.8 dBc |
+| Extracted wiring | about 2.5 pF in all; 131 to 148 fF on each memory gate, 48 fF on NAP |
+| thd_core, tt | -77.4 dBc |
+| thd_core, ss_cold | -63.1 dBc (schematic -71.6) |
+| thd_core, ff_hot | -57.5 dBc |
 
 thd_core is limited to -50 dBc. Note that signoff still lists the row as open, because the thd bench also
 uses argic_bias, argic_clkgen and argic_steer, which are not drawn (signoff/pending).
@@ -94,6 +95,10 @@ uses argic_bias, argic_clkgen and argic_steer, which are not drawn (signoff/pend
   schematic's -71.8 dBc. The summing-node strip of every short switch now leaves sideways by 1.4 um at the
   strip's foot before it turns down, and rows with switches are spaced 3.4 um. NAP to gap fell to 0.74 fF and
   thd_core at ss_cold rose to -61.7 dBc (HD2 -62.0, HD3 -73.4).
+- The jogged stub still ran down 1.4 um beside the gate-side stub to tracks 5 um below. It now goes up to the
+  channel above, where the next row's summing-node strips also land: NAP to gap fell to 0.50 fF and thd_core
+  at ss_cold to -63.1 dBc. Of the 0.50 fF, about 0.17 fF in each switch is the generator's own strips (Magic
+  on one W=1 L=0.15 device), which no routing removes.
 - With those four out, HD3 (-61.7 dBc) had come from gate-to-gate coupling between cells (0.4 to 1.0 fF for each
   pair): with the couplings among the eight gate and node nets taken out it went to -74 dBc. Spacing the
   switch rows (above) also took HD3 to -73 dBc.
