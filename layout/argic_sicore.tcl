@@ -49,33 +49,33 @@ proc rect {layer x0 y0 x1 y1} {
 # ---- device table ----
 # Each entry: name kind w l nf gate drain source. For nf=2 the middle diffusion is the drain.
 # Rows run bottom to top.
-set VSSD {VSS VSS VSS}
-set VDDD {VDD VDD VDD}
+set on_vss {VSS VSS VSS}
+set on_vdd {VDD VDD VDD}
 set rows {}
 
 # memory NMOS, common centroid A+ B- B+ A- / A- B+ B- A+
 lappend rows [list \
-    [list DMM1 n $mem_w $mem_l 1 {*}$VSSD] \
+    [list DMM1 n $mem_w $mem_l 1 {*}$on_vss] \
     [list MMAP1 n $mem_w $mem_l 1 gap xap VSS] [list MMBN1 n $mem_w $mem_l 1 gbn xbn VSS] \
     [list MMBP1 n $mem_w $mem_l 1 gbp xbp VSS] [list MMAN1 n $mem_w $mem_l 1 gan xan VSS] \
-    [list DMM2 n $mem_w $mem_l 1 {*}$VSSD]]
+    [list DMM2 n $mem_w $mem_l 1 {*}$on_vss]]
 lappend rows [list \
-    [list DMM3 n $mem_w $mem_l 1 {*}$VSSD] \
+    [list DMM3 n $mem_w $mem_l 1 {*}$on_vss] \
     [list MMAN2 n $mem_w $mem_l 1 gan xan VSS] [list MMBP2 n $mem_w $mem_l 1 gbp xbp VSS] \
     [list MMBN2 n $mem_w $mem_l 1 gbn xbn VSS] [list MMAP2 n $mem_w $mem_l 1 gap xap VSS] \
-    [list DMM4 n $mem_w $mem_l 1 {*}$VSSD]]
+    [list DMM4 n $mem_w $mem_l 1 {*}$on_vss]]
 
 # gate capacitors, same centroid
 lappend rows [list \
-    [list DCG1 n $cap_w $cap_l 1 {*}$VSSD] \
+    [list DCG1 n $cap_w $cap_l 1 {*}$on_vss] \
     [list CGAP1 n $cap_w $cap_l 1 gap VSS VSS] [list CGBN1 n $cap_w $cap_l 1 gbn VSS VSS] \
     [list CGBP1 n $cap_w $cap_l 1 gbp VSS VSS] [list CGAN1 n $cap_w $cap_l 1 gan VSS VSS] \
-    [list DCG2 n $cap_w $cap_l 1 {*}$VSSD]]
+    [list DCG2 n $cap_w $cap_l 1 {*}$on_vss]]
 lappend rows [list \
-    [list DCG3 n $cap_w $cap_l 1 {*}$VSSD] \
+    [list DCG3 n $cap_w $cap_l 1 {*}$on_vss] \
     [list CGAN2 n $cap_w $cap_l 1 gan VSS VSS] [list CGBP2 n $cap_w $cap_l 1 gbp VSS VSS] \
     [list CGBN2 n $cap_w $cap_l 1 gbn VSS VSS] [list CGAP2 n $cap_w $cap_l 1 gap VSS VSS] \
-    [list DCG4 n $cap_w $cap_l 1 {*}$VSSD]]
+    [list DCG4 n $cap_w $cap_l 1 {*}$on_vss]]
 
 # replica memory diode and common-mode taps
 lappend rows [list \
@@ -131,15 +131,15 @@ lappend rows [list \
 
 # J PMOS, same centroid
 lappend rows [list \
-    [list DJ1 p $j_w $j_l $j_nf {*}$VDDD] \
+    [list DJ1 p $j_w $j_l $j_nf {*}$on_vdd] \
     [list MJAP1 p $j_w $j_l $j_nf VBP jap VDD] [list MJBN1 p $j_w $j_l $j_nf VBP jbn VDD] \
     [list MJBP1 p $j_w $j_l $j_nf VBP jbp VDD] [list MJAN1 p $j_w $j_l $j_nf VBP jan VDD] \
-    [list DJ2 p $j_w $j_l $j_nf {*}$VDDD]]
+    [list DJ2 p $j_w $j_l $j_nf {*}$on_vdd]]
 lappend rows [list \
-    [list DJ3 p $j_w $j_l $j_nf {*}$VDDD] \
+    [list DJ3 p $j_w $j_l $j_nf {*}$on_vdd] \
     [list MJAN2 p $j_w $j_l $j_nf VBP jan VDD] [list MJBP2 p $j_w $j_l $j_nf VBP jbp VDD] \
     [list MJBN2 p $j_w $j_l $j_nf VBP jbn VDD] [list MJAP2 p $j_w $j_l $j_nf VBP jap VDD] \
-    [list DJ4 p $j_w $j_l $j_nf {*}$VDDD]]
+    [list DJ4 p $j_w $j_l $j_nf {*}$on_vdd]]
 
 # ---- channel spacing (um) ----
 # Least distance from a row's top to the next row's bottom, for the wells between them.

@@ -102,7 +102,9 @@ uses argic_bias, argic_clkgen and argic_steer, which are not drawn (signoff/pend
 - With those four out, HD3 (-61.7 dBc) had come from gate-to-gate coupling between cells (0.4 to 1.0 fF for each
   pair): with the couplings among the eight gate and node nets taken out it went to -74 dBc. Spacing the
   switch rows (above) also took HD3 to -73 dBc.
-- ff_hot: the extracted core gives -57.8 dBc, and the same netlist with every parasitic capacitor removed gives
-  -27.4 dBc, as does the schematic without its former wire-load estimates (-27.2 dBc). Any few fF on the
-  nodes or gates (the rail capacitors alone, or the gate capacitors alone) bring it back to -57 dBc. The
-  cause is not found yet; the drawn core is not affected, but a schematic run at ff_hot is.
+- ff_hot: the extracted core gives -57.5 dBc, and the same netlist with every parasitic capacitor removed gave
+  -27.4 dBc, as did the schematic without its former wire-load estimates (-27.2 dBc). In that run
+  argic_clkgen gave one extra P2A pulse at 2.289 ms (163 phase-2 ends against 162), which shifts
+  thd_post's samples. The thd bench runs at ngspice's default reltol (1e-3); at reltol 1e-4 the same netlist
+  gave -56.8 dBc with no extra pulse, so this is the simulator and not the circuit. The bench is left as it
+  is here; the figures above are at its own settings.
