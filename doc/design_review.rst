@@ -1,37 +1,194 @@
-ARGIC design review: cases from a second reading of the plan
-=======================================================
+.. ---------------------------------------------------------------------------------------------------------
+.. doc/design_review.rst: ARGIC review findings and their tests
+.. ---------------------------------------------------------------------------------------------------------
 
-Two cases were raised against the plan (architecture.md) and the specification by reading, before
-simulation. Each is kept here in short, with what the design now does and the test or run that shows it.
+ARGIC design review
+===================
 
-1. The half-LSB trim cell had the wrong sign
---------------------------------------------
+1. Scope
+--------
 
-The plan's trim DAC *added* 1 nA (half an LSB) while FBEN is low. The search sets each bit from the MSB and
-clears it when BS reads 1 (drift positive) after 16 open-loop clocks, so it finds the largest code whose
-open-loop total is not above zero. With a +1 nA source in that total, the residue left with FBEN high is
--3/2 to -1/2 LSB (-3 to -1 nA), not within +-1/2 LSB: up to 1.2 % FS of offset instead of 0.4 %.
+The plan was reviewed three times by reading and once by simulation of the first landing. Each finding
+below has its failing case, a severity, the fix or the reason for none, and the test or run that covers it.
+Severity is high when the macro fails its function or a binding row, medium when a binding row loses its
+margin, and low when only a check or a record is weak. Figures name their run in the README's results table
+and in doc/design-notes.md.
 
-Held. The cell is a half-LSB *sink* while FBEN is low (cells/argic_trimdac.spice), so the search leaves a
-residue within +-1/2 LSB. Shown by:
+2. Findings on the plan (R1 to R10)
+-----------------------------------
 
-- trim_tb (benches/trim_tb.sp): trim_half_sink_lsb = +0.54 at tt (+0.52 ss_cold, +0.55 ff_hot); the first
-  cut leaked at ff_hot through its park device and read -0.17 there (doc/design-notes.md);
-- tests/test_trim.py: the search on a simulated device with the sink, nulls at 31.4 and 31.6 (both
-  orders), codes 0 and 63;
-- the loop and offset benches, which run the search on the transistor-level macro.
+The first review hunted ordinary operation, limits and mode changes, and budgets, by reading.
 
-2. Nothing made the loop and THD rows use the extracted core
-------------------------------------------------------------
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 28 30
 
-ratio_corners and thd_cell are required with the integrator extracted, but a configuration of kind
-"models" simulates whatever netlist a bench names, and the leaf schematics print the same figure names.
-A layout coupling (0.3 fF from a clock line onto a 2 pF memory gate is a 0.27 mV step, above the 0.25 mV
-budget) would pass DRC and LVS and never reach those rows.
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R1
+     - NMOS common-mode taps sinking from the B nodes: common mode +1.25 uA after two clocks, B cells cut off
+     - high
+     - 1/8 taps on the A gates into a PMOS diode, sourced into the B nodes on P2, replica-matched sinks
+     - loop bench prints cm_peak_ua in every run (row loop_cm_peak); cm_tb, +0.3 uA start (row cm_decay)
+   * - R2
+     - comparator regenerating as the A switches open: 1 fC of kick is +-40 nA on s
+     - high
+     - sampling switches of its own opening with P1A; regeneration on the P1 fall
+     - cmp_tb (row cmp_decisions, kick_uv printed); offset bench prints the open- and closed-loop nulls at tt
+   * - R3
+     - DAC and input flowing in reset: s leaves reset at +-125 nA
+     - high
+     - RSTI parks the DAC, clears the latch, steers input and trim to both nodes; release in a gap
+     - loop bench: the trim finds code 32 on the zero-offset macro at every corner; rows clk_reset, cmp_reset
+   * - R4
+     - sign search truncates: up to 1 LSB left
+     - medium
+     - half-LSB sink while FBEN is low; DNL within 0.5 LSB at every carry
+     - trim_tb (rows trim_dnl, trim_half_lsb_min, trim_half_lsb_max); tests/test_trim.py (nulls between 31
+       and 32 in both orders, codes 0 and 63)
+   * - R5
+     - offset bench reading the trim's own instrument; DAC step left in s
+     - high
+     - FBEN low parks the DAC; the offset is read in closed loop with the residue
+     - offset bench (rows offset_after_trim, offset_before_trim); the 64 nA comparator-offset test copy is not
+       built (signoff/pending)
+   * - R6
+     - NMOS switches off at ss_cold (threshold with body effect ~1 V against 0.6 V of drive)
+     - medium
+     - CMOS transmission gates with dummies
+     - sw_tb (row sw_ron): met at ff_hot, missed at ss_cold after three attempts (doc/design-notes.md)
+   * - R7
+     - offset before trim budget too loose for its drift after a 27 C trim
+     - medium
+     - offset before trim within +-6 nA at 27 C; drift split into temperature and supply
+     - offset bench at every corner with the 27 C code (rows offset_before_trim, offset_after_trim); the
+       worst sample at the crossings is not run (signoff/pending)
+   * - R8
+     - retention rho ~0.985 from the charge step and gm ro
+     - high
+     - 2 pF gates, step <= 0.25 mV, cascoded memory and J
+     - ret_tb (row ret_rho) at every corner
+   * - R9
+     - decimator reset needing a clock
+     - medium
+     - asynchronous assert, release through two flops
+     - rtl/argic_dec.sv; the Icarus reset test is not built (signoff/pending)
+   * - R10
+     - failed or stale simulations passing silently in the trim
+     - high
+     - readings cleared, stop time checked, bisection ends checked, saturation printed
+     - tests/test_ngspice.py, tests/test_trim.py (failing, stalled and garbled devices)
 
-Held; not built yet. The core has no layout. The rule is written into the configuration and the pending
-list: once layout/argic_sicore.tcl exists, argic_sicore gets its `layout` key and a configuration of kind
-analog, the loop and thd benches load argic_sicore as extracted from that layout in the same CI run,
-print the netlist's source, and fail when it is missing or older than the layout. Until then signoff
-marks ratio_corners and thd_cell as held on the schematic (their "/schematic" items), and both stand in
-signoff/pending.
+3. Cases from the second reading
+--------------------------------
+
+Two cases were raised against the plan and the specification before simulation.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 1
+     - half-LSB cell as a source: the search leaves -3/2 to -1/2 LSB
+     - medium
+     - the half-LSB cell is a sink while FBEN is low
+     - trim_tb (rows trim_half_lsb_min, trim_half_lsb_max); tests/test_trim.py
+   * - 2
+     - loop and THD rows still simulating the schematic core once a layout exists
+     - high
+     - argic_sicore's layout key in signoff/argic.toml; the loop and thd benches print the core's netlist
+       source and fail when it is not the extraction of the current layout
+     - every loop and thd run
+
+4. Review of the first landing (F1 to F10)
+------------------------------------------
+
+One reader reran the first landing's decks with mismatch at every corner, then reviewed the revised plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - F1
+     - at reltol 1e-3 and trtol 7 the comparator latch flipped late in phase 2 with nothing driving it
+     - high
+     - macro decks at reltol 1e-4
+     - rows loop_spurious_bs, idd_spurious_bs, offset_spurious_bs (BS changes more than 1 us after a
+       decision edge, argic.bitstream); `make equivalence`: 256 clocks at 1e-4 against 1e-5 at each corner
+   * - F2
+     - the decision check read BS 2 us after the decision only
+     - medium
+     - replaced by F1's count over the whole phase
+     - F1's rows
+   * - F3
+     - the binding offset row was never judged
+     - high
+     - offset from the count plus the integrator's residue, 128 clocks, in CI with 10 samples a corner
+     - offset bench in signoff/argic.toml; residue reader tests (tests/test_residue.py)
+   * - F4
+     - offset before trim 3.5 times its budget; trim at 27 C only
+     - high
+     - code held at every corner in CI; the offset split by block where the row misses
+     - offset bench; the by-block table in doc/design-notes.md
+   * - F5
+     - memory-gate switch nearly off at ss_cold
+     - medium
+     - wider halves and bodies on the node tried; neither kept every row (doc/design-notes.md)
+     - sw_tb (row sw_ron), ret_tb at ff_hot
+   * - F6
+     - the bias's zero-current state found by the operating point at ss with an ideal IREF source
+     - high
+     - IREF from a PMOS mirror in every bench; a start-up path in argic_bias
+     - startup_tb rows at every corner with mismatch samples; every offset sample runs at ss_cold
+   * - F7
+     - the residue read lost in extraction: the A gates unlabelled
+     - high
+     - A gates and every probed net labelled on metal; the reader fails on a dead copy
+     - offset bench on the extracted core; tests/test_residue.py
+   * - F8
+     - CI budget summed low
+     - medium
+     - 16-clock open-loop before-trim residue, 128-clock after window, faults at short benches
+     - CI time in the README
+   * - F9
+     - model_ratio cannot tell a real model from an empty one
+     - high
+     - residue-corrected ratios at +-0.125 uA and +-0.9 FS; a test with every parameter at zero
+     - not built (the model; signoff/pending)
+   * - F10
+     - a circuit fault in the drawn core reaches only LVS
+     - medium
+     - circuit faults in blocks that stay schematic; the core's fault in the layout script
+     - [[fault]] trimdac_bit4_fingers (row trim_dnl); the layout fault in signoff/argic_sicore.toml
+
+5. Findings since
+-----------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - N1
+     - memory-gate switch bodies on the summing node (to close the ss_cold gap): the gate's diffusion sits
+       at zero bias to its body, and at ff_hot that junction conducts with the signal; rho 0.984
+     - high
+     - bodies back on the rails; sw_ron stays missed at ss_cold
+     - ret_tb at ff_hot (row ret_rho)

@@ -1,0 +1,70 @@
+# ---------------------------------------------------------------------------------------------------------
+# benches/equivalence.py: macro decisions at reltol 1e-4 against 1e-5
+# ---------------------------------------------------------------------------------------------------------
+"""Command bench (make equivalence, outside CI): 256 clocks from reset, code 32, FBEN high, IIN = +30 nA, once
+with the macro decks' own options and once with reltol 1e-5; prints the decisions that differ, the late BS
+changes of each run and the CPU seconds a simulated clock of each."""
+
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+import macro_bench as mb  # noqa: E402
+from argic import NgspiceSession, SimError  # noqa: E402
+
+# ---- run settings ----
+CLOCKS = 256
+IIN = 30e-9
+SETTINGS = {"ci": "", "tight": ".options reltol=1e-5"}
+
+
+def decisions(run_dir, name, header, netlist, extra, temp, vdd):
+    deck = run_dir / f"{name}.sp"
+    params = dict(mb.code_params(32), fben=1, iin=IIN)
+    deck.write_text(mb.deck_text(header, netlist, None, extra=extra + "\n.save v(bs) v(xdut.p1) v(xdut.p1a)",
+                                 params=params))
+    with NgspiceSession(deck, cwd=run_dir, timeout_s=7200) as session:
+        session.set_temp(temp)
+        wall = time.monotonic()
+        session.tran(1e-6, mb.t_decision(CLOCKS))
+        seconds = time.monotonic() - wall
+        late, _ = mb.spurious_bs(session, run_dir, name, vdd)
+        path = run_dir / f"{name}_bs.dat"
+        data = np.loadtxt(path)
+    times = np.array([mb.t_decision(n) for n in range(1, CLOCKS + 1)])
+    bs = np.interp(times, data[:, 0], data[:, 1])
+    if np.any((bs > 0.2 * vdd) & (bs < 0.8 * vdd)):
+        raise SimError(f"{name}: BS between the rails at a decision")
+    return bs > vdd / 2, late, seconds / (mb.t_decision(CLOCKS) / mb.T)
+
+
+def main():
+    header = mb.env("SIGNOFF_HEADER")
+    netlist = mb.env("SIGNOFF_NETLIST")
+    run_dir = Path(mb.env("SIGNOFF_DIR"))
+    temp = float(mb.env("SIGNOFF_TEMP"))
+    vdd = float(mb.env("SIGNOFF_VDD"))
+    try:
+        runs = {name: decisions(run_dir, name, header, netlist, extra, temp, vdd)
+                for name, extra in SETTINGS.items()}
+    except SimError as error:
+        print(f"equivalence bench failed: {error}", file=sys.stderr)
+        return 1
+    ci, tight = runs["ci"], runs["tight"]
+    print(f"decisions_differ = {int(np.sum(ci[0] != tight[0]))}")
+    print(f"ones_ci = {int(np.sum(ci[0]))}")
+    print(f"ones_tight = {int(np.sum(tight[0]))}")
+    print(f"spurious_bs_ci = {ci[1]}")
+    print(f"spurious_bs_tight = {tight[1]}")
+    print(f"seconds_per_clock_ci = {ci[2]:.3f}")
+    print(f"seconds_per_clock_tight = {tight[2]:.3f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
