@@ -23,6 +23,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 import macro_bench as mb  # noqa: E402
+from core_source import core_source  # noqa: E402
 from argic import NgspiceSession, SimError, SpiceTrimDevice, TrimError, search  # noqa: E402
 
 FS = 0.25e-6
@@ -82,6 +83,7 @@ def main():
     netlist = mb.env("SIGNOFF_NETLIST")
     run_dir = Path(mb.env("SIGNOFF_DIR"))
     temp = float(mb.env("SIGNOFF_TEMP"))
+    print(f"# core netlist: {core_source(netlist)}")
     try:
         vvp = mb.compile_decimator(run_dir)
         result, sig0 = trim(run_dir, header, netlist)

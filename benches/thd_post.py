@@ -12,8 +12,10 @@ from pathlib import Path
 
 import numpy as np
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from argic.thd import harmonics  # noqa: E402
+from core_source import core_source  # noqa: E402
 
 FS = 32768.0
 F0 = 1024.0
@@ -22,6 +24,7 @@ PERIODS = 4
 
 def main():
     run_dir = Path(os.environ.get("SIGNOFF_DIR", "."))
+    print(f"# core netlist: {core_source(run_dir / 'cells.spice')}")
     data = np.loadtxt(run_dir / "thd.dat")
     if data.ndim != 2 or data.shape[1] < 4 or len(data) < 100:
         raise SystemExit("thd.dat is not a record of time, i(VAM), time, v(p2a)")
