@@ -23,7 +23,7 @@ pytest:
 lock:
 	signoff lock
 
-signoff:
+signoff: layout
 	@echo "== signoff/pending (open items, printed by every CI run) =="
 	@cat signoff/pending
 	@echo "== signoff run $(CONFIG) =="

@@ -44,7 +44,8 @@ XTN nam p2 nbp 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2
 XTP nam p2b nbp vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XTNM nan p2 nbn 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XTPM nan p2b nbn vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-.options klu method=gear
+* reltol 1e-4: at the default 1e-3 the clock generator gave an extra P2A pulse at ff_hot (THD -27 dBc)
+.options klu method=gear reltol=1e-4
 .save i(VAM) v(p2a)
 .tran 1u {3*tclk + 5*32*tclk}
 .control
