@@ -350,6 +350,17 @@ tt unless said; figures read from device currents (@m...[id]) in those scratch r
    VDD-level net and each B node (sink switch halves, park devices) leaked ~14 nA each, varying with the
    node voltage. Fix: those four PMOS at L=1 (and the feedback DAC's park PMOS); in a scratch copy rho at
    ff_hot became 0.99914.
+6. False bias state (review F6). The macro's operating point at ss, 27 C, 1.8 V, fed an ideal 1 uA with
+   1 GOhm, parked the IREF pin at 973 to 979 V with VBNC at 0.0375 V in 5 of 8 samples (seeds 1 to 8 of
+   the loop deck's operating point, scratch /tmp/w_f6/loop). Cause: the VBNC diode, one W=0.42 L=20
+   NMOS, lies at the long end of its kit bin (L 8 to 20.2 um), where the bin's length terms make Pclm
+   negative at ss ("Fatal: Pclm = -0.0043 is not positive" once the model check is on; signoff's
+   .spiceinit turns it off). The device then carried 4.8 uA at Vgs = 37 mV with gds = -8 mS, so VBNC
+   sat on that false branch and the IREF diode's cascode stayed off. A start-up diode from the pin into
+   VBNC alone did not help: 3 of 4 samples then parked at VBNC 0.038 V with the pin at 0.93 V. Fix: the
+   diode as two W=0.42 L=10 in series (the same W/L of 1/48), plus the start-up diode XSU and the pin
+   clamp XCL. Same 8 samples afterwards: all in the working state, VBNC 0.927 to 0.953 V, pin 0.636 V.
+   The startup_tb bench holds it at every corner (section on start-up in doc/corner-notes.md).
 
 ## argic_trimdac
 
