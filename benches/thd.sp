@@ -12,6 +12,8 @@ ARGIC thd bench: one memory cell of the core as a track-and-hold
 * P2A); benches/thd_post.py takes one held sample at the end of each phase 2 and extracts the harmonics
 * (argic.thd) over 4 whole signal periods (128 samples) after one period of settling.
 * Gear integration: with the trapezoidal rule the ammeter current rang by +-1.5 uA from sample to sample.
+* reltol 1e-4: at the default 1e-3 the clock generator's RSTI fell for 1 ns on a CLK edge (ff, 85 C, 1.98 V)
+* and P2A pulsed twice in one clock (THD -29.5 dBc); 1e-4 and 1e-5 agree (-56.6 dBc), as in the macro decks.
 .param tclk=30.517578125u fsig=1024 isig=0.25u
 VDD vdd 0 {vdd}
 VBENCH vb 0 {vdd}
@@ -44,7 +46,7 @@ XTN nam p2 nbp 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2
 XTP nam p2b nbp vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XTNM nan p2 nbn 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XTPM nan p2b nbn vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-.options klu method=gear
+.options klu method=gear reltol=1e-4
 .save i(VAM) v(p2a)
 .tran 1u {3*tclk + 5*32*tclk}
 .control
