@@ -3,17 +3,17 @@ ARGIC startup_tb: bias start-up from a supply ramp
 * startup_tb.sp   bias start-up, whole macro as load
 * ------------------------------------------------------------------------------------------------
 * The operating point is solved first with both supplies at {vdd} (a PWL source's DC value), which is the state
-* ngspice finds with no ramp. The transient then ramps both supplies and the reference from 0.4 V to {vdd}
-* in 10 us. Settling times are counted from the start of the ramp. The macro is held in reset
-* with CLK low, so that nothing but the bias moves.
-* The ramp starts at 0.4 V, with every device below threshold, because ngspice finds no initial point
-* below about 0.3 V (singular internal drain and body nodes of the off devices, also with uic).
+* ngspice finds with no ramp. The transient then ramps the supplies from 0.4 V to {vdd} and the reference
+* from 0 to 1 uA, both in 10 us. Settling times are counted from the start of the ramp. The macro is held
+* in reset with CLK low, so that nothing but the bias moves.
+* The ramp starts at 0.4 V, with the devices at or below threshold, because ngspice finds no initial
+* point below about 0.3 V (singular internal drain and body nodes of the off devices, also with uic).
 * A second bias (XBI, on its own supply VDDI) is fed the review's ideal 1 uA with 1 GOhm across it,
 * whose compliance reaches far above the supply: its operating point must find the working state too.
 .include cells/argic_integ.spice
 .include cells/argic_top.spice
 
-* ---- supplies: 10 us ramps through 1 Ohm
+* ---- supplies: 10 us ramps, both biases fed through 1 Ohm
 VDDS    vdds   0      dc {vdd} pwl(0 0.4 10u {vdd})
 RVDD    vdds   vdd    1
 VBENCH  vb     0      dc {vdd} pwl(0 0.4 10u {vdd})

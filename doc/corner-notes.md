@@ -37,6 +37,11 @@ VBNC: the state that ngspice finds first is the working state at every corner an
 startup_settle (20 us), startup_vbnc_min and _max (0.8 to 1.1 V), startup_op (1 %), startup_op_ideal
 (0.8 V) and bias_idd (0.8 uA) hold these figures in signoff/argic.toml.
 
+Rows that read the bias were rerun after the change (`signoff sim` on an export of commit 252c5be,
+schematic): idd at tt 7.02 uA and at ss_cold 6.86 uA, with no spurious BS change in either run
+(40 clocks through the clock edges); trim_tb DNL 0.172 / 0.134 LSB and half-LSB sink 0.516 / 0.554 LSB
+at ss_cold / ff_hot; cm_tb 0.053 / 0.035 uA at ss_cold / ff_hot. The loop bench was not rerun.
+
 The review's failing case was the macro's operating point at ss, 27 C, 1.8 V, fed the ideal 1 uA with
 1 GOhm. It was rerun with the loop deck of benches/macro_bench.py (its decimator included) in scratch
 runs (/tmp/w_f6/loop, `ngspice -b` under signoff's .spiceinit, schematic). The next table gives the
@@ -52,6 +57,10 @@ IREF pin and VBNC for seeds 1 to 8.
 | 6 | 0.636 | 0.915 | 0.636 | 0.932 |
 | 7 | 975.5 | 0.0375 | 0.637 | 0.949 |
 | 8 | 978.7 | 0.0375 | 0.636 | 0.952 |
+
+"Before" is the bias of commit d7c7aba and "after" that of e43eb98, both with the rest of the macro at
+e43eb98 (decks hb_s*.sp and ha_s*.sp); the IREF pin and VBNC came out the same to four digits with the
+worktree's uncommitted copy of argic_sicore.spice.
 
 Before the fix the startup_tb bench itself did not show the false state (ss_cold, seeds 1 and 2: VBNC
 0.925 and 0.934 V, settled in 11.06 and 11.08 us), because its macro is fed by the PMOS mirror and the
