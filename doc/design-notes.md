@@ -391,3 +391,60 @@ tt unless said; figures read from device currents (@m...[id]) in those scratch r
 Since the review-bench runs above: the four PMOS named in finding 2 (and the feedback DAC's park PMOS) are
 L=1 in the cells, and the whole sign-off run of 2026-12-23 read rho = 0.99914 at ff_hot (0.99933 tt and
 ss_cold). The switch row (R6) still misses at ss_cold and stands in signoff/pending.
+
+## Simulation accuracy (F1)
+
+The macro decks (benches/macro_bench.py, benches/idd.sp) run at reltol 1e-4 with gear integration and a
+truncation-error tolerance of 7. Every closed-loop run counts the BS changes more than 1 us after a decision
+edge (a fall of P1 or P1A; argic.bitstream.late_changes), and rows loop_spurious_bs, idd_spurious_bs and
+offset_spurious_bs hold that count to 0. The check replaces the old cmp_wrong, which read BS 2 us after each
+decision only.
+
+`make equivalence` (benches/equivalence.py, outside CI) runs 256 clocks from reset at code 32, FBEN high and
+IIN = +30 nA twice at each corner: with the decks' own options, and with reltol 1e-5 added. Runs of
+2026-12-24, `signoff sim build/eq_CORNER.toml equivalence --corner CORNER` (the sign-off configuration plus
+that bench), core from the schematic:
+
+| corner | decisions that differ (of 256) | ones, 1e-4 / 1e-5 | late BS changes, 1e-4 / 1e-5 | s a simulated clock, 1e-4 / 1e-5 |
+|---|---|---|---|---|
+| ss_cold | 1 (decision 1) | 143 / 144 | 0 / 0 | 1.76 / 3.66 |
+| ff_hot | 1 (decision 1) | 144 / 143 | 0 / 0 | 1.74 / 3.40 |
+
+The one decision that differs is the first after the release of reset. There the comparator's sample reads
+-37 mV at 1e-4 and +47 mV at 1e-5 at ss_cold (+61 and -48 mV at ff_hot): the two runs left reset in different
+states, and every later decision agrees. The decimator's window starts later (its first count sees decision
+2), so no count differs. At tt an earlier run of the same bench, before the NP - NN read-out was added, gave 3
+differing decisions of 256 (143 and 144 ones), 1.53 and 2.87 s a clock; the tt rerun with the read-out is
+recorded below when it ends.
+
+## Memory-gate switch at ss_cold (R6, F5): three attempts
+
+The row sw_ron asks for at most 50 kOhm over node voltages of 0.5 to 1.05 V at ss_cold and ff_hot. At ss_cold
+the NMOS half, with its body on VSS, has a threshold near 1 V at a 0.9 V node, and the PMOS half's |Vt| is
+about 1 V, so between 0.8 and 1.0 V neither half conducts at 1.62 V of gate drive.
+
+1. W=1 halves, bodies on the rails (the first landing): 1060 kOhm at 0.90 V (sw_tb, signoff run of 2026-12-23).
+2. Wider halves, bodies on the rails (scratch DC sweeps in /tmp/w_sw at ss_cold, sw_tb's method): NMOS W=2 with
+   PMOS W=8 gave 288 kOhm at 0.85 V, NMOS W=4 with PMOS W=16 gave 147 kOhm at 0.90 V. The charge to cancel grows
+   with W, and 50 kOhm would need about 30 times the PMOS width.
+3. Bodies on the summing node (NMOS in an isolated p-well, PMOS in an n-well of its own), W=2 halves, W=1
+   dummies: 34.6 kOhm at 0.95 V at ss_cold and 0.98 kOhm at ff_hot (sw_tb, `signoff sim ... sw_tb`): met. But
+   ret_tb at ff_hot read rho = 0.9836 (R8 asks 0.9975): the memory gate's diffusion then sits at zero bias to its
+   body, the node, and at 85 C that junction conducts in proportion to the gate-node difference, which follows
+   the signal. With the NMOS body alone on the node rho was 0.9924, with the PMOS body alone 0.9918; with W=2
+   halves and bodies on the rails 0.9987 (scratch copies in /tmp/w_ret_*, `signoff sim ... ret_tb --corner
+   ff_hot`). Retention binds the count, so the bodies went back to the rails.
+
+The cell still works at ss_cold: at the node's own voltages (0.76 V at 1 uA, 0.80 V at 1.5 uA) the switch is 112
+and 294 kOhm, and the tracking cell settles in 37 and 19 time constants of C (Ron + 1/gm) a phase (an upper
+bound; track_tb shows the step settled to 0.1 % within 1.8 us). Left open: a PMOS half with its well switched to
+the node only while it conducts, or a boosted gate drive, each a change to the architecture that needs its own
+review. sw_ron stays in signoff/pending with its best figure on the design as built, 1060 kOhm.
+
+## Memory core units
+
+The memory NMOS, its gate capacitor and the J PMOS are each two units a cell, so that the layout can place them
+in common centroid. Two W=1 L=8 units would fall in another model bin of nfet_01v8 and carry 15 % less current
+than one W=2 L=8 (scratch .op at tt, Vgs 0.62 V: 221 against 261 nA), so the memory device is two W=2 L=16 units
+in parallel (within 2 to 3 % of W=2 L=8 from Vgs 0.55 to 0.80 V). The bench copies that read the A gates
+(loop, offset, ret_tb, cm_tb, sw_tb) follow the same geometry.
