@@ -44,18 +44,19 @@ unused inside the core and has a labelled metal2 pad of its own.
 ## 3. Results
 
 The following table gives the last `signoff run signoff/argic_sicore.toml`, extracted core, capacitance only.
+thd_core comes from benches/thd_core.sp, which drives the drawn core alone (section 7).
 
 | Check | Result |
 |---|---|
 | DRC, KLayout deck and Magic full rules | zero errors |
 | LVS, netgen | match, 81 devices, dummies dropped |
 | Extracted wiring | about 2.5 pF in all; 131 to 148 fF on each memory gate, 48 fF on NAP |
-| thd_core, tt | -77.4 dBc |
+| thd_core, tt | -76.9 dBc |
 | thd_core, ss_cold | -63.1 dBc (schematic -71.6) |
-| thd_core, ff_hot | -57.5 dBc |
+| thd_core, ff_hot | -57.6 dBc |
+| faults, sicore_mmap2_gate | caught by lvs (section 8) |
 
-thd_core is limited to -50 dBc. Note that signoff still lists the row as open, because the thd bench also
-uses argic_bias, argic_clkgen and argic_steer, which are not drawn (signoff/pending).
+thd_core is limited to -50 dBc and is met at every corner on the extracted core.
 
 ## 4. Build script
 
@@ -108,3 +109,65 @@ uses argic_bias, argic_clkgen and argic_steer, which are not drawn (signoff/pend
   thd_post's samples. The thd bench runs at ngspice's default reltol (1e-3); at reltol 1e-4 the same netlist
   gave -56.8 dBc with no extra pulse, so this is the simulator and not the circuit. The bench is left as it
   is here; the figures above are at its own settings.
+
+
+## 7. Core-only THD bench
+
+benches/thd_core.sp measures what benches/thd.sp measures (cell A+ as a track-and-hold into B+ in track,
+0.25 uA at 1.024 kHz on 1 uA, held at 32.768 kHz, post benches/thd_post.py), but argic_sicore is its only
+block, so signoff judges thd_core on the extracted core. benches/thd.sp stays in signoff/argic.toml with the
+macro's own bias, clock generator and steering. The fixtures are made of kit devices and sources:
+
+- Bias: argic_bias's branches copied as bench devices on the bench supply, fed 1.0 uA from the same PMOS
+  mirror as benches/thd.sp's IREF, with the same decoupling.
+- Clocks: eight pulse sources through 1 kOhm with 5 ns edges, at argic_clkgen's tt edge times (below). The
+  same times serve every corner; the generator's gaps are 25.7 ns at ss_cold and 12.4 ns at ff_hot.
+- Steering: argic_steer's four CMOS switches (W=1 L=0.15) on each input, with its 20 fF input load.
+
+The following table gives the bias nets of the fixture (the bench's own figures vbp_v to vbn_v) and those
+of argic_bias fed the same way (an operating point of argic_bias alone), in volts.
+
+| Corner | VBP fixture / argic_bias | VBPC | VBNC | VBN |
+|---|---|---|---|---|
+| tt | 0.69797 / 0.69797 | 0.49436 / 0.49436 | 0.88378 / 0.88378 | 0.61826 / 0.61826 |
+| ss_cold | 0.40805 / 0.40805 | 0.24264 / 0.24264 | 0.92035 / 0.92035 | 0.67607 / 0.67607 |
+| ff_hot | 0.97738 / 0.97738 | 0.75699 / 0.75699 | 0.84431 / 0.84431 | 0.56893 / 0.56893 |
+
+They agree to the five digits printed, as the fixture is the same circuit on the same supply.
+
+The following table gives the clock edges, 50% to 50%, after the CLK edge that starts them: argic_clkgen
+at tt with 30 fF loads (CLK as in benches/thd.sp) against the fixture's sources.
+
+| Edge | argic_clkgen, tt | Fixture |
+|---|---|---|
+| advanced phase falls (P2A after CLK rise / P1A after CLK fall) | 2.2 / 2.7 ns | 2.5 ns |
+| late phase falls (P2 / P1) | 13.6 / 14.1 ns | 13.9 ns |
+| other advanced phase rises (P1A / P2A) | 14.9 / 15.5 ns | 15.2 ns |
+| other late phase rises (P1 / P2) | 29.7 / 30.3 ns | 30.0 ns |
+| complements | 0.2 to 0.3 ns later | same instant |
+
+So the gap between late phases is 16.1 ns and the advanced phases fall 11.4 ns ahead of the late ones.
+Reset ends at the CLK fall at 2 tclk as in benches/thd.sp: before it P1A and P2A are high and P1, P2 low.
+P2A starts its pulses one clock early, so the post's samples fall at the same clocks in both benches.
+
+The following table compares the two benches on the same extracted core (signoff sim, reltol 1e-4, gear).
+
+| Corner | thd_core.sp THD / HD2 / HD3 (dBc) | thd.sp THD / HD2 / HD3 (dBc) |
+|---|---|---|
+| tt | -76.95 / -81.29 / -80.93 | -77.03 / -79.91 / -81.88 |
+| ss_cold | -63.06 / -63.54 / -73.51 | -63.16 / -63.65 / -73.53 |
+| ff_hot | -57.59 / -57.81 / -80.66 | -57.59 / -57.79 / -90.10 |
+
+THD agrees within 0.1 dB at every corner: the distortion is the core's (HD2 from the summing-node to
+memory-gate coupling, section 6), not that of the bias, clocks or steering. The harmonics near -80 dBc
+differ by up to 1.4 dB at tt, and HD3 at ff_hot by 9 dB, where it lies 23 to 32 dB under HD2 and adds
+nothing to THD.
+
+
+## 8. Planted layout fault
+
+tests/faults/sicore_mmap2_gate.patch (a [[fault]] in signoff/argic_sicore.toml, rebuilt by `make layout`)
+gives unit MMAP2 of the second memory row the gate net of its neighbour MMBN2, a copy slip in the common
+centroid row: A+'s second memory unit then sits on B-'s gate gbn. On the patched copy lvs fails (netgen:
+36 nfet_01v8 in the layout against 35 in the schematic, parallel ones merged, and unmatched nets), so the
+faults check passes; the whole run took 2 min 33 s on one core (DRC 56 s, spec 146 s, faults 6 s).
