@@ -13,7 +13,7 @@ simulation, stale reading or failed trim check exits non-zero (R10).
 
 The common mode is read through three bench-only copies of the memory NMOS (2 x W=2 L=16, drain at 0.3 V), whose
 gates follow the A+ and A- memory gates and the core's replica gate VCMR (the gate voltage at zero signal):
-cm = (I(A+ copy) + I(A- copy)) / 2 - I(VCMR copy), taken while P2 is high (the A cells hold).
+cm = (I(A+ copy) + I(A- copy)) / 2 - I(VCMR copy), read 0.5 us before each P2 fall (the A cells hold).
 """
 
 import sys
@@ -58,6 +58,30 @@ def trim(run_dir, header, netlist):
         return result, mb.mismatch_signature(session)
 
 
+def held_common_mode(session, run_dir, name, vdd):
+    """Largest |cm| read 0.5 us before each fall of P2, where the A cells hold and the probes have settled.
+
+    The replica gate VCMR takes a kick of up to ~7 uA of probe current at each P2 rise in the extracted core
+    (ff_hot), gone within 0.1 us; a read over the whole phase would report that kick, not the held signal."""
+    import numpy as np
+    path = run_dir / f"{name}_cm.dat"
+    session.command(f"wrdata {path} i(vcpa) i(vcpn) i(vcpr) v(xdut.p2)")
+    try:
+        data = np.loadtxt(path)
+        t, ia, ineg, ir, p2 = data[:, 0], -data[:, 1], -data[:, 3], -data[:, 5], data[:, 7]
+    except (OSError, ValueError, IndexError) as error:
+        raise SimError(f"{name}: can't read the common-mode probes back: {error}") from None
+    high = p2 > vdd / 2
+    falls = t[1:][high[:-1] & ~high[1:]]
+    if len(falls) < mb.WINDOW:
+        raise SimError(f"{name}: only {len(falls)} P2 falls in the run")
+    at = falls - 0.5e-6
+    cm = (np.interp(at, t, ia) + np.interp(at, t, ineg)) / 2 - np.interp(at, t, ir)
+    if not np.all(np.isfinite(cm)):
+        raise SimError(f"{name}: the common-mode read is not a number")
+    return float(np.max(np.abs(cm)))
+
+
 def closed_loop(run_dir, name, header, netlist, vvp, code, iin, temp):
     """256 clocks from reset with FBEN high at `iin`; returns (ratio, cm_peak in A, late BS changes, signature)."""
     params = dict(mb.code_params(code), fben=1, iin=iin)
@@ -70,8 +94,7 @@ def closed_loop(run_dir, name, header, netlist, vvp, code, iin, temp):
         if session.value_at_end("vecmax(v(awv))") < 0.5:
             raise SimError(f"{name}: win_valid never rose: the first window did not close")
         vdd = float(mb.env("SIGNOFF_VDD"))
-        cm = session.value_at_end(
-            f"vecmax(abs((-i(vcpa) - i(vcpn))/2 + i(vcpr)) * (v(xdut.p2) gt {vdd / 2:.6g}))")
+        cm = held_common_mode(session, run_dir, name, vdd)
         late, times = mb.spurious_bs(session, run_dir, name, vdd)
         if late:
             print(f"# {name}: BS changed away from a decision at {', '.join(f'{x * 1e6:.2f}' for x in times[:8])} us")

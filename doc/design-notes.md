@@ -448,3 +448,15 @@ in common centroid. Two W=1 L=8 units would fall in another model bin of nfet_01
 than one W=2 L=8 (scratch .op at tt, Vgs 0.62 V: 221 against 261 nA), so the memory device is two W=2 L=16 units
 in parallel (within 2 to 3 % of W=2 L=8 from Vgs 0.55 to 0.80 V). The bench copies that read the A gates
 (loop, offset, ret_tb, cm_tb, sw_tb) follow the same geometry.
+
+## Common-mode read on the extracted core
+
+With the extracted core the loop bench first read cm_peak_ua = 0.80 at ss_cold and 6.73 at ff_hot (`signoff
+sim build/loop_CORNER.toml loop --corner CORNER`, 2026-12-24), against 0.072 at tt on the schematic. The
+deck rerun at ff_hot for 13 clocks (/tmp/w_cm) showed where: the bench copy on the replica gate VCMR carried
+up to 7.6 uA for less than 0.1 us after each P2 rise, from the clock edge coupling onto VCMR through the
+sink switches and the drawn wiring, and the read took the largest value over the whole of P2. 0.1 us after
+the edge the copy was back at 1.03 uA and the held common mode read 16 nA; read 0.5 us before each P2 fall it
+was at most 42 nA. VCMR sets the common-mode sinks, which act only while the B cells track on P2, so a kick
+that settles within 0.1 us of a 15 us phase leaves the held state alone. The bench now reads the common
+mode 0.5 us before each fall of P2 (benches/loop.py, held_common_mode).
