@@ -1,110 +1,152 @@
-"""ARGIC offset bench (signoff command bench, one mismatch sample a run): input-referred offset before and
-after trim, in closed loop at zero input from reset (R5, R7).
+# ---------------------------------------------------------------------------------------------------------
+# benches/offset.py: offset before and after trim, one sample
+# ---------------------------------------------------------------------------------------------------------
+"""Signoff command bench, one mismatch sample a run, all of it in one ngspice session (the deck has no
+decimator, so alterparam and reset keep the sample's mismatch; the signatures before and after must agree).
 
-- trim: the production search (argic.trim) at 27 C and 1.8 V in one session of the deck without the
-  decimator (alterparam and reset between readings);
-- before: code 32, FBEN high, zero input, 512 clocks from reset (decimator window 512, win_sel = 1);
-- after: the found code, FBEN high, zero input, 1024 clocks from reset (window 1024, win_sel = 2);
-  each in a fresh session of the deck with the decimator (macro_bench DECIMATOR_NOTE); all three sessions
-  read one deck and seed, and their mismatch signatures must agree.
-Offset = FS x win_count / N (the count ratio at zero input is the offset in units of FS), printed as its
-magnitude in % FS: offset_before_pct, offset_after_pct; signed values in nA as offset_before_na and
-offset_after_na; trim_code.
-At tt only (R2): the open-loop null, a bisection of the input current at code 32 with FBEN low (DAC parked,
-half-LSB trim sink on) over 16 clocks from reset, between -16 and +16 nA in 6 steps (ends must read
-opposite signs): null_open_na = minus the input at which the drift changes sign, which holds the half-LSB
-sink; null_closed_na = offset_before_na; null_diff_na = null_closed_na - null_open_na, which is the half-LSB
-sink (about 1.2 nA) when the two instruments agree.
-Any failed simulation, stale reading or failed check exits non-zero (R10).
+The production trim runs at 27 C and 1.8 V; then at the corner, with the code held, the closed loop runs at
+zero input for 128 clocks from reset and argic.residue reads the offset from BS and the A cells' held
+difference.  The offset before trim is a 16-clock open-loop residue at code 32 (FBEN low, DAC parked), to
+which the half-LSB sink is added back: its device current is read in the same run.  At tt the open-loop
+residue at the found code gives the null that the trim sees, against the closed-loop offset at that code
+(they differ by any decision-dependent charge or DAC path error).  Any failed run, stale record, refused
+residue or failed trim check exits non-zero.
 """
 
+import resource
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
+import numpy as np  # noqa: E402
+
 import macro_bench as mb  # noqa: E402
 from argic import NgspiceSession, SimError, SpiceTrimDevice, TrimError, search  # noqa: E402
+from argic import residue  # noqa: E402
 
-FS = 0.25e-6
+# ---- settings ----
+FS = residue.FS
 TRIM_TEMP, TRIM_VDD = 27.0, 1.8
-SAVE = ".save v(bs) v(awv) " + " ".join(f"v(awc{b})" for b in range(17))
+CLOCKS_BEFORE = 16
+CLOCKS_AFTER = 128
+SINK_MIN, SINK_MAX = 0.2e-9, 3e-9
+HALF_SINK = "@m.xdut.xtrim.xhm.msky130_fd_pr__nfet_01v8[id]"
+
+# Bench-only copies of the memory NMOS (two units W=2 L=16, as the memory device) whose gates follow the
+# A+ and A- memory gates; drains held at 0.3 V, near the memory drain.
+PROBE = f"""* residue probe: copies of the memory NMOS on the A gates
+BCPA gcpa 0 v=v(xdut.xint.xcore.gap)
+BCPN gcpn 0 v=v(xdut.xint.xcore.gan)
+VCPA dcpa 0 0.3
+VCPN dcpn 0 0.3
+XCPA1 dcpa gcpa 0 0 sky130_fd_pr__nfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XCPA2 dcpa gcpa 0 0 sky130_fd_pr__nfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XCPN1 dcpn gcpn 0 0 sky130_fd_pr__nfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XCPN2 dcpn gcpn 0 0 sky130_fd_pr__nfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
+.save v(bs) v(xdut.p1) v(xdut.p2) v(xdut.p1a) i(vcpa) i(vcpn) {HALF_SINK}"""
 
 
-def open_loop_null(session, vdd):
-    """Bisection of the input current (A) at which the 16-clock open-loop drift changes sign, code 32."""
-    def reads(iin):
-        for bit in range(6):
-            session.alterparam(f"t{bit}", 1 if bit == 5 else 0)
-        session.alterparam("fben", 0)
-        session.alterparam("iin", iin)
-        session.reset()
-        session.tran(1e-6, mb.t_decision(16))
-        v = session.value_at_end("v(bs)")
-        if 0.2 * vdd < v < 0.8 * vdd:
-            raise SimError(f"open-loop null: v(bs) = {v:.3g} V at the end, neither low nor high")
-        return 1 if v >= 0.8 * vdd else 0
-    lo, hi = -16e-9, 16e-9
-    if not (reads(lo) == 0 and reads(hi) == 1):
-        raise SimError("open-loop null: the bisection's ends do not read opposite signs")
-    for _ in range(6):
-        mid = (lo + hi) / 2
-        if reads(mid):
-            hi = mid
-        else:
-            lo = mid
-    return (lo + hi) / 2
+def stop_time(clocks):
+    """Just past the phase-2 window that holds s[clocks] (P2 high from (2 + k) T to (2.5 + k) T)."""
+    return (2.5 + clocks) * mb.T + 2e-6
 
 
-def measure(run_dir, name, header, netlist, vvp, code, ws, clocks, temp):
-    params = dict(mb.code_params(code), fben=1, iin=0.0, ws0=ws & 1, ws1=(ws >> 1) & 1, ws2=(ws >> 2) & 1)
-    session = mb.closed_loop_session(run_dir, name, header, netlist, vvp, params, mb.t_window_end(clocks), temp,
-                                     extra=SAVE)
-    with session:
-        count = session.value_at_end(mb.win_count_expr())
-        if abs(count - round(count)) > 1e-6 or abs(count) > clocks:
-            raise SimError(f"{name}: win_count reads {count}, not a count of {clocks} clocks")
-        if session.value_at_end("vecmax(v(awv))") < 0.5:
-            raise SimError(f"{name}: win_valid never rose: the window did not close")
-        return count / clocks * FS, mb.mismatch_signature(session)
+def open_session(run_dir, header, netlist, name="offset_deck"):
+    deck = Path(run_dir) / f"{name}.sp"
+    deck.write_text(mb.deck_text(header, netlist, None, extra=PROBE))
+    return NgspiceSession(deck, cwd=run_dir, timeout_s=1800)
+
+
+def residue_run(session, run_dir, name, code, fben, iin, clocks, vdd):
+    """One run from reset; returns (Residue, half-LSB sink in A or None, late BS changes)."""
+    for key, value in dict(mb.code_params(code), fben=fben, iin=iin, vdd=vdd).items():
+        session.alterparam(key, value)
+    session.reset()
+    session.tran(1e-6, stop_time(clocks))
+    path = Path(run_dir) / f"{name}.dat"
+    path.unlink(missing_ok=True)
+    session.command(f"wrdata {path} i(vcpa) i(vcpn) v(bs) v(xdut.p2) {HALF_SINK}")
+    try:
+        data = np.loadtxt(path)
+        t, i_plus, i_minus, bs, p2, sink = (data[:, 0], -data[:, 1], -data[:, 3], data[:, 5], data[:, 7],
+                                            data[:, 9])
+    except (OSError, ValueError, IndexError) as error:
+        raise SimError(f"{name}: can't read the record back: {error}") from None
+    if t[-1] < stop_time(clocks) * (1 - 1e-9):
+        raise SimError(f"{name}: the record ends at {t[-1]:.6g} s, before {stop_time(clocks):.6g} s")
+    reading = residue.read(t, i_plus, i_minus, bs, p2, vdd, clocks, closed=bool(fben), start=mb.T_RSTN)
+    half = None
+    if not fben:
+        half = float(np.mean(sink[t > mb.T_RSTN]))
+        if not SINK_MIN <= half <= SINK_MAX:
+            raise SimError(f"{name}: the half-LSB sink reads {half * 1e9:.4g} nA, outside "
+                           f"{SINK_MIN * 1e9:g} to {SINK_MAX * 1e9:g} nA")
+    late = 0
+    if fben:
+        late, times = mb.spurious_bs(session, run_dir, name, vdd)
+        if late:
+            print(f"# {name}: BS changed away from a decision at "
+                  f"{', '.join(f'{x * 1e6:.2f}' for x in times[:8])} us")
+    print(f"# {name}: code {code}, FBEN {fben}, {clocks} clocks: {reading.offset * 1e9:+.4f} nA "
+          f"(count {reading.count}, s {reading.s_first * 1e9:+.2f} -> {reading.s_last * 1e9:+.2f} nA, "
+          f"rho {reading.rho:.5f}, worst step off {reading.worst_step * 1e9:.2f} nA)"
+          + (f", half-LSB sink {half * 1e9:.4f} nA" if half is not None else ""))
+    return reading, half, late
 
 
 def main():
     header = mb.env("SIGNOFF_HEADER")
     netlist = mb.env("SIGNOFF_NETLIST")
     run_dir = Path(mb.env("SIGNOFF_DIR"))
-    temp = float(mb.env("SIGNOFF_TEMP"))
     corner = mb.env("SIGNOFF_CORNER")
+    temp = float(mb.env("SIGNOFF_TEMP"))
+    vdd = float(mb.env("SIGNOFF_VDD"))
+    clocks = 0
     try:
-        vvp = mb.compile_decimator(run_dir)
-        deck = run_dir / "trim_deck.sp"
-        deck.write_text(mb.deck_text(header, netlist, None))
-        with NgspiceSession(deck, cwd=run_dir, timeout_s=900) as session:
+        with open_session(run_dir, header, netlist) as session:
+            # production trim at 27 C, 1.8 V
             session.alterparam("vdd", TRIM_VDD)
             session.set_temp(TRIM_TEMP)
-            result = search(SpiceTrimDevice(session, lambda clocks: mb.t_decision(clocks)))
-            sig0 = mb.mismatch_signature(session)
+            result = search(SpiceTrimDevice(session, lambda n: mb.t_decision(n)))
+            clocks += sum(2 + n for n in [16] * len(result.readings))
+            signature = mb.mismatch_signature(session)
+
+            # at the corner, code held
+            session.set_temp(temp)
+            before, half, _ = residue_run(session, run_dir, "before", 32, 0, 0.0, CLOCKS_BEFORE, vdd)
+            after, _, late = residue_run(session, run_dir, "after", result.code, 1, 0.0, CLOCKS_AFTER, vdd)
+            clocks += 2 * 2.5 + CLOCKS_BEFORE + CLOCKS_AFTER
             null_open = None
             if corner == "tt":
-                null_open = -open_loop_null(session, TRIM_VDD)
-        before, sig1 = measure(run_dir, "offset_before", header, netlist, vvp, 32, 1, 512, temp)
-        after, sig2 = measure(run_dir, "offset_after", header, netlist, vvp, result.code, 2, 1024, temp)
-        if not sig0 == sig1 == sig2:
-            raise SimError(f"the sessions drew different mismatch: {sig0} / {sig1} / {sig2}")
-    except (SimError, TrimError) as error:
+                found, half_found, _ = residue_run(session, run_dir, "null_open", result.code, 0, 0.0,
+                                                   CLOCKS_BEFORE, vdd)
+                null_open = found.offset + half_found
+                clocks += 2.5 + CLOCKS_BEFORE
+            if mb.mismatch_signature(session) != signature:
+                raise SimError("the sample's mismatch changed within the session")
+    except (SimError, TrimError, residue.ResidueError) as error:
         print(f"offset bench failed: {error}", file=sys.stderr)
         return 1
+
+    offset_before = before.offset + half
+    offset_after = after.offset
+    cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"trim_code = {result.code}")
-    print(f"# trim: {result.status}; readings (code, bs): {result.readings}")
-    print(f"offset_before_na = {before * 1e9:.4f}")
-    print(f"offset_after_na = {after * 1e9:.4f}")
-    print(f"offset_before_pct = {abs(before) / FS * 100:.4f}")
-    print(f"offset_after_pct = {abs(after) / FS * 100:.4f}")
+    print(f"# trim at {TRIM_TEMP:g} C, {TRIM_VDD:g} V: {result.status}; readings (code, bs): {result.readings}")
+    print(f"trim_saturated = {1 if result.saturated else 0}")
+    print(f"offset_before_na = {offset_before * 1e9:.4f}")
+    print(f"offset_after_na = {offset_after * 1e9:.4f}")
+    print(f"offset_before_pct = {abs(offset_before) / FS * 100:.4f}")
+    print(f"offset_after_pct = {abs(offset_after) / FS * 100:.4f}")
+    print(f"half_sink_na = {half * 1e9:.4f}")
+    print(f"spurious_bs = {late}")
     if null_open is not None:
         print(f"null_open_na = {null_open * 1e9:.4f}")
-        print(f"null_closed_na = {before * 1e9:.4f}")
-        print(f"null_diff_na = {(before - null_open) * 1e9:.4f}")
+        print(f"null_closed_na = {offset_after * 1e9:.4f}")
+        print(f"null_diff_na = {(offset_after - null_open) * 1e9:.4f}")
+    print(f"# {clocks:g} simulated clocks; ngspice CPU {cpu.ru_utime + cpu.ru_stime:.0f} s")
     return 0
 
 

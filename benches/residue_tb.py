@@ -1,0 +1,49 @@
+# ---------------------------------------------------------------------------------------------------------
+# benches/residue_tb.py: residue reader on the macro, known input
+# ---------------------------------------------------------------------------------------------------------
+"""Signoff command bench at tt without mismatch: code 32, closed loop from reset for 128 clocks at +5 nA and
+at zero input, in one ngspice session, each read by argic.residue as the offset bench reads its runs.
+read_na is the +5 nA run, zero_na the zero-input run (the macro's own systematic offset), and err_na the
+error of their difference against 5 nA: a reader with a swapped sign reads -5, one with a factor of 2 reads
+2.5 or 10, one that falls back to the count alone is off by up to FS / 128 = 1.95 nA.
+"""
+
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+import macro_bench as mb  # noqa: E402
+import offset as ob  # noqa: E402
+from argic import SimError, residue  # noqa: E402
+
+# ---- settings ----
+IIN = 5e-9
+CODE = 32
+
+
+def main():
+    header = mb.env("SIGNOFF_HEADER")
+    netlist = mb.env("SIGNOFF_NETLIST")
+    run_dir = Path(mb.env("SIGNOFF_DIR"))
+    temp = float(mb.env("SIGNOFF_TEMP"))
+    vdd = float(mb.env("SIGNOFF_VDD"))
+    try:
+        with ob.open_session(run_dir, header, netlist, "residue_deck") as session:
+            session.set_temp(temp)
+            known, _, late_known = ob.residue_run(session, run_dir, "known", CODE, 1, IIN, ob.CLOCKS_AFTER, vdd)
+            zero, _, late_zero = ob.residue_run(session, run_dir, "zero", CODE, 1, 0.0, ob.CLOCKS_AFTER, vdd)
+    except (SimError, residue.ResidueError) as error:
+        print(f"residue bench failed: {error}", file=sys.stderr)
+        return 1
+    print(f"read_na = {known.offset * 1e9:.4f}")
+    print(f"zero_na = {zero.offset * 1e9:.4f}")
+    print(f"err_na = {abs(known.offset - zero.offset - IIN) * 1e9:.4f}")
+    print(f"count_only_na = {known.count_part * 1e9:.4f}")
+    print(f"spurious_bs = {late_known + late_zero}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
