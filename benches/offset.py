@@ -59,11 +59,14 @@ def open_session(run_dir, header, netlist, name="offset_deck"):
     return NgspiceSession(deck, cwd=run_dir, timeout_s=1800)
 
 
-def residue_run(session, run_dir, name, code, fben, iin, clocks, vdd):
-    """One run from reset; returns (Residue, half-LSB sink in A or None, late BS changes)."""
+def residue_run(session, run_dir, name, code, fben, iin, clocks, vdd, alters=()):
+    """One run from reset; returns (Residue, half-LSB sink in A or None, late BS changes).  alters:
+    (device parameter, value) pairs set after the reset, which clears them."""
     for key, value in dict(mb.code_params(code), fben=fben, iin=iin, vdd=vdd).items():
         session.alterparam(key, value)
     session.reset()
+    for target, value in alters:
+        session.command(f"alter {target} = {value:.12g}")
     session.tran(1e-6, stop_time(clocks))
     path = Path(run_dir) / f"{name}.dat"
     path.unlink(missing_ok=True)

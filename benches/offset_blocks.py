@@ -1,0 +1,118 @@
+# ---------------------------------------------------------------------------------------------------------
+# benches/offset_blocks.py: offset before trim, split by block
+# ---------------------------------------------------------------------------------------------------------
+"""Signoff command bench, one mismatch sample a run (not in CI: `make offset-blocks`).  The kit's mismatch is a
+threshold shift (delvto) on each device, so the sample's shifts are read from a session of the sample's deck,
+and a second session of the same deck with mismatch switched off (MC_MM_SWITCH = 0) gives them back one block
+at a time with `alter`.  Each run is the offset bench's 16-clock open-loop residue at code 32 with the half-LSB
+sink added back, at the corner.  The sample itself and the nominal deck with every block altered are read too:
+they must agree, and the blocks' parts must add up to the sample less the nominal within the printed sum.
+"""
+
+import re
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+import macro_bench as mb  # noqa: E402
+import offset as ob  # noqa: E402
+from argic import NgspiceSession, SimError, residue  # noqa: E402
+
+# ---- blocks: device path patterns ----
+CORE = r"m\.xdut\.xint\.xcore\."
+BLOCKS = [
+    ("bias", r"m\.xdut\.xbias\."),
+    ("clkgen", r"m\.xdut\.xclk\."),
+    ("core_a", CORE + r"x\w*a[pn]\d?\."),
+    ("core_b", CORE + r"x\w*b[pn]\d?\."),
+    ("core_cm", CORE + r"x(tap|cmd|r|cmo|cms|os|od|ks|kd)\w*\."),
+    ("steer", r"m\.xdut\.xint\.xsteer\."),
+    ("cmp", r"m\.xdut\.xcmp\."),
+    ("fbdac", r"m\.xdut\.xdac\."),
+    ("trimdac", r"m\.xdut\.xtrim\."),
+    ("bench", r"m\.x(ird|iro|cp)\w*\."),
+]
+DEVICE = re.compile(r"^\s*\d+\s*:\s*(m\.\S+\.msky130_fd_pr__[np]fet_01v8)\s", re.M)
+
+
+def shifts(session):
+    """{device: delvto} for every MOSFET of the deck."""
+    names = sorted(set(DEVICE.findall(session.command("listing e"))))
+    if len(names) < 100:
+        raise SimError(f"the expanded listing names {len(names)} MOSFETs: not the macro deck")
+    values = {}
+    for name in names:
+        text = session.command(f"print @{name}[delvto]")
+        found = re.findall(r"=\s*(\S+)\s*$", text, re.M)
+        try:
+            values[name] = float(found[-1])
+        except (IndexError, ValueError):
+            raise SimError(f"can't read the delvto of {name}") from None
+    return values
+
+
+def grouped(names):
+    groups = {block: [] for block, _ in BLOCKS}
+    for name in names:
+        owners = [block for block, pattern in BLOCKS if re.match(pattern, name)]
+        if len(owners) != 1:
+            raise SimError(f"{name} belongs to {owners or 'no block'}")
+        groups[owners[0]].append(name)
+    return groups
+
+
+def before(session, run_dir, name, vdd, alters=()):
+    reading, half, _ = ob.residue_run(session, run_dir, name, 32, 0, 0.0, ob.CLOCKS_BEFORE, vdd, alters)
+    return reading.offset + half
+
+
+def main():
+    header = Path(mb.env("SIGNOFF_HEADER"))
+    netlist = mb.env("SIGNOFF_NETLIST")
+    run_dir = Path(mb.env("SIGNOFF_DIR"))
+    temp = float(mb.env("SIGNOFF_TEMP"))
+    vdd = float(mb.env("SIGNOFF_VDD"))
+    text = header.read_text()
+    if not re.search(r"(?m)^\.param MC_MM_SWITCH=1\s*$", text):
+        print("offset_blocks: the header holds no mismatch (MC_MM_SWITCH=1): run it with samples",
+              file=sys.stderr)
+        return 1
+    nominal_header = run_dir / "header_nominal.spice"
+    nominal_header.write_text(re.sub(r"(?m)^\.param MC_MM_SWITCH=1\s*$", ".param MC_MM_SWITCH=0", text))
+    results = {}
+    try:
+        with ob.open_session(run_dir, str(header), netlist, "sample_deck") as session:
+            session.set_temp(temp)
+            values = shifts(session)
+            results["sample"] = before(session, run_dir, "sample", vdd)
+        groups = grouped(values)
+        deck = run_dir / "nominal_deck.sp"
+        deck.write_text(mb.deck_text(str(nominal_header), netlist, None, extra=ob.PROBE))
+        with NgspiceSession(deck, cwd=run_dir, timeout_s=1800) as session:
+            session.set_temp(temp)
+            results["nominal"] = before(session, run_dir, "nominal", vdd)
+            for block, _ in BLOCKS:
+                alters = [(f"@{name}[delvto]", values[name]) for name in groups[block]]
+                results[block] = before(session, run_dir, block, vdd, alters)
+            every = [(f"@{name}[delvto]", value) for name, value in values.items()]
+            results["every_block"] = before(session, run_dir, "every_block", vdd, every)
+    except (SimError, residue.ResidueError) as error:
+        print(f"offset_blocks failed: {error}", file=sys.stderr)
+        return 1
+
+    base = results["nominal"]
+    print(f"sample_na = {results['sample'] * 1e9:.4f}")
+    print(f"nominal_na = {base * 1e9:.4f}")
+    print(f"every_block_na = {results['every_block'] * 1e9:.4f}")
+    for block, _ in BLOCKS:
+        print(f"block_{block}_na = {(results[block] - base) * 1e9:.4f}")
+    parts = sum(results[block] - base for block, _ in BLOCKS)
+    print(f"sum_of_blocks_na = {parts * 1e9:.4f}")
+    print(f"# devices per block: {', '.join(f'{b} {len(groups[b])}' for b, _ in BLOCKS)}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
