@@ -5,10 +5,12 @@
 # make blocks   each block's own bench at typical
 # make pytest   the Python product code's tests only
 # make equivalence  256 clocks at reltol 1e-4 against 1e-5 at each corner (not in CI)
+# make offset  the offset bench, 10 mismatch samples at each corner (in CI too)
+# make offset-blocks  the offset before trim split by block, 10 samples at tt (not in CI)
 PYTHON ?= python3
 CONFIG := signoff/argic.toml
 
-.PHONY: run test pytest signoff blocks lock linearity offset equivalence
+.PHONY: run test pytest signoff blocks lock linearity offset offset-blocks equivalence
 
 run:
 	signoff sim $(CONFIG) loop --corner tt
@@ -42,3 +44,14 @@ equivalence:
 	cp $(CONFIG) build/equivalence.toml
 	printf '\n[[bench]]\nname = "equivalence"\ncommand = "python3 benches/equivalence.py"\ncell = ["argic_bias", "argic_sicore", "argic_steer", "argic_cmp", "argic_fbdac", "argic_trimdac", "argic_clkgen"]\nminutes = 180\n' >> build/equivalence.toml
 	for c in tt ss_cold ff_hot; do signoff sim build/equivalence.toml equivalence --corner $$c || exit 1; done
+
+offset:
+	for c in tt ss_cold ff_hot; do signoff sim $(CONFIG) offset --corner $$c -j 3 || exit 1; done
+
+# The offset split by block in a configuration of its own, written to build/ (not in CI).
+offset-blocks:
+	@mkdir -p build
+	cp $(CONFIG) build/offset_blocks.toml
+	printf '\n[[bench]]\nname = "offset_blocks"\ncommand = "python3 benches/offset_blocks.py"\ncell = ["argic_bias", "argic_sicore", "argic_steer", "argic_cmp", "argic_fbdac", "argic_trimdac", "argic_clkgen"]\nminutes = 60\n' >> build/offset_blocks.toml
+	printf '\n[[spec]]\nname = "offset_blocks_sum"\nfigure = "offset_blocks.sum_of_blocks_na"\nstretch = true\nunit = "nA"\ncorners = ["tt"]\nreason = "a design study of the offset before trim"\nsamples = 10\nabout = "Offset before trim, sum of the blocks parts"\n' >> build/offset_blocks.toml
+	signoff sim build/offset_blocks.toml offset_blocks --corner tt --samples 10 -j 3

@@ -92,10 +92,11 @@ def residue_run(session, run_dir, name, code, fben, iin, clocks, vdd, alters=())
         if late:
             print(f"# {name}: BS changed away from a decision at "
                   f"{', '.join(f'{x * 1e6:.2f}' for x in times[:8])} us")
+    # The closed loop's rho fit is not printed: there s and y move together, so leak and DAC weight mix.
     print(f"# {name}: code {code}, FBEN {fben}, {clocks} clocks: {reading.offset * 1e9:+.4f} nA "
           f"(count {reading.count}, s {reading.s_first * 1e9:+.2f} -> {reading.s_last * 1e9:+.2f} nA, "
-          f"rho {reading.rho:.5f}, worst step off {reading.worst_step * 1e9:.2f} nA)"
-          + (f", half-LSB sink {half * 1e9:.4f} nA" if half is not None else ""))
+          f"worst step off {reading.worst_step * 1e9:.2f} nA"
+          + (f", rho {reading.rho:.5f}, half-LSB sink {half * 1e9:.4f} nA)" if half is not None else ")"))
     return reading, half, late
 
 
