@@ -49,10 +49,12 @@ class ResidueError(ValueError):
 
 @dataclasses.dataclass(frozen=True)
 class Residue:
-    """One reading over `clocks` clocks: the input-referred current (A) and its parts."""
+    """One reading over `clocks` clocks: the input-referred current (A) and its parts.  rho is the open-loop
+    leak fit; in closed loop it is None, because s follows y there and the fit can't tell leak from DAC
+    weight (seen on the macro: fits from 0.92 to 0.99 where the open loop read 0.9985)."""
 
     offset: float
-    rho: float
+    rho: float | None
     clocks: int
     count: int
     s_first: float
@@ -166,8 +168,9 @@ def offset(s, y=None):
                            f"{mean * 1e9:.1f} nA): s is not the integrator's state")
     count = 0 if y is None else int(np.sum(y[:clocks]))
     value = (2 * FS * count + s[-1] - s[0]) / (2 * clocks)
-    rho, at_zero = leak_fit(s[:-1], drift)
+    rho = None
     if y is None:
+        rho, at_zero = leak_fit(s[:-1], drift)
         value = at_zero / 2
     return Residue(value, rho, clocks, count, float(s[0]), float(s[-1]), float(spread[worst]))
 

@@ -82,7 +82,7 @@ def test_closed_loop_with_leak_keeps_the_sum():
     s, y = loop(4e-9, rho=0.99)
     result = offset(s, y)
     assert result.offset == pytest.approx((2 * FS * np.sum(y[:128]) + s[-1] - s[0]) / 256, abs=1e-15)
-    assert result.rho == pytest.approx(0.99, abs=1e-6)
+    assert result.rho is None
 
 
 def test_reads_only_the_windows_after_start():
