@@ -172,3 +172,9 @@ def test_y_other_than_plus_minus_one_fails():
     y[3] = 0
     with pytest.raises(ResidueError, match="other than"):
         offset(s, y)
+
+
+def test_open_loop_with_an_impossible_leak_fails():
+    s, _ = loop(3e-9, clocks=16, rho=0.5, closed=False)
+    with pytest.raises(ResidueError, match="retention"):
+        offset(s)
