@@ -22,7 +22,8 @@ high or low, and every step of s is the loop's own: once the mean drift 2 (i + e
 lie within STEP_TOL of -2 FS y[k] (closed loop) or of 0 (open loop).  The clusters are 2 FS = 0.5 uA apart.
 STEP_TOL = FS / 2 leaves room for a DAC weight error, copy gain error and leak of together ~50 nA a step,
 and refuses a copy that reads half or twice its share (a step of FS or 4 FS, 250 nA off), a swapped sign of
-s (4 FS off) and a copy that is stuck (2 FS off).
+s (4 FS off) and a copy that is stuck (2 FS off).  An open-loop record has no 2 FS steps, so it can't show
+the copies' gain: the offset bench reads its closed-loop run of the same sample through the same copies.
 """
 
 import dataclasses
