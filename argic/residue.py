@@ -8,10 +8,11 @@ with y[k] = +1 or -1 the bit that BS holds while s[k] is held.  Summed over N cl
 
 so the count alone resolves FS / N and the residue s[N] - s[0] closes the gap.  At zero input this is the
 input-referred offset e.  In open loop (FBEN low, DAC parked) there is no y term, and s grows by 2 (i + e)
-a clock less its leak (1 - rho) s.  The leak of a cell that holds ~0.5 uA is several nA a clock, so the
+a clock less its leak (1 - rho) s, which is 0.75 nA a clock at rho = 0.9985 and s = 0.5 uA.  So the
 open-loop reading fits the steps against s and takes the drift at s = 0: i + e = intercept / 2, and
-rho = 1 + slope.  (Summing the steps instead reads ~9% low over 16 clocks at rho = 0.987.)  In closed loop s
-stays within a few FS of zero and the count carries the reading, so the sum above is used as it stands.
+rho = 1 + slope.  (Summing the steps instead reads 1 % low over 16 clocks at rho = 0.9985, 9 % at 0.987.)  In
+closed loop s stays within a few FS of zero and the count carries the reading, so the sum above is used as
+it stands.
 
 s is read through two copies of the memory NMOS whose gates follow the A+ and A- gates: each copy carries
 J + a, so s = I(A+ copy) - I(A- copy).  It is read at the middle of each phase-2 window (the A cells hold),
