@@ -1,0 +1,83 @@
+# ARGIC offset measurement and results
+
+## 1. Measurement
+
+The offset is read in closed loop from the count and the integrator's residue. Over N clocks from reset,
+the loop equation sums to
+
+    offset = (2 FS sum(y[0..N-1]) + s[N] - s[0]) / 2N
+
+with FS = 0.25 uA, y = +1 or -1 from BS, and s = a+ - a- the A cells' held difference. The count alone
+resolves FS/N (1.95 nA at N = 128); the residue closes the rest. argic/residue.py is the reader, with its
+tests in tests/test_residue.py.
+
+s is read through two bench copies of the memory NMOS (two units W=2 L=16, drains at 0.3 V) whose gates follow
+the A+ and A- memory gates. Each copy carries J + a, so s = I(A+ copy) - I(A- copy). The reader takes s and BS
+at the middle of every phase-2 window, while the A cells hold. The first complete window after reset gives
+s[0] and y[0]. The sign was checked on the macro: +50 nA into IIN read +50.33 nA over 10 clocks, and each step
+of s was -400 nA after y = +1 and +600 nA after y = -1 (2 i - 2 FS y).
+
+A reading is refused unless the following holds at every window:
+
+| check | limit | what it refuses |
+|---|---|---|
+| each copy current | 0.5 to 1.5 J (J = 1 uA) | a dead copy, a gate net that is not the memory gate (F7) |
+| BS level | below 0.2 VDD or above 0.8 VDD | a garbled or missing bit |
+| each step of s, less -2 FS y[k] and the mean drift | within FS/2 = 125 nA | a swapped sign (4 FS off), a copy at half or twice its share (FS off), a stuck copy (2 FS off) |
+| open-loop leak fit | rho within 0.9 to 1.02 | a record that is not the integrator's |
+| window count | N + 1 complete windows after reset | a run that stopped early |
+
+The step clusters are 2 FS = 0.5 uA apart. On the macro the steps sat within 0.02 to 15 nA of the loop's own
+(DAC weight error, leak and copy gain together), so FS/2 leaves a factor of 8 of margin and still sits halfway
+to the nearest wrong cluster.
+
+In open loop (FBEN low) there is no count, and s grows by 2 (i + e) a clock less its leak (1 - rho) s. The
+reader fits the steps against s and takes the drift at s = 0, so the leak does not scale the reading. At the
+retention of this core (rho 0.9985 at tt in open loop) a plain sum would read 1 % low over 16 clocks. An
+open-loop record has no 2 FS steps and can't show the copies' gain; the closed-loop run of the same sample,
+through the same copies, does.
+
+## 2. Benches
+
+benches/offset.py is the signoff command bench, one mismatch sample a run, in one ngspice session of the macro
+deck without the decimator (y is read from BS). The steps are:
+
+| step | conditions | clocks |
+|---|---|---|
+| production trim (argic.search, SpiceTrimDevice) | 27 C, 1.8 V, FBEN low, 8 readings of 16 clocks | 144 |
+| offset before trim: open-loop residue at code 32, plus the half-LSB sink | corner, FBEN low | 18.5 |
+| offset after trim: closed loop at the found code, zero input | corner, FBEN high | 130.5 |
+| at tt only: open-loop residue at the found code (the trim's null) | tt, FBEN low | 18.5 |
+
+The half-LSB sink is the drain current of its mirror device (xdut.xtrim.xhm), saved in the same open-loop run
+and averaged, so each sample's own sink is added back. It read 1.07 to 1.79 nA at tt under mismatch (1.20 nA
+without). The bench prints offset_before_pct and offset_after_pct (magnitudes, % FS), the signed
+offset_before_na and offset_after_na, trim_code, trim_saturated, half_sink_na and spurious_bs (argic.bitstream
+over the closed-loop run), and at tt null_open_na, null_closed_na and null_diff_na. The mismatch signature is
+read after the trim and at the end; the bench fails if it changed. Any SimError, TrimError or ResidueError
+exits non-zero.
+
+benches/residue_tb.py is the reader's known answer on transistors: the macro at tt without mismatch, code 32,
+FBEN high, 128 clocks from reset at +5 nA and at zero input in one session. err_na is the error of their
+difference against 5 nA; the row residue_known holds it to 0.3 nA. The zero-input run is subtracted because
+the macro's own systematic offset (0.37 nA at tt) is not the reader's error. It is a bench of its own, at tt
+only, because the offset bench always runs with mismatch and has no known answer.
+
+benches/offset_blocks.py (`make offset-blocks`, not in CI) splits the offset before trim by block, as in
+section 5.
+
+## 3. Results
+
+RESULTS_PLACEHOLDER
+
+## 4. Open- and closed-loop nulls (R2)
+
+NULLS_PLACEHOLDER
+
+## 5. Offset before trim by block
+
+BLOCKS_PLACEHOLDER
+
+## 6. Design failures met
+
+FAILURES_PLACEHOLDER
