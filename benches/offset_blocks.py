@@ -7,6 +7,11 @@ and a second session of the same deck with mismatch switched off (MC_MM_SWITCH =
 at a time with `alter`.  Each run is the offset bench's 16-clock open-loop residue at code 32 with the half-LSB
 sink added back, at the corner.  The sample itself and the nominal deck with every block altered are read too:
 they must agree, and the blocks' parts must add up to the sample less the nominal within the printed sum.
+
+The comparator's offset does not reach s, so it is absent from the open-loop residue, but it biases the trim:
+the search reads BS after 16 clocks, so an offset of V referred to s moves the trim's null by V / 32.  With the
+comparator's devices alone altered, a bisection of the input current finds where BS after 16 clocks changes
+sign; the residue's reading there (the input-referred total, half-LSB sink included) is cmp_trim_bias_na.
 """
 
 import re
@@ -68,6 +73,28 @@ def before(session, run_dir, name, vdd, alters=()):
     return reading.offset + half
 
 
+def trim_bias(session, run_dir, vdd, alters, steps=6, span=8e-9):
+    """The input-referred total (A) at which BS after 16 open-loop clocks at code 32 changes sign."""
+    def reads(iin, name):
+        reading, _, _ = ob.residue_run(session, run_dir, name, 32, 0, iin, ob.CLOCKS_BEFORE, vdd, alters)
+        bs = session.value_at_end("v(bs)")
+        if 0.2 * vdd < bs < 0.8 * vdd:
+            raise SimError(f"{name}: v(bs) = {bs:.3g} V at the end, neither low nor high")
+        return int(bs >= 0.8 * vdd), reading.offset
+    lo, hi = -span, span
+    (bs_lo, total_lo), (bs_hi, total_hi) = reads(lo, "cmp_lo"), reads(hi, "cmp_hi")
+    if not (bs_lo == 0 and bs_hi == 1):
+        raise SimError("comparator bias: the bisection's ends do not read opposite signs")
+    for step in range(steps):
+        mid = (lo + hi) / 2
+        bs, total = reads(mid, f"cmp_{step}")
+        if bs:
+            hi, total_hi = mid, total
+        else:
+            lo, total_lo = mid, total
+    return (total_lo + total_hi) / 2
+
+
 def main():
     header = Path(mb.env("SIGNOFF_HEADER"))
     netlist = mb.env("SIGNOFF_NETLIST")
@@ -98,6 +125,9 @@ def main():
                 results[block] = before(session, run_dir, block, vdd, alters)
             every = [(f"@{name}[delvto]", value) for name, value in values.items()]
             results["every_block"] = before(session, run_dir, "every_block", vdd, every)
+            comparator = [(f"@{name}[delvto]", values[name]) for name in groups["cmp"]]
+            cmp_bias = trim_bias(session, run_dir, vdd, comparator)
+            nominal_bias = trim_bias(session, run_dir, vdd, ())
     except (SimError, residue.ResidueError) as error:
         print(f"offset_blocks failed: {error}", file=sys.stderr)
         return 1
@@ -110,6 +140,8 @@ def main():
         print(f"block_{block}_na = {(results[block] - base) * 1e9:.4f}")
     parts = sum(results[block] - base for block, _ in BLOCKS)
     print(f"sum_of_blocks_na = {parts * 1e9:.4f}")
+    print(f"cmp_trim_bias_na = {cmp_bias * 1e9:.4f}")
+    print(f"nominal_trim_bias_na = {nominal_bias * 1e9:.4f}")
     print(f"# devices per block: {', '.join(f'{b} {len(groups[b])}' for b, _ in BLOCKS)}")
     return 0
 
