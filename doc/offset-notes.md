@@ -80,4 +80,26 @@ BLOCKS_PLACEHOLDER
 
 ## 6. Design failures met
 
-FAILURES_PLACEHOLDER
+Each item gives what was seen, its cause and the fix.
+
+1. Bench decks outside signoff stopped at the first run with "Vsat at current temperature = -486381 is not
+   positive" on a fingered trim DAC PMOS (xdut.xtrim.xb2). Cause: the kit's models need ngspice's
+   `ngbehavior=hsa`, which signoff writes into each run folder's .spiceinit and a bare run folder lacks. Fix:
+   scratch runs copy signoff's .spiceinit; the benches themselves run only under signoff.
+2. `alter` of a device's delvto was lost at the next run. Cause: `reset` re-reads the deck and drops every
+   alter (seen: 5 mV set, 0 read back after reset). Fix: residue_run() resets first and then applies the
+   alters, so offset_blocks sets a block's shifts after each reset.
+3. Two runs of one nominal macro at code 32, zero input, read 0.96 and 0.37 nA (an earlier core with the
+   memory-gate switch bodies on the summing node, rho 0.987). Cause: from reset the loop cycles between s = 0
+   and s = -2 FS instead of +-FS, so the leak (1 - rho) s adds (1 - rho) |mean s| / 2, up to 1.6 nA at that
+   rho, and the cycle relaxes at a different pace in each run. The formula of section 1 assumes rho = 1.
+   Fix: none in the closed-loop figure, which keeps the architecture's formula; the error is
+   (1 - rho) x 125 nA at most, 0.2 nA at the present rho of 0.9985. The open-loop reading fits the leak out.
+4. The closed-loop leak fit read rho from 0.92 to 0.99 while the open loop read 0.9985. Cause: in closed loop
+   s follows y, so a leak and a DAC weight error of a few percent look alike. Fix: the reader fits the leak in
+   open loop only and reports no rho in closed loop.
+5. The memory core changed under the first runs (the switch bodies moved from the summing node to the rails
+   in the project's main line, and this worktree's copy followed before it was merged). The smoke run and
+   the record of item 3 were on the older core; every figure in section 3 is on the merged core.
+6. `signoff sim ... --samples 1` is refused (0, or 2 or more); the first sample was taken from the 10-sample
+   run at tt.
