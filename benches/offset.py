@@ -96,7 +96,7 @@ def residue_run(session, run_dir, name, code, fben, iin, clocks, vdd, alters=())
     print(f"# {name}: code {code}, FBEN {fben}, {clocks} clocks: {reading.offset * 1e9:+.4f} nA "
           f"(count {reading.count}, s {reading.s_first * 1e9:+.2f} -> {reading.s_last * 1e9:+.2f} nA, "
           f"worst step off {reading.worst_step * 1e9:.2f} nA"
-          + (f", rho {reading.rho:.5f}, half-LSB sink {half * 1e9:.4f} nA)" if half is not None else ")"))
+          + (f", rho {reading.rho:.5f}, half-LSB sink {half * 1e9:.4f} nA)" if half is not None else ")"), flush=True)
     return reading, half, late
 
 
@@ -114,6 +114,8 @@ def main():
             session.alterparam("vdd", TRIM_VDD)
             session.set_temp(TRIM_TEMP)
             result = search(SpiceTrimDevice(session, lambda n: mb.t_decision(n)))
+            print(f"# trim at {TRIM_TEMP:g} C, {TRIM_VDD:g} V: code {result.code}, {result.status}; "
+                  f"readings (code, bs): {result.readings}", flush=True)
             clocks += sum(2 + n for n in [16] * len(result.readings))
             signature = mb.mismatch_signature(session)
 
@@ -138,7 +140,6 @@ def main():
     offset_after = after.offset
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"trim_code = {result.code}")
-    print(f"# trim at {TRIM_TEMP:g} C, {TRIM_VDD:g} V: {result.status}; readings (code, bs): {result.readings}")
     print(f"trim_saturated = {1 if result.saturated else 0}")
     print(f"offset_before_na = {offset_before * 1e9:.4f}")
     print(f"offset_after_na = {offset_after * 1e9:.4f}")
