@@ -127,7 +127,6 @@ def main():
             results["every_block"] = before(session, run_dir, "every_block", vdd, every)
             comparator = [(f"@{name}[delvto]", values[name]) for name in groups["cmp"]]
             cmp_bias = trim_bias(session, run_dir, vdd, comparator)
-            nominal_bias = trim_bias(session, run_dir, vdd, ())
     except (SimError, residue.ResidueError) as error:
         print(f"offset_blocks failed: {error}", file=sys.stderr)
         return 1
@@ -141,7 +140,6 @@ def main():
     parts = sum(results[block] - base for block, _ in BLOCKS)
     print(f"sum_of_blocks_na = {parts * 1e9:.4f}")
     print(f"cmp_trim_bias_na = {cmp_bias * 1e9:.4f}")
-    print(f"nominal_trim_bias_na = {nominal_bias * 1e9:.4f}")
     print(f"# devices per block: {', '.join(f'{b} {len(groups[b])}' for b, _ in BLOCKS)}")
     return 0
 
