@@ -72,7 +72,40 @@ RESULTS_PLACEHOLDER
 
 ## 4. Open- and closed-loop nulls (R2)
 
-NULLS_PLACEHOLDER
+At tt the bench reads the open-loop residue at the found code (FBEN low, the half-LSB sink added back), which
+is the null that the trim's sign search sees, and the closed-loop offset at the same code. The table below
+gives both for the ten samples of the tt run in section 3 (source: schematic).
+
+| sample | code | null_open_na | null_closed_na | null_diff_na |
+|---|---|---|---|---|
+| 1 | 32 | -1.6702 | -1.5996 | 0.0706 |
+| 2 | 34 | 1.0269 | 1.1323 | 0.1053 |
+| 3 | 26 | -2.9197 | -2.7944 | 0.1253 |
+| 4 | 32 | 0.2562 | 0.3775 | 0.1212 |
+| 5 | 33 | -1.1802 | -1.1772 | 0.0030 |
+| 6 | 31 | 0.3574 | 0.4743 | 0.1169 |
+| 7 | 31 | -0.0322 | 0.0827 | 0.1149 |
+| 8 | 32 | 0.1408 | -0.0085 | -0.1493 |
+| 9 | 31 | 1.9286 | 1.9502 | 0.0215 |
+| 10 | 37 | 3.8309 | 3.5715 | -0.2594 |
+
+The two instruments agree within 0.26 nA in every sample, so R2's 1 nA holds: the DAC's two paths and any
+decision-dependent charge leave no visible offset between open and closed loop. The nulls themselves are not
+within half an LSB (about 1.1 nA) of zero in samples 1, 3, 9 and 10. The search read BS against the sign that
+the residue predicts at the following codes (total input-referred current over 16 clocks, sink included):
+
+| sample | code read | BS read | predicted total, nA |
+|---|---|---|---|
+| 1 | 33 | 1 | -0.90 |
+| 3 | 27 | 1 | -1.65 |
+| 5 | 34 | 1 | -0.22 |
+| 9 | 31 | 0 | +0.63 |
+| 10 | 36, 37 | 0 | +0.37, +2.56 |
+
+The open-loop residue does not contain the comparator's offset, but BS does: an offset V referred to s moves
+the trim's null by V/32. Sample 10 needs |V| > 32 x 2.56 = 82 nA and sample 3 more than 53 nA, against the
+15 nA of the budget. The comparator's offset through the trim, not the offset before trim, sets the offset
+after trim at tt.
 
 ## 5. Offset before trim by block
 
