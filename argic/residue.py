@@ -43,6 +43,7 @@ COPY_MAX = 1.5 * J
 STEP_TOL = FS / 2
 BS_LOW = 0.2
 BS_HIGH = 0.8
+RUNT = 0.5
 
 
 class ResidueError(ValueError):
@@ -89,7 +90,8 @@ def _vector(name, x, n=None):
 
 
 def hold_times(t, p2, vdd, start=0.0):
-    """Midpoints of the complete high windows of P2 (crossings of vdd/2) that begin after `start`."""
+    """Midpoints of the complete high windows of P2 (crossings of vdd/2) that begin after `start`; a window
+    shorter than RUNT times the median width is a runt and is skipped."""
     t = _vector("t", t)
     p2 = _vector("p2", p2, len(t))
     if np.any(np.diff(t) <= 0):
@@ -103,12 +105,17 @@ def hold_times(t, p2, vdd, start=0.0):
         return t0 + (vdd / 2 - v0) * (t1 - t0) / (v1 - v0)
 
     rises, falls = cross(idx_rise), cross(idx_fall)
-    mids = []
+    windows = []
     for rise in rises[rises > start]:
         later = falls[falls > rise]
         if len(later):
-            mids.append((rise + later[0]) / 2)
-    return np.array(mids)
+            windows.append((rise, later[0]))
+    if not windows:
+        return np.array([])
+    # A runt (P2 rose for ~7 ns at the release of reset, ff_hot, one sample) is not a hold window.
+    widths = np.array([fall - rise for rise, fall in windows])
+    keep = widths >= RUNT * np.median(widths)
+    return np.array([(rise + fall) / 2 for (rise, fall), ok in zip(windows, keep) if ok])
 
 
 def states(t, i_plus, i_minus, bs, p2, vdd, clocks, start=0.0):

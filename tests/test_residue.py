@@ -178,3 +178,12 @@ def test_open_loop_with_an_impossible_leak_fails():
     s, _ = loop(3e-9, clocks=16, rho=0.5, closed=False)
     with pytest.raises(ResidueError, match="retention"):
         offset(s)
+
+
+def test_runt_on_p2_is_not_a_window():
+    s, y = loop(5e-9, clocks=8)
+    t, i_plus, i_minus, bs, p2 = record(s, y)
+    runt = (t > 2 * T - 3 * T / POINTS) & (t < 2 * T - 1.5 * T / POINTS)
+    p2 = np.where(runt, VDD, p2)
+    assert len(hold_times(t, p2, VDD)) == 9
+    assert read(t, i_plus, i_minus, bs, p2, VDD, 8).offset == pytest.approx(5e-9, abs=1e-13)
