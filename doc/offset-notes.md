@@ -134,5 +134,11 @@ Each item gives what was seen, its cause and the fix.
 5. The memory core changed under the first runs (the switch bodies moved from the summing node to the rails
    in the project's main line, and this worktree's copy followed before it was merged). The smoke run and
    the record of item 3 were on the older core; every figure in section 3 is on the merged core.
-6. `signoff sim ... --samples 1` is refused (0, or 2 or more); the first sample was taken from the 10-sample
+6. ff_hot sample 6 failed in the reader: "step 0 of s is -0.0 nA, 498.4 nA off the loop's step". Cause: at
+   the release of reset P2 rose above VDD/2 for about 7 ns (2.00042 to 2.00063 T) before its real window,
+   and the reader took that runt as the first hold window, so s[0] and s[1] were one value. Fix: a window
+   shorter than half the median width is skipped (test_runt_on_p2_is_not_a_window). The record of that run,
+   read again with the fix, gives +1.2322 nA (0.493 % FS, count 0). The runt itself is the clock
+   generator's, at release only; it was not looked into further.
+7. `signoff sim ... --samples 1` is refused (0, or 2 or more); the first sample was taken from the 10-sample
    run at tt.
