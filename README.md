@@ -72,7 +72,8 @@ failed stands in signoff/pending, which holds every unmet figure and every part 
 - `make run`: the macro at typical: the production trim on the transistor-level macro at 27 C, 1.8 V, then
   256 clocks from reset at +0.125 uA and at -0.125 uA; prints trim_code, ratio_pos, ratio_neg,
   ratio_err_pct and cm_peak_ua.
-- `make blocks`, `make offset` (the offset bench, ~13 CPU-hours, outside CI), `make pytest`.
+- `make blocks`, `make offset` (the offset bench, 10 samples at each corner, also in CI), `make offset-blocks`
+  (the offset before trim split by block, not in CI), `make pytest`.
 
 ## Results
 
@@ -89,7 +90,7 @@ in their row.
 | idd_tt: supply current while converting | <= 12 uA | 7.05 | | | met |
 | thd_cell: memory-cell THD, 0.25 uA at 1.024 kHz on 1 uA | <= -50 dBc, extracted | -80.9 | -71.8 | -57.1 | met on the schematic; extraction pending |
 | thd_cell_stretch | <= -60 dBc | | | -57.1 | missed (stretch) |
-| offset_after_trim (10 samples a corner) | <= 2 % FS | 0.20 to 9.57 (6 samples; `make offset`-style run of build/offset.toml at tt, stopped after 6) | not run | not run | missed; bench outside CI (pending) |
+| offset_after_trim (10 samples a corner) | <= 2 % FS | 0.0034 to 1.4286 (10 samples) | 0.1067 to 1.7881 in 7 samples; 25.54 (sample 5, trim code 0); samples 4 and 9 stopped | 0.1094 to 1.5310 (9 samples; sample 6 re-read 0.4929) | met at tt; missed at ss_cold (pending); separate `signoff sim` runs, doc/offset-notes.md |
 | model_ratio, dec_* | | | | | not built (pending) |
 
 The project's own rows, same run:
@@ -123,12 +124,12 @@ shows each one handled; where that test is not built or not met, its row in sign
 | # | finding | test or run here | state |
 |---|---|---|---|
 | R1 | common-mode feedforward sign | loop bench prints cm_peak_ua in every run (row loop_cm_peak, <= 0.1 uA); cm_tb: +0.3 uA forced start, cm_after8_ua (row cm_decay) | met |
-| R2 | comparator kickback | cmp_tb (decisions to 0.1 mV, kick_uv); the offset bench prints the closed- and open-loop nulls at tt (null_diff_na) | the nulls differ by -8.8 to +23 nA under mismatch (6 samples): open (pending) |
+| R2 | comparator kickback | cmp_tb (decisions to 0.1 mV, kick_uv); the offset bench prints the closed- and open-loop nulls at tt (null_diff_na) | the nulls agree within 0.26 nA in 10 samples at tt: met (doc/offset-notes.md) |
 | R3 | reset did not give s = 0 | the loop bench's trim on the macro finds code 32 at every corner (no mismatch: zero offset by construction); clk_reset, cmp_reset rows | met |
 | R4 | sign search truncates | trim_tb: DNL at every carry (trim_dnl), half-LSB sink (trim_half_lsb_*); tests/test_trim.py: nulls between 31 and 32 in both orders, codes 0 and 63 | met (see results) |
-| R5 | offset bench used the trim's instrument | benches/offset.py: closed loop at zero input, 512 clocks at code 32 and 1024 at the found code; FBEN low parks the DAC (argic_fbdac) | offset bench outside CI (pending); the 64 nA comparator-offset test copy not built (pending) |
+| R5 | offset bench used the trim's instrument | benches/offset.py: closed loop at zero input, 128 clocks at the found code, read from count and residue (argic/residue.py); FBEN low parks the DAC (argic_fbdac) | offset bench in CI; the 64 nA comparator-offset test copy not built (pending) |
 | R6 | NMOS switches off at ss_cold | CMOS transmission gates throughout; sw_tb (row sw_ron) | missed at ss_cold (pending) |
-| R7 | offset before trim too loose | offset bench, offset_before_pct over 10 samples a corner | outside CI (pending) |
+| R7 | offset before trim too loose | offset bench, offset_before_pct over 10 samples a corner | in CI; at tt sigma 5.48 nA, largest 12.45 nA, against +-6 nA (printed, stretch row) |
 | R8 | retention | ret_tb: rho over 64 clocks (row ret_rho) | met |
 | R9 | decimator reset needs a clock | rtl/argic_dec.sv: asynchronous assert, two-flop release | reset test not built (pending) |
 | R10 | failed runs pass silently | argic/ngspice.py (tran clears old vectors, must reach its stop time), argic/trim.py (end checks); tests/test_ngspice.py, tests/test_trim.py with failing, stalled and garbled devices | met (pytest) |

@@ -68,7 +68,83 @@ section 5.
 
 ## 3. Results
 
-RESULTS_PLACEHOLDER
+Every figure below comes from `signoff sim signoff/argic.toml offset --corner C --samples 10 -j J` in this
+worktree (C = tt, ss_cold, ff_hot; run folders build/sim_offset_tt10, _ss10, _ff10), on the merged core, and
+its source is the schematic. Before is the offset before trim at the corner (code 32), after the offset after
+trim at the corner with the 27 C code; CPU is ngspice's time for the sample on one thread.
+
+At tt (1.8 V, 27 C), 311.5 simulated clocks a sample:
+
+| sample | trim code | before, nA | before, % FS | after, nA | after, % FS | half-LSB sink, nA | spurious_bs | CPU, s |
+|---|---|---|---|---|---|---|---|---|
+| 1 | 32 | -1.6702 | 0.6681 | -1.5996 | 0.6398 | 1.4694 | 0 | 464 |
+| 2 | 34 | -3.5542 | 1.4217 | 1.1323 | 0.4529 | 1.7879 | 0 | 447 |
+| 3 | 26 | 12.4525 | 4.9810 | -2.7944 | 1.1178 | 1.2884 | 0 | 448 |
+| 4 | 32 | 0.2562 | 0.1025 | 0.3775 | 0.1510 | 1.0727 | 0 | 432 |
+| 5 | 33 | -3.4332 | 1.3733 | -1.1772 | 0.4709 | 1.2938 | 0 | 464 |
+| 6 | 31 | 2.3537 | 0.9415 | 0.4743 | 0.1897 | 1.1772 | 0 | 469 |
+| 7 | 31 | 2.4581 | 0.9832 | 0.0827 | 0.0331 | 1.5680 | 0 | 452 |
+| 8 | 32 | 0.1408 | 0.0563 | -0.0085 | 0.0034 | 1.3617 | 0 | 460 |
+| 9 | 31 | 5.5683 | 2.2273 | 1.9502 | 0.7801 | 1.2990 | 0 | 507 |
+| 10 | 37 | -7.1099 | 2.8439 | 3.5715 | 1.4286 | 1.2686 | 0 | 528 |
+
+offset_after_trim is met at tt: 0.0034 to 1.4286 % FS (limit 2). The stretch row (0.5 %) misses in samples 1,
+3, 9 and 10. Before trim: mean +0.75 nA, standard deviation 5.48 nA, largest 12.45 nA (4.98 % FS), against
+R7's +-6 nA and 2 nA sigma.
+
+At ss_cold (ss, 1.62 V, -40 C), 293 simulated clocks a sample:
+
+| sample | trim code | before, nA | before, % FS | after, nA | after, % FS | half-LSB sink, nA | spurious_bs | CPU, s |
+|---|---|---|---|---|---|---|---|---|
+| 1 | 32 | -2.3844 | 0.9538 | -2.2131 | 0.8852 | 1.2134 | 0 | 434 |
+| 2 | 34 | -3.8548 | 1.5419 | -0.3417 | 0.1367 | 1.5494 | 0 | 429 |
+| 3 | 26 | 11.2775 | 4.5110 | -1.6311 | 0.6524 | 1.0191 | 0 | 490 |
+| 4 | failed: timestep too small at 320.45 us | | | | | | | |
+| 5 | 0 | -4.8086 | 1.9235 | -63.8526 | 25.5410 | 1.0359 | 0 | 564 |
+| 6 | 29 | 1.4871 | 0.5948 | -4.4702 | 1.7881 | 0.9129 | 0 | 536 |
+| 7 | 31 | 2.4866 | 0.9946 | 0.2668 | 0.1067 | 1.3177 | 0 | 519 |
+| 8 | 33 | -0.6964 | 0.2786 | 1.1431 | 0.4573 | 1.0989 | 0 | 489 |
+| 9 | failed: timestep too small at 320.45 us | | | | | | | |
+| 10 | 37 | -7.5753 | 3.0301 | 0.8601 | 0.3440 | 1.0115 | 0 | 469 |
+
+At ff_hot (ff, 1.98 V, 85 C), 293 simulated clocks a sample:
+
+| sample | trim code | before, nA | before, % FS | after, nA | after, % FS | half-LSB sink, nA | spurious_bs | CPU, s |
+|---|---|---|---|---|---|---|---|---|
+| 1 | 32 | -1.1191 | 0.4477 | -0.9827 | 0.3931 | 1.6982 | 0 | 502 |
+| 2 | 34 | -2.9877 | 1.1951 | 2.2831 | 0.9132 | 2.0103 | 0 | 536 |
+| 3 | 26 | 13.4501 | 5.3800 | -3.8276 | 1.5310 | 1.5276 | 0 | 508 |
+| 4 | 32 | 1.0762 | 0.4305 | 1.0945 | 0.4378 | 1.3047 | 0 | 530 |
+| 5 | 33 | -2.7107 | 1.0843 | 0.2754 | 0.1102 | 1.5259 | 0 | 498 |
+| 6 | (see below) | | | | | | | |
+| 7 | 31 | 2.6132 | 1.0453 | 0.2735 | 0.1094 | 1.7979 | 0 | 477 |
+| 8 | 32 | 0.9217 | 0.3687 | 1.0135 | 0.4054 | 1.5962 | 0 | 452 |
+| 9 | 30 | 6.0148 | 2.4059 | -0.6695 | 0.2678 | 1.5369 | 0 | 458 |
+| 10 | 36 | -6.6574 | 2.6630 | 3.2114 | 1.2846 | 1.4992 | 0 | 453 |
+
+ff_hot sample 6 stopped in the reader at a runt of P2 (section 6, item 6). Its records, read again with the
+fixed reader: before, the open-loop residue +1.6507 nA plus its sink of 1.4135 nA, +3.0642 nA (1.2257 % FS), trim code 31;
+after +1.2322 nA (0.4929 % FS). Its spurious_bs was not counted. With it, ff_hot meets 2 % in all ten samples
+(largest 1.5310 % FS, sample 3); as run by signoff, the row is not measured there (one run gave no value).
+
+At ss_cold offset_after_trim is not met:
+- sample 5: the trim at 27 C, 1.8 V read BS = 1 at codes 32, 16, 8, 4, 2 and 1 and 0 at code 0, and returned
+  code 0 with its end checks passed; the closed loop at ss_cold then read -63.85 nA (25.5 % FS), while the
+  open-loop residue at code 32 read -4.81 nA at ss_cold. A drift of 60 nA between 27 and -40 C is not
+  credible; the trim's readings at 27 C are (section 6, item 8).
+- samples 4 and 9: the transient stopped with "timestep too small" at 320.45 us, 10.5 T, the CLK rise in the
+  ninth clock after reset, in the closed-loop run (sample 4) and in the open-loop run (sample 9). Both
+  trims had finished (sample 9: code 29).
+- sample 6: 1.7881 % FS, within the limit but with the code 29 found at 27 C and +1.49 nA before trim at
+  ss_cold, so about 4.5 nA moved between the trim's conditions and the corner.
+
+Time: CPU per sample 432 to 528 s at tt (mean 467 s, 1.50 s a clock), 429 to 564 s at ss_cold (mean 491 s),
+452 to 536 s at ff_hot (mean 490 s); ten samples at three corners are about 4.1 CPU-hours, 31 minutes on
+8 cores. residue_tb adds about 8 CPU-minutes at tt.
+
+The known answer (`signoff sim signoff/argic.toml residue_tb --corner tt -j 1`, build/sim_residue_tt):
+read_na 5.2501, zero_na 0.3726, err_na 0.1225 (row residue_known, at most 0.3, met), count_only_na 3.9062,
+spurious_bs 0.
 
 ## 4. Open- and closed-loop nulls (R2)
 
