@@ -376,6 +376,9 @@ tt unless said; figures read from device currents (@m...[id]) in those scratch r
    decks use gear at trtol 7 (0.93 s a clock), and the loop bench counts wrong decisions (cmp_wrong).
 5. CI time: at ~0.9 s a clock, the offset bench (trim plus 512 plus 1024 clocks, 10 samples at 3 corners) is
    ~13 CPU-hours. It is not in the CI configuration; `make offset` runs it (signoff/pending).
+   Replaced: the offset is now read from the count and the integrator's residue over 128 clocks
+   (argic/residue.py), about 300 clocks and 8 CPU-minutes a sample, and the bench is in CI. Its own failures
+   and results are in doc/offset-notes.md.
 
 Since the review-bench runs above: the four PMOS named in finding 2 (and the feedback DAC's park PMOS) are
 L=1 in the cells, and the whole sign-off run of 2026-12-23 read rho = 0.99914 at ff_hot (0.99933 tt and
