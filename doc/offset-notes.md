@@ -216,5 +216,13 @@ Each item gives what was seen, its cause and the fix.
    shorter than half the median width is skipped (test_runt_on_p2_is_not_a_window). The record of that run,
    read again with the fix, gives +1.2322 nA (0.493 % FS, count 0). The runt itself is the clock
    generator's, at release only; it was not looked into further.
-7. `signoff sim ... --samples 1` is refused (0, or 2 or more); the first sample was taken from the 10-sample
+7. ss_cold sample 5 trimmed to code 0. Cause: at the trim's conditions (ss, 27 C, 1.8 V) the sample's
+   operating point is the bias's zero-current state of F6. A scratch session of that sample's deck (its
+   signoff header, /tmp, not kept) read at code 32 after 16 open-loop clocks VBNC = 0.039 V, the IREF pin at
+   1.80 V, both copies at 17.24 uA and BS = 1; the residue reader refused the record (copy outside 0.5 to
+   1.5 J). The search saw BS = 1 at every code but 0, and its end checks passed, because BS alone can't tell
+   a dead macro from a large offset. Fix: none here (the bias is being fixed elsewhere). The bench should
+   read the residue at the found code at 27 C, 1.8 V at every corner, as it does at tt, so that a trim on a
+   dead bias fails the run; not done in these runs.
+8. `signoff sim ... --samples 1` is refused (0, or 2 or more); the first sample was taken from the 10-sample
    run at tt.
