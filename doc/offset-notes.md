@@ -131,12 +131,15 @@ At ss_cold offset_after_trim is not met:
 - sample 5: the trim at 27 C, 1.8 V read BS = 1 at codes 32, 16, 8, 4, 2 and 1 and 0 at code 0, and returned
   code 0 with its end checks passed; the closed loop at ss_cold then read -63.85 nA (25.5 % FS), while the
   open-loop residue at code 32 read -4.81 nA at ss_cold. A drift of 60 nA between 27 and -40 C is not
-  credible; the trim's readings at 27 C are (section 6, item 8).
+  credible: the trim ran on the bias's zero-current state (section 6, item 7).
 - samples 4 and 9: the transient stopped with "timestep too small" at 320.45 us, 10.5 T, the CLK rise in the
   ninth clock after reset, in the closed-loop run (sample 4) and in the open-loop run (sample 9). Both
   trims had finished (sample 9: code 29).
-- sample 6: 1.7881 % FS, within the limit but with the code 29 found at 27 C and +1.49 nA before trim at
-  ss_cold, so about 4.5 nA moved between the trim's conditions and the corner.
+- sample 6: 1.7881 % FS, within the limit. The same scratch session as in section 6, item 7, at the trim's
+  conditions read the open-loop total at code 32 as +1.81 nA and at the found code 29 as -4.57 nA (sinks
+  added back). So the trim itself left -4.57 nA, and only 0.1 nA moved from 27 C to ss_cold; the search read
+  BS = 1 at code 30, where the residue predicts about -2.7 nA less the sink. This is the comparator's bias of
+  section 4 again.
 
 Time: CPU per sample 432 to 528 s at tt (mean 467 s, 1.50 s a clock), 429 to 564 s at ss_cold (mean 491 s),
 452 to 536 s at ff_hot (mean 490 s); ten samples at three corners are about 4.1 CPU-hours, 31 minutes on
