@@ -188,7 +188,45 @@ after trim at tt.
 
 ## 5. Offset before trim by block
 
-BLOCKS_PLACEHOLDER
+benches/offset_blocks.py reads every device's delvto in a mismatch sample (the kit's mismatch is a threshold
+shift alone), then, in a session of the same deck with MC_MM_SWITCH = 0, sets one block's devices back to
+those values and reads the offset before trim as the offset bench does (tt, code 32, 16 open-loop clocks,
+sink added back). The runs below were made with the bench's environment pointed at the signoff headers of tt
+samples 1 and 3 (scratch folders; `make offset-blocks` runs all ten through signoff and was not run for lack
+of time). Each figure is that block's part in nA, the nominal deck's +0.2025 nA taken off (source: schematic).
+
+| block | devices | sample 1 | sample 3 |
+|---|---|---|---|
+| bias | 16 | +0.0033 | +0.0045 |
+| clkgen | 78 | -0.0004 | +0.0023 |
+| core, A cells | 24 | +0.1347 | -0.0639 |
+| core, B cells | 24 | -0.1233 | +0.2202 |
+| core, common mode | 33 | -0.4929 | +1.4171 |
+| steer | 4 | -0.0001 | -0.0000 |
+| cmp | 40 | +0.0003 | -0.0002 |
+| fbdac | 41 | -0.0000 | +0.0000 |
+| trimdac | 49 | -1.3447 | +10.4754 |
+| bench (IREF mirror, copies) | 6 | -0.0044 | -0.0049 |
+| sum of the blocks | | -1.8275 | +12.0503 |
+| sample less nominal | | -1.8727 | +12.2500 |
+| every block altered, less nominal | | -1.8726 | +12.2506 |
+
+The trim DAC carries most of the offset before trim, and the common-mode sinks and mirror come next. In the
+trim DAC the reference sink and its copy (W=0.5 L=6 on VBN, 72 nA each, code 32 is their difference) are the
+likely pair: small devices at 72 nA, whose difference is the whole zero of the DAC. The memory cells
+themselves contribute a few tenths of a nA. The trim removes all of this at 27 C, and at ff_hot and ss_cold
+the offsets after trim stay within 1.8 % FS where the trim itself worked, so the offset before trim is not
+what limits the offset after trim.
+
+The comparator adds nothing to the open-loop residue but biases the trim. With only sample 3's comparator
+devices altered, BS after 16 clocks changes sign at an input-referred total of cmp_trim_bias_na = -2.1357 nA
+(bisection to 0.25 nA of input): the trim then stops up to 2 nA away from the null, as sample 3's misread at
+code 27 (-1.65 nA) shows. That bias, not the offset before trim, sets the offset after trim in samples 3, 10
+(tt) and 6 (ss_cold). Where to cut it: the comparator's input offset (its input pair, or an offset-cancelled
+comparator), or a longer trim reading, since the bias is the comparator's offset over the clock count (32
+clocks a reading would halve it at +128 clocks a trim). To bring the offset before trim within R7's +-6 nA,
+the trim DAC's reference sink and its copy are the place to cut (larger devices, or a common reference for
+both). No circuit was changed here.
 
 ## 6. Design failures met
 
