@@ -14,9 +14,9 @@ tests in tests/test_residue.py.
 s is read through two bench copies of the memory NMOS (two units W=2 L=16, drains at 0.3 V) whose gates follow
 the A+ and A- memory gates. Each copy carries J + a, so s = I(A+ copy) - I(A- copy). The reader takes s and BS
 at the middle of every phase-2 window, while the A cells hold. The first complete window after reset gives
-s[0] and y[0]. The sign was checked on the macro (the earlier core of section 6, item 5): +50 nA into IIN read +50.33 nA
-over 10 clocks, and each step
-of s was -400 nA after y = +1 and +600 nA after y = -1 (2 i - 2 FS y).
+s[0] and y[0]. The sign was checked on the macro (the earlier core of section 6, item 5): +50 nA into IIN
+read +50.33 nA over 10 clocks, and each step of s was -400 nA after y = +1 and +600 nA after y = -1
+(2 i - 2 FS y).
 
 A reading is refused unless the following holds at every window:
 
