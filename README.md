@@ -90,7 +90,7 @@ in their row.
 | idd_tt: supply current while converting | <= 12 uA | 7.05 | | | met |
 | thd_cell: memory-cell THD, 0.25 uA at 1.024 kHz on 1 uA | <= -50 dBc, extracted | -80.9 | -71.8 | -57.1 | met on the schematic; extraction pending |
 | thd_cell_stretch | <= -60 dBc | | | -57.1 | missed (stretch) |
-| offset_after_trim (10 samples a corner) | <= 2 % FS | 0.0034 to 1.4286 (10 samples) | 0.1067 to 1.7881 in 7 samples; 25.54 (sample 5, trim code 0); samples 4 and 9 stopped | 0.1094 to 1.5310 (9 samples; sample 6 re-read 0.4929) | met at tt; missed at ss_cold (pending); separate `signoff sim` runs, doc/offset-notes.md |
+| offset_after_trim (10 samples a corner) | <= 2 % FS | 0.0034 to 1.4286 (10 samples) | 0.1067 to 1.7881 in 7 samples; 25.54 (sample 5, trim code 0); samples 4 and 9 stopped | 0.1094 to 1.5310 (9 samples; sample 6 re-read 0.4929) | met at tt; missed at ss_cold (pending); separate `signoff sim` runs, doc/design-notes.md |
 | model_ratio, dec_* | | | | | not built (pending) |
 
 The project's own rows, same run:
@@ -124,7 +124,7 @@ shows each one handled; where that test is not built or not met, its row in sign
 | # | finding | test or run here | state |
 |---|---|---|---|
 | R1 | common-mode feedforward sign | loop bench prints cm_peak_ua in every run (row loop_cm_peak, <= 0.1 uA); cm_tb: +0.3 uA forced start, cm_after8_ua (row cm_decay) | met |
-| R2 | comparator kickback | cmp_tb (decisions to 0.1 mV, kick_uv); the offset bench prints the closed- and open-loop nulls at tt (null_diff_na) | the nulls agree within 0.26 nA in 10 samples at tt: met (doc/offset-notes.md) |
+| R2 | comparator kickback | cmp_tb (decisions to 0.1 mV, kick_uv); the offset bench prints the closed- and open-loop nulls at tt (null_diff_na) | the nulls agree within 0.26 nA in 10 samples at tt: met (doc/design-notes.md) |
 | R3 | reset did not give s = 0 | the loop bench's trim on the macro finds code 32 at every corner (no mismatch: zero offset by construction); clk_reset, cmp_reset rows | met |
 | R4 | sign search truncates | trim_tb: DNL at every carry (trim_dnl), half-LSB sink (trim_half_lsb_*); tests/test_trim.py: nulls between 31 and 32 in both orders, codes 0 and 63 | met (see results) |
 | R5 | offset bench used the trim's instrument | benches/offset.py: closed loop at zero input, 128 clocks at the found code, read from count and residue (argic/residue.py); FBEN low parks the DAC (argic_fbdac) | offset bench in CI; the 64 nA comparator-offset test copy not built (pending) |

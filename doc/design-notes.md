@@ -360,7 +360,7 @@ tt unless said; figures read from device currents (@m...[id]) in those scratch r
    VBNC alone did not help: 3 of 4 samples then parked at VBNC 0.038 V with the pin at 0.93 V. Fix: the
    diode as two W=0.42 L=10 in series (the same W/L of 1/48), plus the start-up diode XSU and the pin
    clamp XCL. Same 8 samples afterwards: all in the working state, VBNC 0.927 to 0.953 V, pin 0.636 V.
-   The startup_tb bench holds it at every corner (section on start-up in doc/corner-notes.md).
+   The startup_tb bench holds it at every corner (section on start-up in doc/design-notes.md).
 
 ## argic_trimdac
 
@@ -389,7 +389,7 @@ tt unless said; figures read from device currents (@m...[id]) in those scratch r
    ~13 CPU-hours. It is not in the CI configuration; `make offset` runs it (signoff/pending).
    Replaced: the offset is now read from the count and the integrator's residue over 128 clocks
    (argic/residue.py), about 300 clocks and 8 CPU-minutes a sample, and the bench is in CI. Its own failures
-   and results are in doc/offset-notes.md.
+   and results are in doc/design-notes.md.
 
 Since the review-bench runs above: the four PMOS named in finding 2 (and the feedback DAC's park PMOS) are
 L=1 in the cells, and the whole sign-off run of 2026-12-23 read rho = 0.99914 at ff_hot (0.99933 tt and
@@ -406,19 +406,21 @@ decision only.
 `make equivalence` (benches/equivalence.py, outside CI) runs 256 clocks from reset at code 32, FBEN high and
 IIN = +30 nA twice at each corner: with the decks' own options, and with reltol 1e-5 added. Runs of
 2026-12-24, `signoff sim build/eq_CORNER.toml equivalence --corner CORNER` (the sign-off configuration plus
-that bench), core from the schematic:
+that bench); core from the schematic unless marked:
 
 | corner | decisions that differ (of 256) | ones, 1e-4 / 1e-5 | late BS changes, 1e-4 / 1e-5 | s a simulated clock, 1e-4 / 1e-5 |
 |---|---|---|---|---|
+| tt (core extracted) | 0 | 143 / 143 | 0 / 0 | 2.18 / 3.77 |
 | ss_cold | 1 (decision 1) | 143 / 144 | 0 / 0 | 1.76 / 3.66 |
 | ff_hot | 1 (decision 1) | 144 / 143 | 0 / 0 | 1.74 / 3.40 |
 
 The one decision that differs is the first after the release of reset. There the comparator's sample reads
 -37 mV at 1e-4 and +47 mV at 1e-5 at ss_cold (+61 and -48 mV at ff_hot): the two runs left reset in different
 states, and every later decision agrees. The decimator's window starts later (its first count sees decision
-2), so no count differs. At tt an earlier run of the same bench, before the NP - NN read-out was added, gave 3
-differing decisions of 256 (143 and 144 ones), 1.53 and 2.87 s a clock; the tt rerun with the read-out is
-recorded below when it ends.
+2), so no count differs. The tt row ran later, after argic_sicore got its layout key, so its core is the extraction
+(and its clock costs come from a machine loaded with seven other runs). An earlier tt run on the schematic
+core, before the NP - NN read-out was added, gave 3 differing decisions of 256 (143 and 144 ones) at 1.53 and
+2.87 s a clock; where they fell was not recorded.
 
 ## Memory-gate switch at ss_cold (R6, F5): three attempts
 
@@ -463,3 +465,692 @@ the edge the copy was back at 1.03 uA and the held common mode read 16 nA; read 
 was at most 42 nA. VCMR sets the common-mode sinks, which act only while the B cells track on P2, so a kick
 that settles within 0.1 us of a 15 us phase leaves the held state alone. The bench now reads the common
 mode 0.5 us before each fall of P2 (benches/loop.py, held_common_mode).
+
+## Corners: bias start-up, tracking step, crossings
+
+These notes close the corners of the macro's analog blocks: the start-up of the bias, the stability of a
+memory cell's tracking loop, and one run of each block's shortest bench at the crossings of process,
+supply and temperature that the specification's ranges allow. Every figure here comes from the schematic
+(ngspice-45, sky130A); nothing was extracted.
+
+### 1. Bias start-up
+
+argic_bias is a cascode mirror fed by IREF. Every branch is driven from the IREF pin, so a reference that
+can lift the pin starts it. Two devices make this hold for any reference. XSU, a diode from the pin into
+VBNC, lifts VBNC and so the IREF diode's cascode whenever the pin stands a threshold above it. In
+operation the pin sits 0.24 to 0.29 V below VBNC, and XSU then carries 29 fA at ff_hot. XCL, an off
+PMOS, clamps the pin at about VDD + 0.6 V and carries under 1 fA in operation. The weak diode that sets
+VBNC is two W=0.42 L=10 NMOS in series (section 4.1).
+
+The bench benches/startup_tb.sp loads the bias with the whole macro (argic_top, held in reset with CLK
+low). It solves the operating point with no ramp first. It then ramps VDD (through 1 Ohm), the bench
+supply and the reference together from 0.4 V to {vdd} in 10 us. IREF comes from the benches' PMOS
+mirror on the ramped bench supply. A second bias on its own supply is fed the review's ideal 1 uA with
+1 GOhm across it, whose compliance reaches far above the supply. Settling times count from the start of
+the ramp and end when VBNC, VBP and VBPC stay within 1 % of their values at 300 us.
+
+The table below gives the nominal figures at each locked corner, with the range over 10 mismatch samples
+(seeds 1 to 10) in parentheses. Runs: `signoff sim signoff/argic.toml startup_tb --corner C --samples 10`
+on an export of commit e43eb98 (schematic).
+
+| corner | settle_max_us | vbnc_v | vbp_v | vbpc_v | iref_v | op_dev_pct | op_vbnc_ideal (V) | bias_idd_ua | mem_drain_min_v |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 10.80 (10.75 to 10.82) | 0.897 (0.886 to 0.919) | 0.698 | 0.495 | 0.618 | 8e-5 | 0.898 (0.887 to 0.908) | 0.770 (0.757 to 0.778) | 0.282 |
+| ss_cold | 11.08 (11.06 to 11.09) | 0.937 (0.925 to 0.960) | 0.408 | 0.243 | 0.676 | 1.2e-4 | 0.937 (0.926 to 0.948) | 0.763 (0.747 to 0.772) | 0.258 |
+| ff_hot | 10.99 (10.93 to 11.01) | 0.858 (0.847 to 0.879) | 0.977 | 0.757 | 0.569 | 3e-5 | 0.858 (0.847 to 0.868) | 0.776 (0.764 to 0.784) | 0.297 |
+
+The bias follows the ramp, so it settles within about 1 us of the ramp's end. op_dev_pct is the largest
+difference between the operating point and the settled ramp over the three nets and the ideal-fed copy's
+VBNC: the state that ngspice finds first is the working state at every corner and sample. The rows
+startup_settle (20 us), startup_vbnc_min and _max (0.8 to 1.1 V), startup_op (1 %), startup_op_ideal
+(0.8 V) and bias_idd (0.8 uA) hold these figures in signoff/argic.toml.
+
+Rows that read the bias were rerun after the change (`signoff sim` on an export of commit 252c5be,
+schematic): idd at tt 7.02 uA and at ss_cold 6.86 uA, with no spurious BS change in either run
+(40 clocks through the clock edges); trim_tb DNL 0.172 / 0.134 LSB and half-LSB sink 0.516 / 0.554 LSB
+at ss_cold / ff_hot; cm_tb 0.053 / 0.035 uA at ss_cold / ff_hot. The loop bench was not rerun.
+
+The review's failing case was the macro's operating point at ss, 27 C, 1.8 V, fed the ideal 1 uA with
+1 GOhm. It was rerun with the loop deck of benches/macro_bench.py (its decimator included) in scratch
+runs (/tmp/w_f6/loop, `ngspice -b` under signoff's .spiceinit, schematic). The next table gives the
+IREF pin and VBNC for seeds 1 to 8.
+
+| seed | before: IREF pin (V) | before: VBNC (V) | after: IREF pin (V) | after: VBNC (V) |
+|---|---|---|---|---|
+| 1 | 0.636 | 0.910 | 0.636 | 0.927 |
+| 2 | 974.4 | 0.0375 | 0.636 | 0.945 |
+| 3 | 0.636 | 0.919 | 0.636 | 0.935 |
+| 4 | 973.1 | 0.0375 | 0.636 | 0.953 |
+| 5 | 978.4 | 0.0375 | 0.636 | 0.945 |
+| 6 | 0.636 | 0.915 | 0.636 | 0.932 |
+| 7 | 975.5 | 0.0375 | 0.637 | 0.949 |
+| 8 | 978.7 | 0.0375 | 0.636 | 0.952 |
+
+"Before" is the bias of commit d7c7aba and "after" that of e43eb98, both with the rest of the macro at
+e43eb98 (decks hb_s*.sp and ha_s*.sp); the IREF pin and VBNC came out the same to four digits with the
+worktree's uncommitted copy of argic_sicore.spice.
+
+Before the fix the startup_tb bench itself did not show the false state (ss_cold, seeds 1 and 2: VBNC
+0.925 and 0.934 V, settled in 11.06 and 11.08 us), because its macro is fed by the PMOS mirror and the
+ideal-fed copy is the bias alone. The false state needs the macro's loads on VBNC and a pin free to rise.
+
+### 2. Tracking loop of a memory cell
+
+A cell tracks through its closed gate switch: the node integrates the difference between J, the input and
+the memory NMOS's current, and the gate follows the node through the switch onto 2 pF. The loop has two
+poles, the node's (tens of fF) and the gate's (switch resistance times 2 pF), so its damping falls as the
+switch resistance rises. benches/track_tb.sp holds cell A+ of argic_sicore tracking (P1A high, input
+steered by argic_steer on phase 1, 30 fF of wire on the node) and steps the input through a real source
+by +0.25 uA and, 40 us later, by -0.25 uA. The cell's current is read through a bench copy of the memory
+NMOS on the A+ gate.
+
+The table below gives the step response at each locked corner. Runs: `signoff sim signoff/argic.toml
+track_tb --corner C` on an export of commit e43eb98 (schematic).
+
+| corner | step + (uA) | overshoot + (%) | settle + (us) | step - (uA) | overshoot - (%) | settle - (us) |
+|---|---|---|---|---|---|---|
+| tt | 0.2524 | 0 | 1.35 | 0.2513 | 4e-5 | 1.65 |
+| ss_cold | 0.2525 | 0 | 1.48 | 0.2516 | 0 | 1.45 |
+| ff_hot | 0.2523 | 0 | 1.48 | 0.2509 | 4e-5 | 1.79 |
+
+Settling is to 0.1 % of the step. The response is first order, with a time constant of about 0.2 us
+(C/gm). The rows track_overshoot (10 %) and track_settle (15 us, one phase) hold it.
+
+### 3. Crossings
+
+signoff runs only the locked corners, so each block's shortest bench was run once outside it. For each
+bench the run deck of a `signoff sim signoff/argic.toml BENCH --corner tt` run (run.sp and cells.spice
+from its tt folder) was copied to /tmp/w_cross, its fet, corner and res/cap includes were switched, and
+its .temp and vdd were changed. The copies ran under signoff's .spiceinit (ngspice's hsa mode, one
+thread), and each log was checked for "Doing analysis at TEMP" at the crossing's temperature. The thd
+copies were then read by benches/thd_post.py. The crossings are listed in the next table.
+
+| crossing | devices | temperature | supply | res/cap |
+|---|---|---|---|---|
+| ss_m40_1v98 | ss | -40 C | 1.98 V | high |
+| ff_85_1v62 | ff | 85 C | 1.62 V | low |
+| fs_85_1v62 | fs | 85 C | 1.62 V | low |
+| sf_85_1v62 | sf | 85 C | 1.62 V | low |
+| ss_m40_1v62_rclow | ss | -40 C | 1.62 V | low (passives against slow devices) |
+| ff_85_1v98_rchigh | ff | 85 C | 1.98 V | high (passives against fast devices) |
+
+The decks of the benches that hold argic_sicore (thd, ret_tb, cm_tb, startup_tb, track_tb) come from
+an export of commit e43eb98. Those of clkgen_tb, cmp_tb, trim_tb and sw_tb hold no argic_sicore and
+come from the worktree at the same commit. Every run completed with no ngspice error. The table below
+gives the figures that the project's rows judge, and the state against those rows' limits (section 4
+for each miss). All figures are from the schematic.
+
+| bench | crossing | figures | state |
+|---|---|---|---|
+| clkgen_tb | ss_m40_1v98 | gap12 11.87 ns, gap21 11.86 ns, adv1 9.52 ns, adv2 9.52 ns, rst_ok 1, idd 0.040 uA | met |
+| clkgen_tb | ff_85_1v62 | gap12 19.60 ns, gap21 19.58 ns, adv1 12.99 ns, adv2 12.99 ns, rst_ok 1, idd 0.046 uA | met |
+| clkgen_tb | fs_85_1v62 | gap12 23.05 ns, gap21 23.03 ns, adv1 14.49 ns, adv2 14.49 ns, rst_ok 1, idd 0.047 uA | met |
+| clkgen_tb | sf_85_1v62 | gap12 23.03 ns, gap21 23.01 ns, adv1 15.68 ns, adv2 15.68 ns, rst_ok 1, idd 0.035 uA | met |
+| clkgen_tb | ss_m40_1v62_rclow | gap12 25.66 ns, gap21 25.64 ns, adv1 14.34 ns, adv2 14.33 ns, rst_ok 1, idd 0.031 uA | met |
+| clkgen_tb | ff_85_1v98_rchigh | gap12 12.40 ns, gap21 12.40 ns, adv1 10.24 ns, adv2 10.23 ns, rst_ok 1, idd 0.068 uA | met |
+| cmp_tb | ss_m40_1v98 | as run (common mode 0.45 V): dec_ok 10, tdec 5922 ns; at 1.05 V: dec_ok 0, tdec 4.50 ns; at 0.77 V: dec_ok 0, tdec 6.37 ns; rst_ok 1, idd 0.005 uA | bench miss (4.3), block met |
+| cmp_tb | ff_85_1v62 | as run (1.05 V): dec_ok 0, tdec 5.07 ns; at 0.45 V: dec_ok 0, tdec 60.9 ns; at 0.68 V: dec_ok 0, tdec 6.43 ns; rst_ok 1, idd 0.005 uA | met |
+| cmp_tb | fs_85_1v62 | as run (1.05 V): dec_ok 0, tdec 5.53 ns; at 0.70 V: 0, 7.76 ns; at 0.73 V: 0, 6.92 ns; rst_ok 1, idd 0.005 uA | met |
+| cmp_tb | sf_85_1v62 | as run (1.05 V): dec_ok 0, tdec 6.32 ns; at 0.70 V: 0, 7.14 ns; at 0.68 V: 0, 7.38 ns; rst_ok 1, idd 0.005 uA | met |
+| cmp_tb | ss_m40_1v62_rclow | as run (1.05 V): dec_ok 0, tdec 8.26 ns; at 0.77 V: 0, 9.41 ns; rst_ok 1, idd 0.005 uA | met |
+| cmp_tb | ff_85_1v98_rchigh | as run (0.45 V): dec_ok 0, tdec 73.3 ns; at 0.69 V: 0, 5.02 ns; rst_ok 1, idd 0.008 uA | met |
+| trim_tb | ss_m40_1v98 | DNL 0.171 LSB, half-LSB sink 0.516 LSB | met |
+| trim_tb | ff_85_1v62 | DNL 0.134 LSB, half-LSB sink 0.554 LSB | met |
+| trim_tb | fs_85_1v62 | DNL 0.473 LSB, half-LSB sink 0.596 LSB | met, DNL within 0.03 LSB of its limit |
+| trim_tb | sf_85_1v62 | DNL 0.437 LSB, half-LSB sink 0.496 LSB | met |
+| trim_tb | ss_m40_1v62_rclow | DNL 0.172 LSB, half-LSB sink 0.516 LSB | met |
+| trim_tb | ff_85_1v98_rchigh | DNL 0.134 LSB, half-LSB sink 0.554 LSB | met |
+| sw_tb | ss_m40_1v98 | Ron max 1.72 kOhm, at the node 0.64 kOhm, tau 0.177 us | met |
+| sw_tb | ff_85_1v62 | Ron max 3.51 kOhm, at the node 1.19 kOhm, tau 0.227 us | met |
+| sw_tb | fs_85_1v62 | Ron max 4.17 kOhm, at the node 2.09 kOhm, tau 0.232 us | met |
+| sw_tb | sf_85_1v62 | Ron max 4.68 kOhm, at the node 1.21 kOhm, tau 0.229 us | met |
+| sw_tb | ss_m40_1v62_rclow | Ron max 34.6 kOhm, at the node 3.94 kOhm, tau 0.184 us | met |
+| sw_tb | ff_85_1v98_rchigh | Ron max 0.98 kOhm, at the node 0.58 kOhm, tau 0.226 us | met |
+| ret_tb | ss_m40_1v98 | rho 0.98815 | missed (4.4) |
+| ret_tb | ff_85_1v62 | rho 0.98569 | missed (4.4) |
+| ret_tb | fs_85_1v62 | rho 0.98337 | missed (4.4) |
+| ret_tb | sf_85_1v62 | rho 0.98604 | missed (4.4) |
+| ret_tb | ss_m40_1v62_rclow | rho 0.98845 | missed (4.4) |
+| ret_tb | ff_85_1v98_rchigh | rho 0.98550 | missed (4.4) |
+| thd | ss_m40_1v98 | THD -67.9 dBc | met |
+| thd | ff_85_1v62 | THD -66.0 dBc | met |
+| thd | fs_85_1v62 | THD -66.3 dBc | met |
+| thd | sf_85_1v62 | THD -63.2 dBc | met |
+| thd | ss_m40_1v62_rclow | THD -47.8 dBc (HD2 -48.6) | missed (4.4) |
+| thd | ff_85_1v98_rchigh | THD -66.6 dBc | met |
+| cm_tb | ss_m40_1v98 | common mode after 8 clocks 0.052 uA | met |
+| cm_tb | ff_85_1v62 | 0.035 uA | met |
+| cm_tb | fs_85_1v62 | 0.043 uA | met |
+| cm_tb | sf_85_1v62 | 0.038 uA | met |
+| cm_tb | ss_m40_1v62_rclow | 0.053 uA | met |
+| cm_tb | ff_85_1v98_rchigh | 0.035 uA | met |
+| startup_tb | ss_m40_1v98 | settle 10.56 us, VBNC 0.940 V, op_dev 7e-5 %, ideal-fed VBNC 0.941 V, bias 0.778 uA, memory drain 0.261 V | met |
+| startup_tb | ff_85_1v62 | settle 10.96 us, VBNC 0.854 V, op_dev 7e-5 %, ideal-fed VBNC 0.855 V, bias 0.765 uA, memory drain 0.295 V | met |
+| startup_tb | fs_85_1v62 | settle 11.01 us, VBNC 0.940 V, op_dev 5e-5 %, ideal-fed VBNC 0.940 V, bias 0.764 uA, memory drain 0.329 V | met |
+| startup_tb | sf_85_1v62 | settle 11.24 us, VBNC 0.854 V, op_dev 1.2e-4 %, ideal-fed VBNC 0.854 V, bias 0.763 uA, memory drain 0.303 V | met |
+| startup_tb | ss_m40_1v62_rclow | settle 11.08 us, VBNC 0.937 V, op_dev 1.2e-4 %, ideal-fed VBNC 0.937 V, bias 0.763 uA, memory drain 0.258 V | met |
+| startup_tb | ff_85_1v98_rchigh | settle 10.99 us, VBNC 0.858 V, op_dev 3e-5 %, ideal-fed VBNC 0.858 V, bias 0.776 uA, memory drain 0.297 V | met |
+| track_tb | ss_m40_1v98 | overshoot 8e-5 %, settle 1.44 us | met |
+| track_tb | ff_85_1v62 | overshoot 4e-5 %, settle 1.80 us | met |
+| track_tb | fs_85_1v62 | overshoot 4e-5 %, settle 1.85 us | met |
+| track_tb | sf_85_1v62 | overshoot 4e-5 %, settle 1.79 us | met |
+| track_tb | ss_m40_1v62_rclow | overshoot 0 %, settle 1.48 us | met |
+| track_tb | ff_85_1v98_rchigh | overshoot 4e-5 %, settle 1.79 us | met |
+
+The summing node of a tracking A cell sits at 0.77 V (ss, -40 C), 0.73 V (fs), and 0.68 to 0.69 V (ff
+and sf, 85 C), read from the track_tb copies at 19 us. The cmp_tb reruns at those common modes, and at
+the common modes that the bench uses at the locked corners of the same process, are separate copies of
+the same deck with only vcm changed.
+
+### 4. Design failures and open items
+
+Each item gives the cause and the fix, or says plainly that it is open.
+
+#### 4.1 False bias state (fixed)
+
+The VBNC diode was one W=0.42 L=20 NMOS. That length is the long end of its kit bin (L 8 to 20.2 um), where
+the bin's length terms make Pclm negative at ss ("Fatal: Pclm = -0.0043 is not positive" once ngspice's
+model check is on; signoff's .spiceinit turns the check off). The device then carried 4.8 uA at
+Vgs = 37 mV with a gds of -8 mS, and VBNC sat on that false branch at 0.0375 V with the IREF diode's
+cascode off (section 1, 5 of 8 samples). A start-up diode alone did not help: with XSU added and the old
+diode, 3 of 4 samples parked at VBNC 0.038 V with the pin at 0.93 V. Fix: the diode is two W=0.42 L=10
+in series (W/L 1/48 as before; L=10 to 16 passes the model check at ss in 4 mismatch seeds, L=19 and 20
+fail), with XSU and XCL kept so that no reference can park the pin. VBNC rose by 13 mV at tt (0.884 to
+0.897 V). docs/design-notes.md keeps the same item under the memory core and bias.
+
+#### 4.2 Supply ramp from 0 V (bench)
+
+ngspice finds no initial point for the macro with its supplies below about 0.3 V: the internal drain and
+body nodes of the off devices are singular (also with uic, with KLU or Sparse, with gmin 1e-10 and with
+rshunt 1e10). startup_tb therefore ramps from 0.4 V, where every device is below threshold at ss and
+near it at ff. The fast corners' start from 0.4 V is a little easier than from 0 V.
+
+#### 4.3 Kit bins with Pclm < 0 at ss (open)
+
+Every device geometry in cells/ (52) was checked with the model check on, one device per deck, at tt,
+ss, ff, sf and fs (scratch /tmp/w_f6/scan). After the fix of 4.1 only the trim DAC's PMOS fail, and only
+at ss: the W=1 fingers at L=8 (XPD, XB0 to XB5) and XH (W=1 L=16), Pclm = -0.0088. W=0.84, 1.5 and 2 at
+L=8, and W=1 at L=4, pass. The trim DAC meets its rows at ss_cold and at both ss crossings, so nothing has
+failed yet, but a false low-voltage branch like that of 4.1 is not excluded for these devices. Not mended
+here, because no crossing run fails and the block is not this work's: refingering at W=0.84 or 2 is the
+likely fix.
+
+#### 4.4 Retention and THD of the memory core (open, not from the bias)
+
+ret_tb misses rho >= 0.9975 at every crossing (0.9834 to 0.9884), and thd misses -50 dBc at
+ss_m40_1v62_rclow (-47.8 dBc). The same decks miss at the locked corners too: ret_tb at tt reads 0.98823
+and thd at ss_cold -47.78 dBc (`signoff sim` on the export of e43eb98). With the bias of commit d7c7aba
+in the same decks (scratch /tmp/w_ret_chk, /tmp/w_thd_chk) they read 0.98817 and -48.04 dBc, so the
+bias change is not the cause. Both follow the memory-gate switch with its bodies on the summing node
+(commit 4e2ba87), which is being changed separately. A copy of argic_sicore.spice with W=1 switch halves
+and bodies on the rails, present uncommitted in this worktree during these runs, gave rho 0.99894 to
+0.99943 and THD -61.9 to -81.1 dBc at the same crossings (-56.6 dBc at ff_85_1v98_rchigh with reltol
+1e-4). Left open for that change; ret_rho and thd_cell are the rows that will show it.
+
+#### 4.5 Comparator bench common mode at ss and 1.98 V (bench, open)
+
+cmp_tb picks its common mode from the supply alone: 1.05 V below 1.7 V (slow and cold), 0.45 V above
+1.9 V (fast and hot). At ss, -40 C and 1.98 V it drove the slow input pair at 0.45 V, where that pair is
+off: 10 wrong decisions and a 5.9 us decision. The summing node there sits at 0.77 V, and at 0.77 V and
+1.05 V every decision is right within 6.4 ns. This is the bench, not the block. The deck sees only vdd,
+not the process, so it is left as is; the locked corners are not affected.
+
+#### 4.6 THD bench at the default tolerance (mended)
+
+At ff_85_1v98_rchigh, with ngspice's default reltol (1e-3), the clock generator's RSTI fell to 0 V for
+about 1 ns on a CLK fall at 4150.39 us with RSTN high. P2A then pulsed twice in one clock, one held
+sample was lost, and THD read -29.5 dBc. Reruns of the same deck at reltol 1e-4 and 1e-5 kept RSTI at
+1.978 V and gave the same -56.6 dBc, so the event is the solver's (as in the macro decks' comparator
+latch), not the circuit's. Mend: benches/thd.sp runs at reltol 1e-4, like the macro decks. At tt the
+figure moves from -68.47 to -69.07 dBc and the run from 61 to 151 s. The crossing runs of the table were
+made before the mend; their P2A edges were checked, and none had an extra pulse.
+
+#### 4.7 Margins
+
+trim_tb's DNL at fs_85_1v62 is 0.473 LSB against 0.5. The bias current is 0.75 to 0.78 uA against its
+0.8 uA budget over every corner, sample and crossing.
+
+## Offset measurement and results
+
+### 1. Measurement
+
+The offset is read in closed loop from the count and the integrator's residue. Over N clocks from reset,
+the loop equation sums to
+
+    offset = (2 FS sum(y[0..N-1]) + s[N] - s[0]) / 2N
+
+with FS = 0.25 uA, y = +1 or -1 from BS, and s = a+ - a- the A cells' held difference. The count alone
+resolves FS/N (1.95 nA at N = 128); the residue closes the rest. argic/residue.py is the reader, with its
+tests in tests/test_residue.py.
+
+s is read through two bench copies of the memory NMOS (two units W=2 L=16, drains at 0.3 V) whose gates follow
+the A+ and A- memory gates. Each copy carries J + a, so s = I(A+ copy) - I(A- copy). The reader takes s and BS
+at the middle of every phase-2 window, while the A cells hold. The first complete window after reset gives
+s[0] and y[0]. The sign was checked on the macro (the earlier core of section 6, item 5): +50 nA into IIN
+read +50.33 nA over 10 clocks, and each step of s was -400 nA after y = +1 and +600 nA after y = -1
+(2 i - 2 FS y).
+
+A reading is refused unless the following holds at every window:
+
+| check | limit | what it refuses |
+|---|---|---|
+| each copy current | 0.5 to 1.5 J (J = 1 uA) | a dead copy, a gate net that is not the memory gate (F7) |
+| BS level | below 0.2 VDD or above 0.8 VDD | a garbled or missing bit |
+| each step of s, less -2 FS y[k] and the mean drift | within FS/2 = 125 nA | a swapped sign (4 FS off), a copy at half or twice its share (FS off), a stuck copy (2 FS off) |
+| open-loop leak fit | rho within 0.9 to 1.02 | a record that is not the integrator's |
+| window count | N + 1 complete windows after reset | a run that stopped early |
+
+The step clusters are 2 FS = 0.5 uA apart. On the macro the steps sat within 0.02 to 15 nA of the loop's own
+(DAC weight error, leak and copy gain together), so FS/2 leaves a factor of 8 of margin and still sits halfway
+to the nearest wrong cluster.
+
+In open loop (FBEN low) there is no count, and s grows by 2 (i + e) a clock less its leak (1 - rho) s. The
+reader fits the steps against s and takes the drift at s = 0, so the leak does not scale the reading. At the
+retention of this core (rho 0.9985 at tt in open loop) a plain sum would read 1 % low over 16 clocks. An
+open-loop record has no 2 FS steps and can't show the copies' gain; the closed-loop run of the same sample,
+through the same copies, does.
+
+### 2. Benches
+
+benches/offset.py is the signoff command bench, one mismatch sample a run, in one ngspice session of the macro
+deck without the decimator (y is read from BS). The steps are:
+
+| step | conditions | clocks |
+|---|---|---|
+| production trim (argic.search, SpiceTrimDevice) | 27 C, 1.8 V, FBEN low, 8 readings of 16 clocks | 144 |
+| offset before trim: open-loop residue at code 32, plus the half-LSB sink | corner, FBEN low | 18.5 |
+| offset after trim: closed loop at the found code, zero input | corner, FBEN high | 130.5 |
+| at tt only: open-loop residue at the found code (the trim's null) | tt, FBEN low | 18.5 |
+
+The half-LSB sink is the drain current of its mirror device (xdut.xtrim.xhm), saved in the same open-loop run
+and averaged, so each sample's own sink is added back. It read 1.07 to 1.79 nA at tt under mismatch (1.20 nA
+without). The bench prints offset_before_pct and offset_after_pct (magnitudes, % FS), the signed
+offset_before_na and offset_after_na, trim_code, trim_saturated, half_sink_na and spurious_bs (argic.bitstream
+over the closed-loop run), and at tt null_open_na, null_closed_na and null_diff_na. The mismatch signature is
+read after the trim and at the end; the bench fails if it changed. Any SimError, TrimError or ResidueError
+exits non-zero.
+
+benches/residue_tb.py is the reader's known answer on transistors: the macro at tt without mismatch, code 32,
+FBEN high, 128 clocks from reset at +5 nA and at zero input in one session. err_na is the error of their
+difference against 5 nA; the row residue_known holds it to 0.3 nA. The zero-input run is subtracted because
+the macro's own systematic offset (0.37 nA at tt) is not the reader's error. It is a bench of its own, at tt
+only, because the offset bench always runs with mismatch and has no known answer.
+
+benches/offset_blocks.py (`make offset-blocks`, not in CI) splits the offset before trim by block, as in
+section 5.
+
+### 3. Results
+
+Every figure below comes from `signoff sim signoff/argic.toml offset --corner C --samples 10 -j J` in this
+worktree (C = tt, ss_cold, ff_hot; run folders build/sim_offset_tt10, _ss10, _ff10), on the merged core, and
+its source is the schematic. Before is the offset before trim at the corner (code 32), after the offset after
+trim at the corner with the 27 C code; CPU is ngspice's time for the sample on one thread.
+
+At tt (1.8 V, 27 C), 311.5 simulated clocks a sample:
+
+| sample | trim code | before, nA | before, % FS | after, nA | after, % FS | half-LSB sink, nA | spurious_bs | CPU, s |
+|---|---|---|---|---|---|---|---|---|
+| 1 | 32 | -1.6702 | 0.6681 | -1.5996 | 0.6398 | 1.4694 | 0 | 464 |
+| 2 | 34 | -3.5542 | 1.4217 | 1.1323 | 0.4529 | 1.7879 | 0 | 447 |
+| 3 | 26 | 12.4525 | 4.9810 | -2.7944 | 1.1178 | 1.2884 | 0 | 448 |
+| 4 | 32 | 0.2562 | 0.1025 | 0.3775 | 0.1510 | 1.0727 | 0 | 432 |
+| 5 | 33 | -3.4332 | 1.3733 | -1.1772 | 0.4709 | 1.2938 | 0 | 464 |
+| 6 | 31 | 2.3537 | 0.9415 | 0.4743 | 0.1897 | 1.1772 | 0 | 469 |
+| 7 | 31 | 2.4581 | 0.9832 | 0.0827 | 0.0331 | 1.5680 | 0 | 452 |
+| 8 | 32 | 0.1408 | 0.0563 | -0.0085 | 0.0034 | 1.3617 | 0 | 460 |
+| 9 | 31 | 5.5683 | 2.2273 | 1.9502 | 0.7801 | 1.2990 | 0 | 507 |
+| 10 | 37 | -7.1099 | 2.8439 | 3.5715 | 1.4286 | 1.2686 | 0 | 528 |
+
+offset_after_trim is met at tt: 0.0034 to 1.4286 % FS (limit 2). The stretch row (0.5 %) misses in samples 1,
+3, 9 and 10. Before trim: mean +0.75 nA, standard deviation 5.48 nA, largest 12.45 nA (4.98 % FS), against
+R7's +-6 nA and 2 nA sigma.
+
+At ss_cold (ss, 1.62 V, -40 C), 293 simulated clocks a sample:
+
+| sample | trim code | before, nA | before, % FS | after, nA | after, % FS | half-LSB sink, nA | spurious_bs | CPU, s |
+|---|---|---|---|---|---|---|---|---|
+| 1 | 32 | -2.3844 | 0.9538 | -2.2131 | 0.8852 | 1.2134 | 0 | 434 |
+| 2 | 34 | -3.8548 | 1.5419 | -0.3417 | 0.1367 | 1.5494 | 0 | 429 |
+| 3 | 26 | 11.2775 | 4.5110 | -1.6311 | 0.6524 | 1.0191 | 0 | 490 |
+| 4 | failed: timestep too small at 320.45 us | | | | | | | |
+| 5 | 0 | -4.8086 | 1.9235 | -63.8526 | 25.5410 | 1.0359 | 0 | 564 |
+| 6 | 29 | 1.4871 | 0.5948 | -4.4702 | 1.7881 | 0.9129 | 0 | 536 |
+| 7 | 31 | 2.4866 | 0.9946 | 0.2668 | 0.1067 | 1.3177 | 0 | 519 |
+| 8 | 33 | -0.6964 | 0.2786 | 1.1431 | 0.4573 | 1.0989 | 0 | 489 |
+| 9 | failed: timestep too small at 320.45 us | | | | | | | |
+| 10 | 37 | -7.5753 | 3.0301 | 0.8601 | 0.3440 | 1.0115 | 0 | 469 |
+
+At ff_hot (ff, 1.98 V, 85 C), 293 simulated clocks a sample:
+
+| sample | trim code | before, nA | before, % FS | after, nA | after, % FS | half-LSB sink, nA | spurious_bs | CPU, s |
+|---|---|---|---|---|---|---|---|---|
+| 1 | 32 | -1.1191 | 0.4477 | -0.9827 | 0.3931 | 1.6982 | 0 | 502 |
+| 2 | 34 | -2.9877 | 1.1951 | 2.2831 | 0.9132 | 2.0103 | 0 | 536 |
+| 3 | 26 | 13.4501 | 5.3800 | -3.8276 | 1.5310 | 1.5276 | 0 | 508 |
+| 4 | 32 | 1.0762 | 0.4305 | 1.0945 | 0.4378 | 1.3047 | 0 | 530 |
+| 5 | 33 | -2.7107 | 1.0843 | 0.2754 | 0.1102 | 1.5259 | 0 | 498 |
+| 6 | (see below) | | | | | | | |
+| 7 | 31 | 2.6132 | 1.0453 | 0.2735 | 0.1094 | 1.7979 | 0 | 477 |
+| 8 | 32 | 0.9217 | 0.3687 | 1.0135 | 0.4054 | 1.5962 | 0 | 452 |
+| 9 | 30 | 6.0148 | 2.4059 | -0.6695 | 0.2678 | 1.5369 | 0 | 458 |
+| 10 | 36 | -6.6574 | 2.6630 | 3.2114 | 1.2846 | 1.4992 | 0 | 453 |
+
+ff_hot sample 6 stopped in the reader at a runt of P2 (section 6, item 6). Its records, read again with the
+fixed reader: before, the open-loop residue +1.6507 nA plus its sink of 1.4135 nA, +3.0642 nA (1.2257 % FS), trim code 31;
+after +1.2322 nA (0.4929 % FS). Its spurious_bs was not counted. With it, ff_hot meets 2 % in all ten samples
+(largest 1.5310 % FS, sample 3); as run by signoff, the row is not measured there (one run gave no value).
+
+At ss_cold offset_after_trim is not met:
+- sample 5: the trim at 27 C, 1.8 V read BS = 1 at codes 32, 16, 8, 4, 2 and 1 and 0 at code 0, and returned
+  code 0 with its end checks passed; the closed loop at ss_cold then read -63.85 nA (25.5 % FS), while the
+  open-loop residue at code 32 read -4.81 nA at ss_cold. A drift of 60 nA between 27 and -40 C is not
+  credible: the trim ran on the bias's zero-current state (section 6, item 7).
+- samples 4 and 9: the transient stopped with "timestep too small" at 320.45 us, 10.5 T, the CLK rise in the
+  ninth clock after reset, in the closed-loop run (sample 4) and in the open-loop run (sample 9). Both
+  trims had finished (sample 9: code 29).
+- sample 6: 1.7881 % FS, within the limit. The same scratch session as in section 6, item 7, at the trim's
+  conditions read the open-loop total at code 32 as +1.81 nA and at the found code 29 as -4.57 nA (sinks
+  added back). So the trim itself left -4.57 nA, and only 0.1 nA moved from 27 C to ss_cold; the search read
+  BS = 1 at code 30, where the residue predicts about -2.7 nA less the sink. This is the comparator's bias of
+  section 4 again.
+
+Time: CPU per sample 432 to 528 s at tt (mean 467 s, 1.50 s a clock), 429 to 564 s at ss_cold (mean 491 s),
+452 to 536 s at ff_hot (mean 490 s); ten samples at three corners are about 4.1 CPU-hours, 31 minutes on
+8 cores. residue_tb adds about 8 CPU-minutes at tt.
+
+The known answer (`signoff sim signoff/argic.toml residue_tb --corner tt -j 1`, build/sim_residue_tt):
+read_na 5.2501, zero_na 0.3726, err_na 0.1225 (row residue_known, at most 0.3, met), count_only_na 3.9062,
+spurious_bs 0.
+
+### 4. Open- and closed-loop nulls (R2)
+
+At tt the bench reads the open-loop residue at the found code (FBEN low, the half-LSB sink added back), which
+is the null that the trim's sign search sees, and the closed-loop offset at the same code. The table below
+gives both for the ten samples of the tt run in section 3 (source: schematic).
+
+| sample | code | null_open_na | null_closed_na | null_diff_na |
+|---|---|---|---|---|
+| 1 | 32 | -1.6702 | -1.5996 | 0.0706 |
+| 2 | 34 | 1.0269 | 1.1323 | 0.1053 |
+| 3 | 26 | -2.9197 | -2.7944 | 0.1253 |
+| 4 | 32 | 0.2562 | 0.3775 | 0.1212 |
+| 5 | 33 | -1.1802 | -1.1772 | 0.0030 |
+| 6 | 31 | 0.3574 | 0.4743 | 0.1169 |
+| 7 | 31 | -0.0322 | 0.0827 | 0.1149 |
+| 8 | 32 | 0.1408 | -0.0085 | -0.1493 |
+| 9 | 31 | 1.9286 | 1.9502 | 0.0215 |
+| 10 | 37 | 3.8309 | 3.5715 | -0.2594 |
+
+The two instruments agree within 0.26 nA in every sample, so R2's 1 nA holds: the DAC's two paths and any
+decision-dependent charge leave no visible offset between open and closed loop. The nulls themselves are not
+within half an LSB (about 1.1 nA) of zero in samples 1, 3, 9 and 10. The search read BS against the sign that
+the residue predicts at the following codes (total input-referred current over 16 clocks, sink included):
+
+| sample | code read | BS read | predicted total, nA |
+|---|---|---|---|
+| 1 | 33 | 1 | -0.90 |
+| 3 | 27 | 1 | -1.65 |
+| 5 | 34 | 1 | -0.22 |
+| 9 | 31 | 0 | +0.63 |
+| 10 | 36, 37 | 0 | +0.37, +2.56 |
+
+The open-loop residue does not contain the comparator's offset, but BS does: an offset V referred to s moves
+the trim's null by V/32. Sample 10 needs |V| > 32 x 2.56 = 82 nA and sample 3 more than 53 nA, against the
+15 nA of the budget. The comparator's offset through the trim, not the offset before trim, sets the offset
+after trim at tt.
+
+### 5. Offset before trim by block
+
+benches/offset_blocks.py reads every device's delvto in a mismatch sample (the kit's mismatch is a threshold
+shift alone), then, in a session of the same deck with MC_MM_SWITCH = 0, sets one block's devices back to
+those values and reads the offset before trim as the offset bench does (tt, code 32, 16 open-loop clocks,
+sink added back). The runs below were made with the bench's environment pointed at the signoff headers of tt
+samples 1 and 3 (scratch folders; `make offset-blocks` runs all ten through signoff and was not run for lack
+of time). Each figure is that block's part in nA, the nominal deck's +0.2025 nA taken off (source: schematic).
+
+| block | devices | sample 1 | sample 3 |
+|---|---|---|---|
+| bias | 16 | +0.0033 | +0.0045 |
+| clkgen | 78 | -0.0004 | +0.0023 |
+| core, A cells | 24 | +0.1347 | -0.0639 |
+| core, B cells | 24 | -0.1233 | +0.2202 |
+| core, common mode | 33 | -0.4929 | +1.4171 |
+| steer | 4 | -0.0001 | -0.0000 |
+| cmp | 40 | +0.0003 | -0.0002 |
+| fbdac | 41 | -0.0000 | +0.0000 |
+| trimdac | 49 | -1.3447 | +10.4754 |
+| bench (IREF mirror, copies) | 6 | -0.0044 | -0.0049 |
+| sum of the blocks | | -1.8275 | +12.0503 |
+| sample less nominal | | -1.8727 | +12.2500 |
+| every block altered, less nominal | | -1.8726 | +12.2506 |
+
+The trim DAC carries most of the offset before trim, and the common-mode sinks and mirror come next. In the
+trim DAC the reference sink and its copy (W=0.5 L=6 on VBN, 72 nA each, code 32 is their difference) are the
+likely pair: small devices at 72 nA, whose difference is the whole zero of the DAC. The memory cells
+themselves contribute a few tenths of a nA. The trim removes all of this at 27 C, and at ff_hot and ss_cold
+the offsets after trim stay within 1.8 % FS where the trim itself worked, so the offset before trim is not
+what limits the offset after trim.
+
+The comparator adds nothing to the open-loop residue but biases the trim. With only sample 3's comparator
+devices altered, BS after 16 clocks changes sign at an input-referred total of cmp_trim_bias_na = -2.1357 nA
+(bisection to 0.25 nA of input): the trim then stops up to 2 nA away from the null, as sample 3's misread at
+code 27 (-1.65 nA) shows. That bias, not the offset before trim, sets the offset after trim in samples 3, 10
+(tt) and 6 (ss_cold). Where to cut it: the comparator's input offset (its input pair, or an offset-cancelled
+comparator), or a longer trim reading, since the bias is the comparator's offset over the clock count (32
+clocks a reading would halve it at +128 clocks a trim). To bring the offset before trim within R7's +-6 nA,
+the trim DAC's reference sink and its copy are the place to cut (larger devices, or a common reference for
+both). No circuit was changed here.
+
+### 6. Design failures met
+
+Each item gives what was seen, its cause and the fix.
+
+1. Bench decks outside signoff stopped at the first run with "Vsat at current temperature = -486381 is not
+   positive" on a fingered trim DAC PMOS (xdut.xtrim.xb2). Cause: the kit's models need ngspice's
+   `ngbehavior=hsa`, which signoff writes into each run folder's .spiceinit and a bare run folder lacks. Fix:
+   scratch runs copy signoff's .spiceinit; the benches themselves run only under signoff.
+2. `alter` of a device's delvto was lost at the next run. Cause: `reset` re-reads the deck and drops every
+   alter (seen: 5 mV set, 0 read back after reset). Fix: residue_run() resets first and then applies the
+   alters, so offset_blocks sets a block's shifts after each reset.
+3. Two runs of one nominal macro at code 32, zero input, read 0.96 and 0.37 nA (an earlier core with the
+   memory-gate switch bodies on the summing node, rho 0.987). Cause: from reset the loop cycles between s = 0
+   and s = -2 FS instead of +-FS, so the leak (1 - rho) s adds (1 - rho) |mean s| / 2, up to 1.6 nA at that
+   rho, and the cycle relaxes at a different pace in each run. The formula of section 1 assumes rho = 1.
+   Fix: none in the closed-loop figure, which keeps the architecture's formula; the error is
+   (1 - rho) x 125 nA at most, 0.2 nA at the present rho of 0.9985. The open-loop reading fits the leak out.
+4. The closed-loop leak fit read rho from 0.92 to 0.99 while the open loop read 0.9985. Cause: in closed loop
+   s follows y, so a leak and a DAC weight error of a few percent look alike. Fix: the reader fits the leak in
+   open loop only and reports no rho in closed loop.
+5. The memory core changed under the first runs (the switch bodies moved from the summing node to the rails
+   in the project's main line, and this worktree's copy followed before it was merged). The smoke run and
+   the record of item 3 were on the older core; every figure in section 3 is on the merged core.
+6. ff_hot sample 6 failed in the reader: "step 0 of s is -0.0 nA, 498.4 nA off the loop's step". Cause: at
+   the release of reset P2 rose above VDD/2 for about 7 ns (2.00042 to 2.00063 T) before its real window,
+   and the reader took that runt as the first hold window, so s[0] and s[1] were one value. Fix: a window
+   shorter than half the median width is skipped (test_runt_on_p2_is_not_a_window). The record of that run,
+   read again with the fix, gives +1.2322 nA (0.493 % FS, count 0). The runt itself is the clock
+   generator's, at release only; it was not looked into further.
+7. ss_cold sample 5 trimmed to code 0. Cause: at the trim's conditions (ss, 27 C, 1.8 V) the sample's
+   operating point is the bias's zero-current state of F6. A scratch session of that sample's deck (its
+   signoff header, /tmp, not kept) read at code 32 after 16 open-loop clocks VBNC = 0.039 V, the IREF pin at
+   1.80 V, both copies at 17.24 uA and BS = 1; the residue reader refused the record (copy outside 0.5 to
+   1.5 J). The search saw BS = 1 at every code but 0, and its end checks passed, because BS alone can't tell
+   a dead macro from a large offset. Fix: none here (the bias is being fixed elsewhere). The bench should
+   read the residue at the found code at 27 C, 1.8 V at every corner, as it does at tt, so that a trim on a
+   dead bias fails the run; not done in these runs.
+8. `signoff sim ... --samples 1` is refused (0, or 2 or more); the first sample was taken from the 10-sample
+   run at tt.
+
+## Memory core layout
+
+The memory core argic_sicore is drawn by layout/argic_sicore.tcl (`make layout`), a Magic script that places
+the kit's nfet_01v8 and pfet_01v8 generators in rows and routes them on two metals. It is signed off by
+signoff/argic_sicore.toml (DRC in the kit's KLayout deck and Magic's full rules, LVS with netgen, extracted
+THD). The plot is doc/argic_sicore_layout.png (`make layout-png`). Design failures met on the way follow
+the description, each with its cause and fix.
+
+
+### 1. Floor plan
+
+The cell is 148.6 x 207.3 um. Rows run bottom to top as listed in the following table.
+
+| Row | Devices | Placement |
+|---|---|---|
+| 1, 2 | memory NMOS, two W=2 L=16 units a cell | A+ B- B+ A- / A- B+ B- A+, a dummy at each end |
+| 3, 4 | gate capacitors, two W=8 L=15 units a cell | same centroid and dummies |
+| 5 | replica memory diode, common-mode taps | RM1 TAPP TAPN RM2 |
+| 6 | common-mode sinks | CMSP1 CMSN1 CMSN2 CMSP2 |
+| 7 | NMOS cascodes, replica cascode, common-mode output switches | |
+| 8 | memory-gate switches, NMOS halves with their dummies | dummy beside its switch, cells 3.4 um apart |
+| 9 | memory-gate switches, PMOS halves with their dummies | as row 8 |
+| 10 | J cascodes, common-mode cascodes and switches | |
+| 11 | common-mode diode and mirrors, replica J | |
+| 12, 13 | J PMOS, two W=4 L=4 nf=2 units a cell | same centroid as rows 1 and 2, dummies at the ends |
+
+Dummies have gate, drain and source on their rail (VSS or VDD), so LVS drops them. Rows 1 to 8 sit in a
+substrate ring on VSS and rows 9 to 13 in one n-well with its ring on VDD. Between every two rows a tap rung
+crosses the ring, so every diffusion lies within the 15 um latch-up distance of a tap.
+
+
+### 2. Routing
+
+Each gate leaves its device upward and each diffusion strip downward, as a metal1 stub, to a metal2 track in
+the channel between two rows. The summing-node strip of a short switch steps 1.4 um aside and goes upward
+instead, away from the switch's gate-side strip; a net has one track in each channel that it reaches. Nets that reach more than
+one channel meet on a vertical metal1 trunk at the left. VSS runs on the substrate ring's left side and VDD on
+the n-well ring's right side, with contacts along the ring. A grounded shield track lies on each side of every
+memory-gate (gap, gbp, gan, gbn) and summing-node (NAP, NBP, NAN, NBN) track, and a grounded column on each side
+of their trunks. Every port is labelled on metal in the top cell, as are gap, gbp, gan, gbn and VCMR. VBN is
+unused inside the core and has a labelled metal2 pad of its own.
+
+
+### 3. Results
+
+The following table gives the last `signoff run signoff/argic_sicore.toml`, extracted core, capacitance only.
+thd_core comes from benches/thd_core.sp, which drives the drawn core alone (section 7).
+
+| Check | Result |
+|---|---|
+| DRC, KLayout deck and Magic full rules | zero errors |
+| LVS, netgen | match, 81 devices, dummies dropped |
+| Extracted wiring | about 2.5 pF in all; 131 to 148 fF on each memory gate, 48 fF on NAP |
+| thd_core, tt | -76.9 dBc |
+| thd_core, ss_cold | -63.1 dBc (schematic -71.6) |
+| thd_core, ff_hot | -57.6 dBc |
+| faults, sicore_mmap2_gate | caught by lvs (section 8) |
+
+thd_core is limited to -50 dBc and is met at every corner on the extracted core.
+
+### 4. Build script
+
+- The first placement drew every row from x = 0 and then moved each row to the centre with `select area` and
+  `move`. The paint moved and the generated device instances did not, so every stub landed beside its device.
+  Each row is now measured once (placed and deleted) and then placed at its centred position.
+- The measuring pass also painted the metal1 bars that join the gate pads, which were left behind at the
+  measuring position (DRC: 14 metal1 area and 9 spacing errors). The bars are painted only when a row is
+  placed for good.
+- `save build/layout/NAME.mag` renames the cell to its path, and the GDS then held cells named
+  "build/layout/...". The script sets the cell's file path (`cellname filepath`) and saves without an argument.
+- The generators' own ring (guard 1) puts a tap and metal1 around each device, which blocks straight stubs.
+  Devices are drawn with guard 0 and the rings and tap rungs are drawn by the kit's `subconn_guard_draw` and
+  `nwell_draw`.
+
+
+### 5. DRC
+
+- LU.2 and LU.3 (every diffusion within 15 um of a tap): the rings alone left the middle of the 100 um rows
+  too far. A tap rung in li crosses each ring between every two rows and joins the ring at both sides.
+- metal1 enclosure of mcon (m1.4, m1.5) at contacts on a ring: a 0.17 um contact needs 0.06 um of metal1 on two
+  adjacent sides. Every such contact gets a 0.29 um metal1 pad.
+- The switch short-channel devices have their two diffusion strips 0.44 um apart. A 0.26 um stub (the via1
+  width) on each strip leaves 0.18 um, so stubs are exactly the via width and never wider.
+
+
+### 6. Extraction and THD
+
+- thd_core at ss_cold fell from -71.7 dBc (schematic) to -41.5 dBc on the first extraction. The memory-gate
+  tracks ran side by side over the full 100 um rows in four channels and the gate trunks lay 0.8 um apart:
+  gap to gbn and gap to gan were 33 fF each, so a tracking B gate moved the held A gate by 1.6% of its own
+  step. A grounded shield (metal2 track or metal1 column tied to VSS) now lies on each side of every memory
+  gate and summing node track and trunk. Coupling fell to under 1 fF and thd_core at ss_cold to -56.5 dBc.
+- The remaining HD2 came from 1.2 to 2.3 fF between each summing node and its own memory gate, from the
+  switch's two strips running down together to their tracks. With those four capacitors taken out of the
+  netlist, HD2 went from -57.5 to -70.8 dBc; with every coupling capacitor out, the netlist gave the
+  schematic's -71.8 dBc. The summing-node strip of every short switch now leaves sideways by 1.4 um at the
+  strip's foot before it turns down, and rows with switches are spaced 3.4 um. NAP to gap fell to 0.74 fF and
+  thd_core at ss_cold rose to -61.7 dBc (HD2 -62.0, HD3 -73.4).
+- The jogged stub still ran down 1.4 um beside the gate-side stub to tracks 5 um below. It now goes up to the
+  channel above, where the next row's summing-node strips also land: NAP to gap fell to 0.50 fF and thd_core
+  at ss_cold to -63.1 dBc. Of the 0.50 fF, about 0.17 fF in each switch is the generator's own strips (Magic
+  on one W=1 L=0.15 device), which no routing removes.
+- With those four out, HD3 (-61.7 dBc) had come from gate-to-gate coupling between cells (0.4 to 1.0 fF for each
+  pair): with the couplings among the eight gate and node nets taken out it went to -74 dBc. Spacing the
+  switch rows (above) also took HD3 to -73 dBc.
+- ff_hot: the extracted core gives -57.5 dBc, and the same netlist with every parasitic capacitor removed gave
+  -27.4 dBc, as did the schematic without its former wire-load estimates (-27.2 dBc). In that run
+  argic_clkgen gave one extra P2A pulse at 2.289 ms (163 phase-2 ends against 162), which shifts
+  thd_post's samples. The thd bench runs at ngspice's default reltol (1e-3); at reltol 1e-4 the same netlist
+  gave -56.8 dBc with no extra pulse, so this is the simulator and not the circuit. The bench is left as it
+  is here; the figures above are at its own settings.
+
+
+### 7. Core-only THD bench
+
+benches/thd_core.sp measures what benches/thd.sp measures (cell A+ as a track-and-hold into B+ in track,
+0.25 uA at 1.024 kHz on 1 uA, held at 32.768 kHz, post benches/thd_post.py), but argic_sicore is its only
+block, so signoff judges thd_core on the extracted core. benches/thd.sp stays in signoff/argic.toml with the
+macro's own bias, clock generator and steering. The fixtures are made of kit devices and sources:
+
+- Bias: argic_bias's branches copied as bench devices on the bench supply, fed 1.0 uA from the same PMOS
+  mirror as benches/thd.sp's IREF, with the same decoupling.
+- Clocks: eight pulse sources through 1 kOhm with 5 ns edges, at argic_clkgen's tt edge times (below). The
+  same times serve every corner; the generator's gaps are 25.7 ns at ss_cold and 12.4 ns at ff_hot.
+- Steering: argic_steer's four CMOS switches (W=1 L=0.15) on each input, with its 20 fF input load.
+
+The following table gives the bias nets of the fixture (the bench's own figures vbp_v to vbn_v) and those
+of argic_bias fed the same way (an operating point of argic_bias alone), in volts.
+
+| Corner | VBP fixture / argic_bias | VBPC | VBNC | VBN |
+|---|---|---|---|---|
+| tt | 0.69797 / 0.69797 | 0.49436 / 0.49436 | 0.88378 / 0.88378 | 0.61826 / 0.61826 |
+| ss_cold | 0.40805 / 0.40805 | 0.24264 / 0.24264 | 0.92035 / 0.92035 | 0.67607 / 0.67607 |
+| ff_hot | 0.97738 / 0.97738 | 0.75699 / 0.75699 | 0.84431 / 0.84431 | 0.56893 / 0.56893 |
+
+They agree to the five digits printed, as the fixture is the same circuit on the same supply.
+
+The following table gives the clock edges, 50% to 50%, after the CLK edge that starts them: argic_clkgen
+at tt with 30 fF loads (CLK as in benches/thd.sp) against the fixture's sources.
+
+| Edge | argic_clkgen, tt | Fixture |
+|---|---|---|
+| advanced phase falls (P2A after CLK rise / P1A after CLK fall) | 2.2 / 2.7 ns | 2.5 ns |
+| late phase falls (P2 / P1) | 13.6 / 14.1 ns | 13.9 ns |
+| other advanced phase rises (P1A / P2A) | 14.9 / 15.5 ns | 15.2 ns |
+| other late phase rises (P1 / P2) | 29.7 / 30.3 ns | 30.0 ns |
+| complements | 0.2 to 0.3 ns later | same instant |
+
+So the gap between late phases is 16.1 ns and the advanced phases fall 11.4 ns ahead of the late ones.
+Reset ends at the CLK fall at 2 tclk as in benches/thd.sp: before it P1A and P2A are high and P1, P2 low.
+P2A starts its pulses one clock early, so the post's samples fall at the same clocks in both benches.
+
+The following table compares the two benches on the same extracted core (signoff sim, reltol 1e-4, gear).
+
+| Corner | thd_core.sp THD / HD2 / HD3 (dBc) | thd.sp THD / HD2 / HD3 (dBc) |
+|---|---|---|
+| tt | -76.95 / -81.29 / -80.93 | -77.03 / -79.91 / -81.88 |
+| ss_cold | -63.06 / -63.54 / -73.51 | -63.16 / -63.65 / -73.53 |
+| ff_hot | -57.59 / -57.81 / -80.66 | -57.59 / -57.79 / -90.10 |
+
+THD agrees within 0.1 dB at every corner: the distortion is the core's (HD2 from the summing-node to
+memory-gate coupling, section 6), not that of the bias, clocks or steering. The harmonics near -80 dBc
+differ by up to 1.4 dB at tt, and HD3 at ff_hot by 9 dB, where it lies 23 to 32 dB under HD2 and adds
+nothing to THD.
+
+
+### 8. Planted layout fault
+
+tests/faults/sicore_mmap2_gate.patch (a [[fault]] in signoff/argic_sicore.toml, rebuilt by `make layout`)
+gives unit MMAP2 of the second memory row the gate net of its neighbour MMBN2, a copy slip in the common
+centroid row: A+'s second memory unit then sits on B-'s gate gbn. On the patched copy lvs fails (netgen:
+36 nfet_01v8 in the layout against 35 in the schematic, parallel ones merged, and unmatched nets), so the
+faults check passes; the whole run took 2 min 33 s on one core (DRC 56 s, spec 146 s, faults 6 s).
