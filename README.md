@@ -134,10 +134,12 @@ bench reproduces the three error expressions of "Distortion Analysis of Switched
 3.1 to 3.3): the offset within 1.5 %, the gain error 10 to 15 % and HD2 1.4 to 1.7 times above the square-law
 expressions, because the memory device runs in moderate inversion (doc/design-notes.md).
 
-CI time: 57 min 50 s on 8 cores for the whole of .ci/run in the run above, against a bound of 60 and an aim
-of 30. The offset bench (30 samples of ~300 simulated clocks, 430 to 570 CPU-seconds each) and the loop bench
+CI time, the whole of .ci/run in a fresh clone on 8 cores: 57 min 50 s in the run above and 64 min 24 s in a
+second run at d8fccc7 (same figures, SIGNOFF PASS for the core and SIGNOFF OPEN for the macro), against a bound
+of 60 and an aim of 30: the bound is missed in the second run (signoff/pending, ci-time). The offset bench (30 samples of ~300 simulated clocks, 430 to 570 CPU-seconds each) and the loop bench
 (3 runs of ~670 clocks) take most of it; the whole macro runs at 1.5 to 1.8 s a simulated clock at reltol 1e-4
-on the schematic core and about 2.2 s with the extracted core (`make equivalence`, doc/design-notes.md).
+on the schematic core and 1.9 s with the extracted core at every corner (1.90 at ss_cold; the offset samples of
+the run above, doc/design-notes.md).
 
 ## Design review
 

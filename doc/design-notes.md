@@ -1154,3 +1154,11 @@ gives unit MMAP2 of the second memory row the gate net of its neighbour MMBN2, a
 centroid row: A+'s second memory unit then sits on B-'s gate gbn. On the patched copy lvs fails (netgen:
 36 nfet_01v8 in the layout against 35 in the schematic, parallel ones merged, and unmatched nets), so the
 faults check passes; the whole run took 2 min 33 s on one core (DRC 56 s, spec 146 s, faults 6 s).
+
+## Cost of a simulated clock
+
+The whole macro at reltol 1e-4, one ngspice thread: 1.5 to 1.8 CPU-seconds a clock with the schematic core
+(`make equivalence` runs, above) and 1.89 (tt), 1.90 (ss_cold) and 1.97 (ff_hot) with the extracted core, the
+mean over the 10 offset samples of each corner in the clean-clone CI run at a111d80 (the machine fully loaded).
+At reltol 1e-5 a clock cost 2.9 to 3.8 s. The whole CI run took 57 min 50 s on 8 cores (394 CPU-minutes) at
+a111d80 and 64 min 24 s (444 CPU-minutes) in a second clean-clone run at d8fccc7, with the same figures.
