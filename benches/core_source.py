@@ -1,10 +1,6 @@
 # ---------------------------------------------------------------------------------------------------------
 # benches/core_source.py: which netlist of the memory core a run used
 # ---------------------------------------------------------------------------------------------------------
-"""Once the core is drawn, the loop and thd rows must simulate its extraction from the current layout.
-core_source(netlist) reads the argic_sicore block of the netlist a run was given and returns a line that names
-its source; it raises SystemExit when that block is missing, when it is the schematic while a layout script
-exists, or when it is older than the built layout."""
 
 from datetime import datetime
 from pathlib import Path
@@ -22,6 +18,8 @@ def _stamp(path):
 
 
 def core_source(netlist):
+    """A line naming the source of the run's argic_sicore block; SystemExit when it is missing, is the schematic
+    while a layout script exists, or is older than the built layout."""
     netlist = Path(netlist)
     if not netlist.is_file():
         raise SystemExit(f"core netlist: {netlist} does not exist")

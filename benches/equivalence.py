@@ -1,9 +1,6 @@
 # ---------------------------------------------------------------------------------------------------------
 # benches/equivalence.py: macro decisions at reltol 1e-4 against 1e-5
 # ---------------------------------------------------------------------------------------------------------
-"""Command bench (make equivalence, outside CI): 256 clocks from reset, code 32, FBEN high, IIN = +30 nA, once
-with the macro decks' own options and once with reltol 1e-5; prints the decisions that differ, the late BS
-changes of each run and the CPU seconds a simulated clock of each."""
 
 import sys
 import time
@@ -20,7 +17,7 @@ from argic import NgspiceSession, SimError  # noqa: E402
 # ---- run settings ----
 CLOCKS = 256
 IIN = 30e-9
-SETTINGS = {"ci": "", "tight": ".options reltol=1e-5"}
+SETTINGS = {"ci": "", "tight": ".options reltol=1e-5 bypass=0"}
 
 
 def decisions(run_dir, name, header, netlist, extra, temp, vdd):

@@ -1,20 +1,6 @@
-"""ARGIC loop bench (signoff command bench): trim at 27 C and 1.8 V, then 256 clocks from reset at
-+0.125 uA and at -0.125 uA at the corner, with the trim code found; the decimator (rtl/argic_dec.sv, in
-ngspice through d_cosim) gives the count ratio win_count / 256.
-
-Prints: trim_code, ratio_pos, ratio_neg, ratio_err_pct (the larger error of the two, in % FS), cm_peak_ua
-(the largest common-mode signal of the A cells, held values, over both runs, in uA), trim_saturated,
-spurious_bs (BS changes more than 1 us after a decision edge, both runs: argic.bitstream).
-
-Sessions (argic.NgspiceSession): the trim in one session of the deck without the decimator (alterparam and
-reset between readings); each closed-loop run in a fresh session of the deck with it (macro_bench
-DECIMATOR_NOTE). All read the same deck and seed: their mismatch signatures must agree. Any failed
-simulation, stale reading or failed trim check exits non-zero (R10).
-
-The common mode is read through three bench-only copies of the memory NMOS (2 x W=2 L=16, drain at 0.3 V), whose
-gates follow the A+ and A- memory gates and the core's replica gate VCMR (the gate voltage at zero signal):
-cm = (I(A+ copy) + I(A- copy)) / 2 - I(VCMR copy), read 0.5 us before each P2 fall (the A cells hold).
-"""
+# ---------------------------------------------------------------------------------------------------------
+# benches/loop.py: count ratios after trim, decimator in the loop
+# ---------------------------------------------------------------------------------------------------------
 
 import sys
 from pathlib import Path

@@ -1,25 +1,6 @@
-"""Shared bench code for the ARGIC macro decks (loop, offset, idd): the deck around argic_top, the decimator
-in ngspice through d_cosim, and the timing of a run from reset. Bench code, not product: the product's
-session, trim search and THD extraction are the package argic.
-
-A deck is the signoff header ($SIGNOFF_HEADER: models, corner, .temp, vdd), the leaf cells
-($SIGNOFF_NETLIST), the two levels above (cells/argic_integ.spice, cells/argic_top.spice), and the bench:
-- supplies: VDD = {vdd} feeds the macro alone; the bench's own sources hang from a separate VBENCH, so the
-  VDD current is the macro's;
-- IREF: 1.0 uA into the pin from a current source with 1 GOhm and 50 fF across it (an outside reference);
-- IIN: {iin} into the pin from a current source with 10 GOhm and 100 fF (the shunt transconductor's output);
-- CLK 32.768 kHz, 5 ns edges, through 1 kOhm; RSTN low from 0, high at T_RSTN (2 us after a rising CLK
-  edge), through 1 kOhm; FBEN and T0..T5 static levels {fben*vdd}, {tK*vdd} through 1 kOhm;
-- BS: loaded by the decimator's input bridge and 10 fF of wire;
-- the decimator rtl/argic_dec.sv with win_sel from .params ws2..ws0 (0: 256-clock windows), fed CLK, RSTN and BS through ADC
-  bridges at vdd/2; its win_count and win_valid come back through DAC bridges (0 / 1 V) as wc16..wc0, wv.
-
-Timing from reset (T = 1/32768 s): CLK rises at (k + 1/2) T; RSTN rises at 1.5 T + 2 us; the clock
-generator releases the analog reset at the falling edge at 2 T; decision n (n = 1, 2, ...) is taken as P1
-falls at (2 + n) T. The decimator's reset is released through two flops, so it counts on the rising edges
-from 4.5 T on: edge m (m = 1..256) at (3.5 + m) T sees decision m + 1, and the first window (256 counts)
-is complete at 259.5 T.
-"""
+# ---------------------------------------------------------------------------------------------------------
+# benches/macro_bench.py: deck and timing shared by the macro benches
+# ---------------------------------------------------------------------------------------------------------
 
 import os
 import re
@@ -27,6 +8,11 @@ import subprocess
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+
+# ---- timing from reset ----
+# CLK rises at (k + 1/2) T and RSTN at 1.5 T + 2 us; the clock generator releases the analog reset at 2 T, so
+# decision n is taken as P1 falls at (2 + n) T.  The decimator's reset leaves through two flops: its edge m
+# (m = 1..256) at (3.5 + m) T counts decision m + 1, and its first window closes at 259.5 T.
 T = 1.0 / 32768.0
 T_RSTN = 1.5 * T + 2e-6
 WINDOW = 256
@@ -92,7 +78,9 @@ def deck_text(header, netlist, vvp, extra="", params=None):
 * operating point at ss reported a singular matrix at the latch output and VBNC.
 * reltol 1e-4: at the default 1e-3 the comparator's latch flipped late in phase 2 with nothing driving it
 * (every such clock counts with no feedback); 1e-4, 1e-5 and trtol 1 gave the same decisions.
-.options reltol=1e-4 xtrtol=7 trtol=7 method=gear klu rshunt=1e12
+* bypass: a device whose terminal voltages and predicted currents moved less than the tolerances keeps its
+* last evaluation (a third less CPU a clock); the equivalence bench runs the tight setting without it.
+.options reltol=1e-4 xtrtol=7 trtol=7 method=gear klu rshunt=1e12 bypass=1
 * supplies: VDD feeds the macro only
 VDD vdd 0 {{vdd}}
 VBENCH vb 0 {{vdd}}

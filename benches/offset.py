@@ -1,17 +1,6 @@
 # ---------------------------------------------------------------------------------------------------------
 # benches/offset.py: offset before and after trim, one sample
 # ---------------------------------------------------------------------------------------------------------
-"""Signoff command bench, one mismatch sample a run, all of it in one ngspice session (the deck has no
-decimator, so alterparam and reset keep the sample's mismatch; the signatures before and after must agree).
-
-The production trim runs at 27 C and 1.8 V; then at the corner, with the code held, the closed loop runs at
-zero input for 128 clocks from reset and argic.residue reads the offset from BS and the A cells' held
-difference.  The offset before trim is a 16-clock open-loop residue at code 32 (FBEN low, DAC parked), to
-which the half-LSB sink is added back: its device current is read in the same run.  At tt the open-loop
-residue at the found code gives the null that the trim sees, against the closed-loop offset at that code
-(they differ by any decision-dependent charge or DAC path error).  Any failed run, stale record, refused
-residue or failed trim check exits non-zero.
-"""
 
 import resource
 import sys
@@ -136,6 +125,7 @@ def main():
         print(f"offset bench failed: {error}", file=sys.stderr)
         return 1
 
+    # half-LSB sink added back (F8)
     offset_before = before.offset + half
     offset_after = after.offset
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN)

@@ -1,18 +1,6 @@
 # ---------------------------------------------------------------------------------------------------------
 # benches/offset_blocks.py: offset before trim, split by block
 # ---------------------------------------------------------------------------------------------------------
-"""Signoff command bench, one mismatch sample a run (not in CI: `make offset-blocks`).  The kit's mismatch is a
-threshold shift (delvto) on each device, so the sample's shifts are read from a session of the sample's deck,
-and a second session of the same deck with mismatch switched off (MC_MM_SWITCH = 0) gives them back one block
-at a time with `alter`.  Each run is the offset bench's 16-clock open-loop residue at code 32 with the half-LSB
-sink added back, at the corner.  The sample itself and the nominal deck with every block altered are read too:
-they must agree, and the blocks' parts must add up to the sample less the nominal within the printed sum.
-
-The comparator's offset does not reach s, so it is absent from the open-loop residue, but it biases the trim:
-the search reads BS after 16 clocks, so an offset of V referred to s moves the trim's null by V / 32.  With the
-comparator's devices alone altered, a bisection of the input current finds where BS after 16 clocks changes
-sign; the residue's reading there (the input-referred total, half-LSB sink included) is cmp_trim_bias_na.
-"""
 
 import re
 import sys
@@ -24,6 +12,10 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 import macro_bench as mb  # noqa: E402
 import offset as ob  # noqa: E402
 from argic import NgspiceSession, SimError, residue  # noqa: E402
+
+# The kit's mismatch is a threshold shift (delvto) on each device: the sample's shifts are read from one
+# session, and given back one block at a time with `alter` in a session with mismatch off.  The comparator's
+# offset never reaches s but moves the trim's null by offset / 32; cmp_trim_bias_na is found by bisection.
 
 # ---- blocks: device path patterns ----
 CORE = r"m\.xdut\.xint\.xcore\."

@@ -1,12 +1,6 @@
 # ---------------------------------------------------------------------------------------------------------
 # benches/residue_tb.py: residue reader on the macro, known input
 # ---------------------------------------------------------------------------------------------------------
-"""Signoff command bench at tt without mismatch: code 32, closed loop from reset for 128 clocks at +5 nA and
-at zero input, in one ngspice session, each read by argic.residue as the offset bench reads its runs.
-read_na is the +5 nA run, zero_na the zero-input run (the macro's own systematic offset), and err_na the
-error of their difference against 5 nA: a reader with a swapped sign reads -5, one with a factor of 2 reads
-2.5 or 10, one that falls back to the count alone is off by up to FS / 128 = 1.95 nA.
-"""
 
 import sys
 from pathlib import Path
@@ -17,6 +11,9 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 import macro_bench as mb  # noqa: E402
 import offset as ob  # noqa: E402
 from argic import SimError, residue  # noqa: E402
+
+# A swapped sign reads -5 nA, a factor of 2 reads 2.5 or 10, and a reader that falls back to the bare count
+# is off by up to FS / 128 = 1.95 nA.
 
 # ---- settings ----
 IIN = 5e-9

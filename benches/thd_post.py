@@ -1,10 +1,6 @@
-"""Post-processing of the thd bench (runs after each run of benches/thd.sp, in its run folder).
-
-Reads thd.dat (time, i(VAM), time, v(p2a)); takes one held sample per clock: the ammeter current 1 us before
-each falling edge of P2A (the end of phase 2, cell A+ holding, its output settled into the tracking load);
-drops the first signal period (settling) and passes the next 4 whole periods (128 samples at 32.768 kHz) to
-argic.thd.harmonics. Prints thd_db, hd2_db, hd3_db. Any missing file, short record or unreadable value fails.
-"""
+# ---------------------------------------------------------------------------------------------------------
+# benches/thd_post.py: memory-cell THD from the thd run
+# ---------------------------------------------------------------------------------------------------------
 
 import os
 import sys
@@ -17,6 +13,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from argic.thd import harmonics  # noqa: E402
 from core_source import core_source  # noqa: E402
 
+# One held sample a clock, 1 us before each P2A fall (A+ holding, its load settled); the first signal period
+# is dropped as settling.
 FS = 32768.0
 F0 = 1024.0
 PERIODS = 4

@@ -1,20 +1,6 @@
-"""Post-processing of the vr bench (runs after each run of benches/vr.sp, in its run folder).
-
-Background: "Distortion Analysis of Switched Current Circuits", sections 3.2 and 3.3. With Vr = dVt/Vgst the
-reference predicts HD2 = -(Vr/8)/(1 + Vr) (i1/Idc) (eq. 3.15, signed: the second harmonic's cosine part over
-the fundamental's, for i1 = A cos) and a gain of the fundamental 1 + Vr (1 + 3/32 (i1/Idc)^2) (eq. 3.22).
-
-Reads vr.dat (point = 1000 j + k, i1, Iout: 64 operating points a shift, i1 = A cos(2 pi k/64), shift j = 0
-unshifted) and vr_shift.dat (shift_no, dVt, Vgst = 2 Idc/gm, Vgst = Vgs - vth, Idc). The 64 points of a shift
-are one whole period of a sampled sine. Each shifted record has the unshifted record (the device's own
-departure from the square law) subtracted before its second harmonic is read:
-    HD2 = X_j[2] - X_0[2] over X_j[1], X = DFT of the record; its real part is the signed HD2.
-Prints for dVt = +10 mV (j = 1): hd2_db, hd2_pred_db, hd2_ratio (signed amplitude ratio, measured over
-predicted, with Vgst = 2 Idc/gm as in the deck), hd2_ratio_vth (with Vgst = Vgs - vth), the raw records' HD2 by
-argic.thd.harmonics (hd2_raw_db: shifted, nothing subtracted; hd2_self_db: unshifted), the fundamental's gain
-error against eq. 3.22, hd3_ratio against eq. 3.16, and hd2_ratio at the other shifts (p5, m5, m10).
-A missing file, a wrong layout, a point out of place or a value that is not finite fails.
-"""
+# ---------------------------------------------------------------------------------------------------------
+# benches/vr_post.py: one-cell errors against the three expressions
+# ---------------------------------------------------------------------------------------------------------
 
 import math
 import os
@@ -63,6 +49,10 @@ def db(ratio):
     return 20.0 * math.log10(max(abs(ratio), 1e-20))
 
 
+# Reference: "Distortion Analysis of Switched Current Circuits", sections 3.2 and 3.3.  With Vr = dVt / Vgst,
+# HD2 = -(Vr / 8) / (1 + Vr) (i1 / Idc) (eq. 3.15, signed) and the fundamental's gain is
+# 1 + Vr (1 + 3/32 (i1 / Idc)^2) (eq. 3.22).  Each shifted record has the unshifted one (the device's own
+# departure from the square law) subtracted before its second harmonic is read.
 def main():
     run_dir = Path(os.environ.get("SIGNOFF_DIR", "."))
     pts = load(run_dir / "vr.dat", ["point", "i1", "iout"], SHIFTS * NPTS)
