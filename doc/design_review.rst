@@ -76,7 +76,7 @@ The first review hunted ordinary operation, limits and mode changes, and budgets
      - decimator reset needing a clock
      - medium
      - asynchronous assert, release through two flops
-     - rtl/argic_dec.sv; the Icarus reset test is not built (signoff/pending)
+     - dec_reset (benches/dec_reset_tb.sv, CLK stopped in reset, row dec_reset); planted fault dec_sync_reset
    * - R10
      - failed or stale simulations passing silently in the trim
      - high
