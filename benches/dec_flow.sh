@@ -13,6 +13,8 @@ for tool in make yosys openroad klayout; do
 done
 
 # ---- corners and clock ----
+# The kit's libraries nearest 1.62 and 1.98 V. At -40 C both are the extremes: dfxtp_1 clk to Q is 8 %
+# slower at ss 1.60 V than at 100 C, and 3.5 % faster at ff 1.95 V.
 LIBS=$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib
 SLOW_LIB=$LIBS/sky130_fd_sc_hd__ss_n40C_1v60.lib
 FAST_LIB=$LIBS/sky130_fd_sc_hd__ff_n40C_1v95.lib

@@ -1162,3 +1162,71 @@ The whole macro at reltol 1e-4, one ngspice thread: 1.5 to 1.8 CPU-seconds a clo
 mean over the 10 offset samples of each corner in the clean-clone CI run at a111d80 (the machine fully loaded).
 At reltol 1e-5 a clock cost 2.9 to 3.8 s. The whole CI run took 57 min 50 s on 8 cores (394 CPU-minutes) at
 a111d80 and 64 min 24 s (444 CPU-minutes) in a second clean-clone run at d8fccc7, with the same figures.
+
+## Decimator (rtl/argic_dec.sv)
+
+### 1. Benches and flow
+
+The decimator has three command benches in signoff/argic.toml, each run once (no_corners) and judged by a
+locked row. dec_reset (benches/dec_reset_tb.sv) asserts rst_n with CLK stopped and checks every output bit at
+nine points: in reset with no edge, after release with no edge, after one and two edges, counting from the
+third edge, and in a second reset with CLK stopped high. dec_bench (benches/dec_bench_tb.sv) runs the
+decimator behind the real-number model model/argic_model.sv at its default (ideal) parameters, trim code 32,
+and compares acc, win_valid and win_count with the bench's own tally of bs at every clock. It covers two whole
+windows at each win_sel from 0 to 7 at inputs of both signs and zero (up to +-0.98 FS, so win_count reaches
++-32112), one win_valid a window, a shorter and a longer win_sel in mid-window, and acc preloaded at
+7FFFFF00, 80000100, 00000080 and FFFFFF80 and run across each wrap. dec_flow (benches/dec_flow.sh) runs the
+stock OpenROAD flow ($FLOW_HOME, platform sky130hd) from synthesis to the final report in $SIGNOFF_DIR, then
+times the routed, extracted block with OpenSTA at both corners.
+
+The flow settings are listed in the following table.
+
+| Setting | Value |
+|---|---|
+| Clock | 30517.578 ns (32.768 kHz), uncertainty 1 ns on setup |
+| Inputs bs, win_sel and all outputs | 20 % of the period against clk |
+| rst_n | false path (released through the two-flop synchroniser) |
+| Derate | 0.95 early, 1.05 late |
+| CORNERS | slow: ss_n40C_1v60, fast: ff_n40C_1v95 (sky130_fd_sc_hd) |
+| Floor plan | CORE_UTILIZATION 30, PLACE_DENSITY 0.6, HOLD_SLACK_MARGIN 0.1 ns, NUM_CORES 2 |
+
+### 2. Results
+
+`signoff sim signoff/argic.toml dec_flow --corner tt` at 5164319 (the corner name is nominal, the flow times
+its own two corners) gave the following figures, from the routed layout with OpenRCX parasitics.
+
+| Figure | Value |
+|---|---|
+| Worst setup slack (slow, bs to win_count[16]) | 24397.9 ns |
+| Worst hold slack (fast, removal of rst_sync[1] at acc[31]) | 0.115 ns |
+| Hold slack, slow corner | 0.165 ns |
+| Detailed-route violations | 0 |
+| Standard cells / flops | 673 / 84 (5738 um2, die 126 x 126 um) |
+| Flow time | 2.7 min (2 min 46 s with the timing) |
+
+dec_reset gave unknown_outputs = 0 and dec_bench failures = 0 (158041 clocks, 18 whole windows, 1.5 s) in
+`signoff sim` runs at tt on the same tree, with model/argic_model.sv as committed on the model branch at
+a823463.
+
+### 3. Design failures met
+
+- A shorter win_sel in mid-window did not take effect at once. The window closed on phase == last, so a
+  window already past its new end ran on to the 15-bit phase wrap, up to 32768 more clocks. In dec_bench
+  the original RTL (2dce26b) missed the close after win_sel went from 7 to 0 at clock 20000 of a window and
+  gave failures = 18949 (win_count held -32112 against a tally of 5999). The window now closes on
+  phase >= last, on the next clock.
+- The first flow run put the 1 ns clock uncertainty on hold as well. CTS then found 165 hold endpoints at up
+  to -0.865 ns, and repair stopped at its buffer limit (RSZ-0060, 137 buffers). The uncertainty stands for
+  clock jitter, which does not shift a same-edge hold check, so it is now on setup only. Hold keeps the 5 %
+  derate and the flow's 0.1 ns margin.
+- With the flow's default of every core on the shared machine, global placement without I/O took 150 s for
+  415 cells. Two threads (NUM_CORES = 2) brought it to about 1.5 s.
+
+### 4. Planted logic fault
+
+tests/faults/dec_sync_reset.patch (a [[fault]] in signoff/argic.toml on row dec_reset) writes both reset
+blocks as synchronous ones, the slip that R9 names. With CLK stopped in reset every register stays
+unknown. In `signoff run signoff/argic.toml --only faults` the patched copy failed row dec_reset with
+unknown_outputs = 409, and `signoff sim` gives 0 on the clean design. That faults run was stopped during its
+clean-copy pass, which reruns every row of the configuration (loop and offset included), so the faults
+check itself has no verdict from here.
