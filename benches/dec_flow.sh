@@ -94,10 +94,11 @@ fi
 grep '^corner ' sta.log
 
 # ---- figures ----
-# Worst of both corners; a slack that is missing or not finite (no timed path) fails the bench.
+# Worst of both corners. A slack that is missing, not a number, or a period or more (no timed path) fails
+# the bench.
 worst() {
-    awk -v key="$1" '$1 == "corner" && $3 == key {
-            if ($4 !~ /^-?[0-9.]+(e[-+]?[0-9]+)?$/) bad = 1
+    awk -v key="$1" -v period="$PERIOD_NS" '$1 == "corner" && $3 == key {
+            if ($4 !~ /^-?[0-9.]+(e[-+]?[0-9]+)?$/ || $4 + 0 >= period + 0) bad = 1
             else if (n == 0 || $4 + 0 < w) w = $4 + 0
             n++
         }
