@@ -1204,7 +1204,7 @@ its own two corners) gave the following figures, from the routed layout with Ope
 | Standard cells / flops | 673 / 84 (5738 um2, die 126 x 126 um) |
 | Flow time | 2.7 min (2 min 46 s with the timing) |
 
-A second run at the next commit (the same flow, with a stricter slack parse) gave the same figures in
+A second run at 3c3a797 (the same flow, with a stricter slack parse) gave the same figures in
 3 min 34 s on the loaded machine.
 
 dec_reset gave unknown_outputs = 0 and dec_bench failures = 0 (158041 clocks, 18 whole windows, 1.5 s) in
