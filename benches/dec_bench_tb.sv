@@ -159,22 +159,21 @@ module dec_bench_tb;
         whole = 1'b0;
     endtask
 
-    // Accumulator preloaded near a wrap in both the decimator and the tally, then run across it.
+    // Accumulator preloaded near a wrap in both the decimator and the tally, then run across it. The
+    // falling-edge checks compare every clock; here the run must also have crossed the wrap.
     task automatic wrap_from(input logic [31:0] start, input real level, input int n);
-        logic [31:0] expected;
-        int          signed_sum;
+        int moved;
+        bit up_wrap, down_wrap;    // signed or unsigned
         dut.acc = start;
         ref_acc = start;
         i_in    = level * FS;
-        signed_sum = 0;
-        repeat (n) begin
-            run_clocks(1);
-        end
-        expected = start + 32'(ref_acc - start);
-        $display("wrap from %h at %+.2f FS over %0d clocks: acc %h", start, level, n, acc);
-        if (acc !== expected) fail("wrap", $sformatf("acc %h, expected %h", acc, expected));
-        if ((level > 0.0 && $signed(acc - start) <= 0) || (level < 0.0 && $signed(acc - start) >= 0))
-            fail("wrap", $sformatf("acc moved by %0d from %h at %+.2f FS", $signed(acc - start), start, level));
+        run_clocks(n);
+        moved = $signed(acc - start);
+        $display("wrap from %h at %+.2f FS over %0d clocks: acc %h, moved %0d", start, level, n, acc, moved);
+        up_wrap   = $signed(acc) < $signed(start) || acc < start;
+        down_wrap = $signed(acc) > $signed(start) || acc > start;
+        if ((level > 0.0 && (moved <= 0 || !up_wrap)) || (level < 0.0 && (moved >= 0 || !down_wrap)))
+            fail("wrap", $sformatf("acc %h from %h at %+.2f FS did not wrap", acc, start, level));
     endtask
 
     // ---------------------------------------------------------------------------------------------------------
