@@ -1201,15 +1201,14 @@ its own two corners) gave the following figures, from the routed layout with Ope
 | Worst hold slack (fast, removal of rst_sync[1] at acc[31]) | 0.115 ns |
 | Hold slack, slow corner | 0.165 ns |
 | Detailed-route violations | 0 |
-| Standard cells / flops | 673 / 84 (5738 um2, die 126 x 126 um) |
+| Cells (tap cells included) / flops | 673 (184) / 84, 5738 um2 on a 126 x 126 um die |
 | Flow time | 2.7 min (2 min 46 s with the timing) |
 
 A second run at 3c3a797 (the same flow, with a stricter slack parse) gave the same figures in
 3 min 34 s on the loaded machine.
 
-dec_reset gave unknown_outputs = 0 and dec_bench failures = 0 (158041 clocks, 18 whole windows, 1.5 s) in
-`signoff sim` runs at tt on the same tree, with model/argic_model.sv as committed on the model branch at
-a823463.
+dec_reset gave unknown_outputs = 0, and dec_bench at cd739f0 failures = 0 (158041 clocks, 18 whole windows,
+1.5 s), in `signoff sim` runs at tt with model/argic_model.sv as committed on the model branch at a823463.
 
 ### 3. Design failures met
 
