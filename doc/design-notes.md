@@ -1162,3 +1162,71 @@ The whole macro at reltol 1e-4, one ngspice thread: 1.5 to 1.8 CPU-seconds a clo
 mean over the 10 offset samples of each corner in the clean-clone CI run at a111d80 (the machine fully loaded).
 At reltol 1e-5 a clock cost 2.9 to 3.8 s. The whole CI run took 57 min 50 s on 8 cores (394 CPU-minutes) at
 a111d80 and 64 min 24 s (444 CPU-minutes) in a second clean-clone run at d8fccc7, with the same figures.
+
+## Feedback DAC current (F10)
+
+### 1. Limit
+
+The count-ratio budget at tt gives the DAC current against IREF/4 0.15 % FS, and at every corner it adds
+0.5 % FS of DAC drift. Row dac_weight_tt therefore holds |I_FB / (IREF/4) - 1| within 0.15 % at tt, and row
+dac_weight holds it within 0.15 + 0.5 = 0.65 % at every corner. Both read dac_err_abs_pct of benches/dac_tb.sp,
+which also prints dac_weight (I_FB over IREF/4, the model's DAC weight) and the signed error.
+
+### 2. Bench
+
+benches/dac_tb.sp holds argic_bias and argic_fbdac at DC with phase 1 static. IREF comes from a PMOS mirror
+on the bench supply through an ammeter, so the weight is taken against the current that reaches the pin. Each
+summing node is held by a controlled source at the voltage of a replica cell (the core's J copy into a
+cascoded memory-geometry diode at 1 uA), so the node follows the corner as it does in the core. y = 1 (NP)
+and y = 0 (NN) are two operating points, and the worse is printed.
+
+### 3. Results
+
+`signoff sim signoff/argic.toml dac_tb --corner C`, schematic bias and DAC:
+
+| corner | IREF (uA) | node (V) | I_FB (uA) | dac_weight | error (% FS) |
+|---|---|---|---|---|---|
+| tt | 0.99979 | 0.723 | 0.24993 | 0.99992 | -0.008 |
+| ss_cold | 0.99888 | 0.766 | 0.24946 | 0.99897 | -0.103 |
+| ff_hot | 1.0005 | 0.685 | 0.25036 | 1.0009 | +0.090 |
+
+Both rows are met at the three corners. No mismatch was run: the sink is one W=2 L=8 device against one of the
+bias diode's four units, and its mismatch is not in the rows.
+
+### 4. Planted circuit fault
+
+tests/faults/fbdac_sink_fingers.patch ([[fault]] fbdac_sink_fingers, fails = "spec:dac_weight") gives the
+sink two fingers (nf=2) at the same W=2 L=8, a slip a designer can make while matching a layout. Each finger is
+then W=1, which falls in another bin of the kit's NMOS model, so I_FB drops by 13 to 17 %. On a copy of the
+project with the patch applied, `signoff sim signoff/argic.toml dac_tb --corner C` gave dac_weight 0.848 (tt),
+0.834 (ss_cold) and 0.868 (ff_hot), so row dac_weight is missed at every corner, while the clean design meets
+it (section 3). The model reads its DAC weight from the same bench, so the fault moves the model's figure too.
+signoff's faults check itself was not run to its end here: it first reruns every row of the clean design
+(loop and offset included), which is left to the whole sign-off run.
+
+## Sampled noise of a memory cell (estimate)
+
+ngspice has no periodic noise analysis, so the sampled noise is an estimate from .noise and not a simulation
+of sampling. benches/noise_tb.sp builds cell A+ from the core's device lines (J units and cascode, memory
+cascode, two memory units, two gate-capacitor units, the gate switch closed, its dummies) and holds it in
+track. .noise gives the gate-voltage density S(f) from 1 Hz to 10 GHz, and gm is taken as the inverse of the
+node-to-gate transfer at 1 Hz. A held sample is read half a clock (Th) after it was taken, so the cell's slow
+noise is present at both times and cancels. The variance of a sample is therefore gm^2 times the integral of
+S(f) weighted by 4 sin^2(pi f Th), with the weight taken as its mean (2) above 1/(4 Th). Four cells sample
+once a clock and s moves by 2 i_in a clock, so over N clocks the count ratio carries sigma/(FS sqrt(N)), which
+is also one cell's sample noise averaged over N. The bias nets reach the cell through noiseless low-passes,
+because bias noise is common to the four cells and leaves the differential state. The deck does not use klu,
+which breaks .noise.
+
+`signoff sim signoff/argic.toml noise_tb --corner C`, schematic devices:
+
+| corner | gm (uS) | sample, weighted (nA) | sample, unweighted (nA) | sample (% FS) | 256 clocks (% FS) |
+|---|---|---|---|---|---|
+| tt | 10.26 | 1.201 | 0.864 | 0.480 | 0.030 |
+| ss_cold | 11.91 | 1.193 | 0.859 | 0.477 | 0.030 |
+| ff_hot | 9.29 | 1.210 | 0.869 | 0.484 | 0.030 |
+
+The weighted figure is the unweighted one times about sqrt(2), so flicker noise adds little after the
+cancellation and white noise dominates. The estimate is 0.030 % FS over 256 clocks at every corner, under the
+0.1 % FS of the architecture's budget (row noise_256). The comparator's kT/C noise and the steering switches
+are not in it.
