@@ -175,7 +175,8 @@ One reader reran the first landing's decks with mismatch at every corner, then r
      - a circuit fault in the drawn core reaches only LVS
      - medium
      - circuit faults in blocks that stay schematic; the core's fault in the layout script
-     - [[fault]] trimdac_bit4_fingers (row trim_dnl); the layout fault in signoff/argic_sicore.toml
+     - [[fault]] trimdac_bit4_fingers (row trim_dnl) and fbdac_sink_fingers (row dac_weight of dac_tb, the
+       model's DAC weight); the layout fault in signoff/argic_sicore.toml
 
 5. Findings since
 -----------------
