@@ -1,26 +1,16 @@
-* clkgen_tb: argic_clkgen phases, gaps, complements, reset and supply current
-*
-* Stimulus: CLK 32.768 kHz (H = 15.2588 us half period), 0 to vdd, 5 ns edges, through 1 kOhm: edges at
-*   k*H for k = 0..11, then stopped low (CLK pad held) until a rise at 14H and a fall at 15H.
-*   RSTN (through 1 kOhm): low from 0, high at 2H + 70 ns (CLK high), low again at 12H + 70 ns and high at
-*   13H + 70 ns, both while CLK is stopped.
-* Loads (plain capacitors): 30 fF on each of P1 P1B P1A P1AB P2 P2B P2A P2AB (gates of a few small
-*   transmission gates in the integrator, comparator and DAC, plus wire); 20 fF on RSTI (wire and gates).
-* Expected: release on the CLK fall at 3H; P2 -> P1 edges measured at the rise at 6H, P1 -> P2 at the fall
-*   at 7H; supply current over the two whole clocks 4H - 0.5 us to 8H - 0.5 us; second reset entered with
-*   CLK stopped, not released by RSTN nor by the CLK rise at 14H, released by the fall at 15H.
-* Time step: capped at 1 us; Vstp (a 1 mV pattern on a 1 MOhm dummy, repeated every H) puts breakpoints
-*   every 0.5 ns in the first 100 ns after each CLK edge time (RSTN edges fall inside such windows), so
-*   the step is fine only there. Without it, steps of 1 ns across the CLK ramp let Newton land the
-*   flip-flop's latches in their other state (a spurious release at ff_hot).
-*   Gear integration: trapezoidal rule rings on the supply source's current.
-* Edges are timed at 50% of vdd. Figures: gap12_ns gap21_ns adv1_ns adv2_ns skew_ns rst_ok idd_ua; also
-*   lead1_ns, lead2_ns (P1A rise after P2 fall, P2A rise after P1 fall; >= 0), p1_tail_ns (P1 fall after
-*   the CLK fall), rel_ns (RSTI rise after the CLK fall, 50% to 50%), ent_ns (RSTI fall after RSTN fall),
-*   gaprel_ns (P2 rise after P1A falls at release).
+ARGIC clkgen_tb: clock generator phases, gaps, reset and supply current
+* ------------------------------------------------------------------------------------------------
+* clkgen_tb.sp   clock generator phases, gaps and reset
+* ------------------------------------------------------------------------------------------------
+* CLK stops low after 12 half periods H, so the second reset is entered and held with no clock.
+* Vstp puts breakpoints every 0.5 ns in the first 100 ns after each CLK edge. With 1 ns steps across the
+* CLK ramp, Newton landed the flip-flop's latches in their other state (a spurious release at ff_hot).
+* Gear integration, because the trapezoidal rule rings on the supply source's current.
 
+* ---- supply and stimulus -----------------------------------------------------------------------
+* CLK 32.768 kHz, 5 ns edges, stopped low from 12H to 14H
 Vdut vdd_n 0 {vdd}
-Vclk clks 0 PWL(
+Vclk clks  0 PWL(
 + 0.000000u 0 0.005000u {vdd}
 + 15.258789u {vdd} 15.263789u 0
 + 30.517578u 0 30.522578u {vdd}
@@ -35,10 +25,10 @@ Vclk clks 0 PWL(
 + 167.846680u {vdd} 167.851680u 0
 + 213.623047u 0 213.628047u {vdd}
 + 228.881836u {vdd} 228.886836u 0 )
-Rclk clks clk 1k
-Vrst rsts 0 PWL(0 0 30.5876u 0 30.5926u {vdd} 183.1755u {vdd} 183.1805u 0 198.4343u 0 198.4393u {vdd})
+Rclk clks clk  1k
+Vrst rsts 0    PWL(0 0 30.5876u 0 30.5926u {vdd} 183.1755u {vdd} 183.1805u 0 198.4343u 0 198.4393u {vdd})
 Rrst rsts rstn 1k
-Vstp stp 0 PWL(
+Vstp stp  0    PWL(
 + 0n 0 0.5n 1m 1n 0 1.5n 1m 2n 0 2.5n 1m 3n 0 3.5n 1m 4n 0 4.5n 1m 5n 0 5.5n 1m
 + 6n 0 6.5n 1m 7n 0 7.5n 1m 8n 0 8.5n 1m 9n 0 9.5n 1m 10n 0 10.5n 1m 11n 0 11.5n 1m
 + 12n 0 12.5n 1m 13n 0 13.5n 1m 14n 0 14.5n 1m 15n 0 15.5n 1m 16n 0 16.5n 1m 17n 0 17.5n 1m
@@ -59,15 +49,16 @@ Vstp stp 0 PWL(
 + 15.2587890625u 0 ) r=0
 Rstp stp 0 1meg
 
+* ---- clock generator and loads -----------------------------------------------------------------
 Xdut clk rstn p1 p1b p1a p1ab p2 p2b p2a p2ab rsti vdd_n 0 argic_clkgen
 
-C1 p1 0 30f
-C2 p1b 0 30f
-C3 p1a 0 30f
+C1 p1   0 30f
+C2 p1b  0 30f
+C3 p1a  0 30f
 C4 p1ab 0 30f
-C5 p2 0 30f
-C6 p2b 0 30f
-C7 p2a 0 30f
+C5 p2   0 30f
+C6 p2b  0 30f
+C7 p2a  0 30f
 C8 p2ab 0 30f
 C9 rsti 0 20f
 
@@ -81,9 +72,10 @@ let vh = 0.5*vd
 let vlo = 0.1*vd
 let vhi = 0.9*vd
 
-* Crossing times are measured as differences (trig/targ): an absolute time near 100 us keeps only
-* 7 digits (0.1 ns) in a measure's result.
-* ---- CLK rise at 6H = 91.553 us: P2A, P2 fall, then P1A, P1 rise
+* Crossings are trig/targ differences, since an absolute time near 100 us keeps only 7 digits.
+
+* ---- CLK rise at 6H ----------------------------------------------------------------------------
+* P2A, P2 fall, then P1A, P1 rise
 meas tran adv2_s trig v(p2a) val=$&vh fall=1 td=91.5u targ v(p2) val=$&vh fall=1 td=91.5u
 meas tran gap21_s trig v(p2) val=$&vh fall=1 td=91.5u targ v(p1) val=$&vh rise=1 td=91.5u
 meas tran lead1_s trig v(p2) val=$&vh fall=1 td=91.5u targ v(p1a) val=$&vh rise=1 td=91.5u
@@ -91,7 +83,9 @@ meas tran sk0_s trig v(p2a) val=$&vh fall=1 td=91.5u targ v(p2ab) val=$&vh rise=
 meas tran sk1_s trig v(p2) val=$&vh fall=1 td=91.5u targ v(p2b) val=$&vh rise=1 td=91.5u
 meas tran sk2_s trig v(p1a) val=$&vh rise=1 td=91.5u targ v(p1ab) val=$&vh fall=1 td=91.5u
 meas tran sk3_s trig v(p1) val=$&vh rise=1 td=91.5u targ v(p1b) val=$&vh fall=1 td=91.5u
-* ---- CLK fall at 7H = 106.812 us: P1A, P1 fall, then P2A, P2 rise
+
+* ---- CLK fall at 7H ----------------------------------------------------------------------------
+* P1A, P1 fall, then P2A, P2 rise
 meas tran adv1_s trig v(p1a) val=$&vh fall=1 td=106.7u targ v(p1) val=$&vh fall=1 td=106.7u
 meas tran gap12_s trig v(p1) val=$&vh fall=1 td=106.7u targ v(p2) val=$&vh rise=1 td=106.7u
 meas tran lead2_s trig v(p1) val=$&vh fall=1 td=106.7u targ v(p2a) val=$&vh rise=1 td=106.7u
@@ -119,11 +113,12 @@ let sk[6] = abs(sk6_s)
 let sk[7] = abs(sk7_s)
 let skew_ns = maximum(sk)*1e9
 
-* ---- supply current over two whole clocks after the release (loads included, bench sources excluded)
+* ---- supply current ----------------------------------------------------------------------------
+* two whole clocks after release
 meas tran qdd_c integ i(vdut) from=60.535u to=121.570u
 let idd_ua = -qdd_c/(4*15.2587890625e-6)*1e6
 
-* ---- reset checks
+* ---- reset checks ------------------------------------------------------------------------------
 let ok = 1
 * first reset, CLK running: RSTI low, P1A P2A high, P1 P2 low
 meas tran r1_v max v(rsti) from=0.5u to=45.76u

@@ -1,59 +1,45 @@
-* cmp_tb: bench of argic_cmp (sample on P1A falling, regenerate on P1 falling, SR latch, reset)
-*
-* signoff supplies the models, .temp, .param vdd and the cell argic_cmp.
-* Inputs: NP, NN from voltage sources through 100 kOhm with 100 fF at the node (a tracking memory cell:
-*   1/gm at 1 uA, and its own capacitance), at the corner's common mode (picked from vdd below).
-* Clocks: pulses through 1 kOhm with 2 ns edges, 32.768 kHz; P1A falls 5 ns before P1 (the least the
-*   clock generator gives is 3 ns; scratch runs at 3 and 20 ns agree). RSTN low for the first clock, high
-*   from 50 ns into the second (P1 and P1A low there, so Y then takes the decision the StrongARM made in
-*   clock 0; in the macro reset holds P1A high, the StrongARM stays precharged and Y stays 0).
-* The clocks run through reset: Y = 0, YB = 1 must hold whatever they do.
-* Sequence (one decision a clock, input changed 5 us after the previous decision):
-*   clock 0: +100 mV in reset (Y must stay 0)
-*   clocks 1..14: +100m -100m +1m -1m +0.2m -0.2m +0.1m -0.1m -0.1m +100m -0.1m -100m +0.1m +0.1m
-*     (each small input also follows a large one of the other sign, and two repeat: no glitch allowed)
-*   clock 15: RSTN asserted again in phase 2 of clock 14 (Y was 1) and held over a +100 mV decision.
-* Loads: Y and YB each drive the feedback DAC's switch gates and the BS wire to the decimator in the
-*   macro: 30 fF each (plain capacitors: gates of a few small transmission gates plus ~20 fF of wire).
-* Prints: dec_ok (wrong or glitching decisions, 0 expected), tdec_ns (worst time from P1 falling at 50%
-*   to Y and YB settled at 90% of the swing), kick_uv (largest differential step on NP - NN from P1A falling
-*   to 1 us after P1 falling, over all decisions), kick_small_uv (the same over inputs up to 1 mV),
-*   rst_ok (1 if Y = 0 and YB = 1 throughout both resets), idd_ua (average VDD current over the 13 whole
-*   clocks 1 to 13; the clock inputs' gate charge comes from the clock sources, as from the clock
-*   generator in the macro). Each decision is also echoed on a line of its own.
+ARGIC cmp_tb: comparator decisions, kick, reset and supply current
+* ------------------------------------------------------------------------------------------------
+* cmp_tb.sp   comparator decisions, kick and reset
+* ------------------------------------------------------------------------------------------------
+* Each summing node is a source through 100 kOhm with 100 fF, like a tracking memory cell. The decisions
+* run from +-100 mV down to +-0.1 mV, each small input after a large one of the other sign, and two
+* repeat, since a repeated decision must not glitch.
+* The clocks run through reset, and Y = 0 must hold whatever they do.
 
+* ---- parameters --------------------------------------------------------------------------------
 .param tclk = 30.517578125u
-* common mode of the summing nodes at the corner: slow-cold high, fast-hot low
+* summing-node common mode, high at ss_cold and low at ff_hot
 .param vcm = {vdd < 1.7 ? 1.05 : (vdd > 1.9 ? 0.45 : 0.70)}
 .param d0 = 100m
 .param d1=100m d2=-100m d3=1m d4=-1m d5=0.2m d6=-0.2m d7=0.1m
 .param d8=-0.1m d9=-0.1m d10=100m d11=-0.1m d12=-100m d13=0.1m d14=0.1m
 .param d15 = 100m
-* P1 falls (50 %) at 15.303 us and rises at 0.1 us of each clock; P1A the same but falls tadv earlier
+* phase timing, P1A falls tadv before P1
 .param tp1r=0.1u pwp1=15.2u tadv=5n
 .csparam vddc = {vdd}
 .csparam tclkc = {tclk}
 .csparam tfc = {tp1r + 2n + pwp1 + 1n}
 .csparam tadvc = {tadv}
 
+* ---- supply and clocks -------------------------------------------------------------------------
 Vsup vdd 0 {vdd}
 
-* clocks, through 1 kOhm
-* (written as falling pulses so that the run starts inside phase 1: sampling gates closed, StrongARM
-* precharged, a clean operating point)
-VP1 p1s 0 PULSE({vdd} 0 {tp1r + 2n + pwp1} 2n 2n {tclk - pwp1 - 4n} {tclk})
-VP1A p1as 0 PULSE({vdd} 0 {tp1r + 2n + pwp1 - tadv} 2n 2n {tclk - pwp1 + tadv - 4n} {tclk})
-VP1AB p1abs 0 PULSE(0 {vdd} {tp1r + 2n + pwp1 - tadv} 2n 2n {tclk - pwp1 + tadv - 4n} {tclk})
-RP1 p1s p1 1k
-RP1A p1as p1a 1k
+* clocks through 1 kOhm
+* Falling pulses start the run inside phase 1, which gives a clean operating point.
+VP1   p1s   0    PULSE({vdd} 0 {tp1r + 2n + pwp1} 2n 2n {tclk - pwp1 - 4n} {tclk})
+VP1A  p1as  0    PULSE({vdd} 0 {tp1r + 2n + pwp1 - tadv} 2n 2n {tclk - pwp1 + tadv - 4n} {tclk})
+VP1AB p1abs 0    PULSE(0 {vdd} {tp1r + 2n + pwp1 - tadv} 2n 2n {tclk - pwp1 + tadv - 4n} {tclk})
+RP1   p1s   p1   1k
+RP1A  p1as  p1a  1k
 RP1AB p1abs p1ab 1k
-* reset: low in clock 0, released 50 ns into clock 1 (P1 low, P1A low); asserted again in phase 2 of
-* clock 14 and released in clock 15
-VRST rsts 0 PWL(0 0 {tclk+50n} 0 {tclk+52n} {vdd} {14*tclk+20u} {vdd} {14*tclk+20.002u} 0
+* reset in clock 0 and again from phase 2 of clock 14
+VRST  rsts  0    PWL(0 0 {tclk+50n} 0 {tclk+52n} {vdd} {14*tclk+20u} {vdd} {14*tclk+20.002u} 0
 + {15*tclk+20u} 0 {15*tclk+20.002u} {vdd})
 RRST rsts rstn 1k
 
-* differential input vdn (one level a clock, 100 ns ramps), split about the common mode
+* ---- inputs ------------------------------------------------------------------------------------
+* differential input, one level a clock
 VD vdn 0 PWL(0 {d0} {0*tclk+20u} {d0} {0*tclk+20.1u} {d1}
 + {1*tclk+20u} {d1} {1*tclk+20.1u} {d2} {2*tclk+20u} {d2} {2*tclk+20.1u} {d3}
 + {3*tclk+20u} {d3} {3*tclk+20.1u} {d4} {4*tclk+20u} {d4} {4*tclk+20.1u} {d5}
@@ -63,23 +49,25 @@ VD vdn 0 PWL(0 {d0} {0*tclk+20u} {d0} {0*tclk+20.1u} {d1}
 + {11*tclk+20u} {d11} {11*tclk+20.1u} {d12} {12*tclk+20u} {d12} {12*tclk+20.1u} {d13}
 + {13*tclk+20u} {d13} {13*tclk+20.1u} {d14} {14*tclk+20u} {d14} {14*tclk+20.1u} {d15}
 + )
-VCM cm 0 {vcm}
-EP inp cm vdn 0 0.5
-EN inn cm vdn 0 -0.5
-* the memory cells' impedance at each summing node
+VCM cm  0  {vcm}
+EP  inp cm vdn 0 0.5
+EN  inn cm vdn 0 -0.5
+* memory-cell impedance at each node
 RNP inp np 100k
-CNP np 0 100f
+CNP np  0  100f
 RNN inn nn 100k
-CNN nn 0 100f
+CNN nn  0  100f
 
+* ---- comparator and loads ----------------------------------------------------------------------
 XDUT np nn p1a p1ab p1 rstn y yb vdd 0 argic_cmp
 
-CY y 0 30f
+CY  y  0 30f
 CYB yb 0 30f
 
-* tight tolerances: 0.1 mV decisions on a 0.4 to 1.1 V common mode. With ngspice's default reltol (1e-3)
-* decisions of 1 mV and below can come out wrong or hang (the solver's per-node tolerance is of the order
-* of the signal); 1e-4 still misses 0.1 mV at tt; 1e-5 and tighter give the same results as here.
+* ---- simulation --------------------------------------------------------------------------------
+* reltol 1e-6 for 0.1 mV decisions
+* At the default 1e-3 decisions of 1 mV and below came out wrong or hung, and 1e-4 still missed 0.1 mV
+* at tt. 1e-5 and tighter give the same results as here.
 .options reltol=1e-6 abstol=1e-15 vntol=1e-9
 
 .control

@@ -6,45 +6,45 @@ ARGIC dac_tb: feedback DAC current against IREF/4
 * into the memory NMOS as a diode, 1 uA), so the node voltage follows the corner as in the core.
 * The model reads its DAC weight from dac_weight, so the IREF pin current is measured, not assumed.
 .param y=1
-VDD     vdd   0     {vdd}
-VBENCH  vb    0     {vdd}
+VDD    vdd 0 {vdd}
+VBENCH vb  0 {vdd}
 
-* ---- reference
+* ---- reference ---------------------------------------------------------------------------------
 * 1.0 uA from a PMOS mirror on the bench supply (compliance up to VBENCH)
-IREFS   irs   0     1u
-XIRD    irs   irs   vb    vb    sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XIRO    irm   irs   vb    vb    sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
-VIREF   irm   iref  0
-CIREF   iref  0     50f
-XB      iref  vbp   vbpc  vbnc  vdd   0     argic_bias
+IREFS irs  0    1u
+XIRD  irs irs vb vb sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XIRO  irm irs vb vb sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+VIREF irm  iref 0
+CIREF iref 0    50f
+XB    iref vbp  vbpc vbnc vdd 0 argic_bias
 
-* ---- summing-node replica
+* ---- summing-node replica ----------------------------------------------------------------------
 * the core's replica cell: two J units and cascode into a cascoded memory-geometry diode
-XRJ1    rj    vbp   vdd   vdd   sky130_fd_pr__pfet_01v8 w=4 l=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
-XRJ2    rj    vbp   vdd   vdd   sky130_fd_pr__pfet_01v8 w=4 l=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
-XRJC    vnode vbpc  rj    vdd   sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XRMC    vnode vbnc  rx    0     sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XRM1    rx    vnode 0     0     sky130_fd_pr__nfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XRM2    rx    vnode 0     0     sky130_fd_pr__nfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XRJ1 rj    vbp   vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+XRJ2 rj    vbp   vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+XRJC vnode vbpc  rj  vdd sky130_fd_pr__pfet_01v8 w=8 l=1  ad=2.32 as=2.32 pd=16.58 ps=16.58
+XRMC vnode vbnc  rx  0   sky130_fd_pr__nfet_01v8 w=8 l=1  ad=2.32 as=2.32 pd=16.58 ps=16.58
+XRM1 rx    vnode 0   0   sky130_fd_pr__nfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58  ps=4.58
+XRM2 rx    vnode 0   0   sky130_fd_pr__nfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58  ps=4.58
 
-* ---- summing nodes
+* ---- summing nodes -----------------------------------------------------------------------------
 * ammeters VNP, VNN: current out of the held node into the DAC
-ENP     np0   0     vnode 0     1
-VNP     np0   np    0
-ENN     nn0   0     vnode 0     1
-VNN     nn0   nn    0
+ENP np0 0  vnode 0 1
+VNP np0 np 0
+ENN nn0 0  vnode 0 1
+VNN nn0 nn 0
 
-* ---- controls
+* ---- controls ----------------------------------------------------------------------------------
 * phase 1 static (P1 high, P2 low): y = 1 takes NP, y = 0 takes NN
-VP1     p1    0     {vdd}
-VP1B    p1b   0     0
-VP2     p2    0     0
-VP2B    p2b   0     {vdd}
-VY      yy    0     {y*vdd}
-VYB     yyb   0     {(1-y)*vdd}
-VFB     fben  0     {vdd}
-VRN     rstn  0     {vdd}
-XD      yy    yyb   fben  rstn  p1    p1b   p2    p2b   np    nn    iref  vbnc  vdd   0  argic_fbdac
+VP1  p1   0   {vdd}
+VP1B p1b  0   0
+VP2  p2   0   0
+VP2B p2b  0   {vdd}
+VY   yy   0   {y*vdd}
+VYB  yyb  0   {(1-y)*vdd}
+VFB  fben 0   {vdd}
+VRN  rstn 0   {vdd}
+XD   yy   yyb fben rstn p1 p1b p2 p2b np nn iref vbnc vdd 0 argic_fbdac
 
 .control
 op

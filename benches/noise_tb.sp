@@ -14,43 +14,43 @@ ARGIC noise_tb: sampled noise of one memory cell, an estimate from .noise
 * noise_plain_* is the unweighted integral (no cancellation), printed beside it as a bound.
 * Bias noise is common to the four cells and leaves the differential state: the bias nets reach the
 * cell through noiseless 1 GOhm and 1 uF low-passes. No klu: it breaks .noise.
-VDD     vdd   0     {vdd}
-VBENCH  vb    0     {vdd}
+VDD    vdd 0 {vdd}
+VBENCH vb  0 {vdd}
 
-* ---- reference and bias
+* ---- reference and bias ------------------------------------------------------------------------
 * 1.0 uA from a PMOS mirror on the bench supply (compliance up to VBENCH)
-IREFS   irs   0     1u
-XIRD    irs   irs   vb    vb    sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XIRO    iref  irs   vb    vb    sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
-CIREF   iref  0     50f
-XB      iref  vbp0  vbpc0 vbnc0 vdd   0     argic_bias
+IREFS irs  0    1u
+XIRD  irs  irs vb vb sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XIRO  iref irs vb vb sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+CIREF iref 0    50f
+XB    iref vbp0 vbpc0 vbnc0 vdd 0 argic_bias
 
-* ---- noiseless bias low-pass
-RFP     vbp0  vbp   1G    noisy=0
-CFP     vbp   vdd   1u
-RFPC    vbpc0 vbpc  1G    noisy=0
-CFPC    vbpc  vdd   1u
-RFNC    vbnc0 vbnc  1G    noisy=0
-CFNC    vbnc  0     1u
+* ---- noiseless bias low-pass -------------------------------------------------------------------
+RFP  vbp0  vbp  1G noisy=0
+CFP  vbp   vdd  1u
+RFPC vbpc0 vbpc 1G noisy=0
+CFPC vbpc  vdd  1u
+RFNC vbnc0 vbnc 1G noisy=0
+CFNC vbnc  0    1u
 
-* ---- cell A+ in track
-XMJ1    jap   vbp   vdd   vdd   sky130_fd_pr__pfet_01v8 w=4 l=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
-XMJ2    jap   vbp   vdd   vdd   sky130_fd_pr__pfet_01v8 w=4 l=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
-XMJC    nap   vbpc  jap   vdd   sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMC     nap   vbnc  xap   0     sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMM1    xap   gap   0     0     sky130_fd_pr__nfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMM2    xap   gap   0     0     sky130_fd_pr__nfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XCG1    0     gap   0     0     sky130_fd_pr__nfet_01v8 w=8 l=15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XCG2    0     gap   0     0     sky130_fd_pr__nfet_01v8 w=8 l=15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XSN     nap   vdd   gap   0     sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XSP     nap   0     gap   vdd   sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XDN     gap   0     gap   0     sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XDP     gap   vdd   gap   vdd   sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* ---- cell A+ in track --------------------------------------------------------------------------
+XMJ1 jap vbp  vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+XMJ2 jap vbp  vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+XMJC nap vbpc jap vdd sky130_fd_pr__pfet_01v8 w=8   l=1    ad=2.32  as=2.32  pd=16.58 ps=16.58
+XMC  nap vbnc xap 0   sky130_fd_pr__nfet_01v8 w=8   l=1    ad=2.32  as=2.32  pd=16.58 ps=16.58
+XMM1 xap gap  0   0   sky130_fd_pr__nfet_01v8 w=2   l=16   ad=0.58  as=0.58  pd=4.58  ps=4.58
+XMM2 xap gap  0   0   sky130_fd_pr__nfet_01v8 w=2   l=16   ad=0.58  as=0.58  pd=4.58  ps=4.58
+XCG1 0   gap  0   0   sky130_fd_pr__nfet_01v8 w=8   l=15   ad=2.32  as=2.32  pd=16.58 ps=16.58
+XCG2 0   gap  0   0   sky130_fd_pr__nfet_01v8 w=8   l=15   ad=2.32  as=2.32  pd=16.58 ps=16.58
+XSN  nap vdd  gap 0   sky130_fd_pr__nfet_01v8 w=1   l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58
+XSP  nap 0    gap vdd sky130_fd_pr__pfet_01v8 w=1   l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58
+XDN  gap 0    gap 0   sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58  ps=1.58
+XDP  gap vdd  gap vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58  ps=1.58
 
-* ---- node load
+* ---- node load ---------------------------------------------------------------------------------
 * summing-node wire and switches, as in the integrator benches
-CNAP    nap   0     30f
-IIN     0     nap   dc 0 ac 1
+CNAP nap 0   30f
+IIN  0   nap dc 0 ac 1
 
 .control
 noise v(gap) IIN dec 20 1 10G

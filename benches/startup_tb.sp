@@ -2,54 +2,55 @@ ARGIC startup_tb: bias start-up from a supply ramp
 * ------------------------------------------------------------------------------------------------
 * startup_tb.sp   bias start-up, whole macro as load
 * ------------------------------------------------------------------------------------------------
-* The operating point is solved first with both supplies at {vdd} (a PWL source's DC value), which is the state
-* ngspice finds with no ramp. The transient then ramps the supplies from 0.4 V to {vdd} and the reference
-* from 0 to 1 uA, both in 10 us. Settling times are counted from the start of the ramp. The macro is held
-* in reset with CLK low, so that nothing but the bias moves.
-* The ramp starts at 0.4 V, with the devices at or below threshold, because ngspice finds no initial
-* point below about 0.3 V (singular internal drain and body nodes of the off devices, also with uic).
-* A second bias (XBI, on its own supply VDDI) is fed the review's ideal 1 uA with 1 GOhm across it,
-* whose compliance reaches far above the supply: its operating point must find the working state too.
+* The operating point is solved with the supplies at their DC value {vdd}, the state ngspice finds with no
+* ramp. The ramp then starts at 0.4 V, because ngspice finds no initial point below about 0.3 V.
+* A second bias is fed an ideal 1 uA with 1 GOhm across it, whose compliance reaches far above the
+* supply, and its operating point must find the working state too.
 .include cells/argic_integ.spice
 .include cells/argic_top.spice
 
-* ---- supplies: 10 us ramps, both biases fed through 1 Ohm
-VDDS    vdds   0      dc {vdd} pwl(0 0.4 10u {vdd})
-RVDD    vdds   vdd    1
-VBENCH  vb     0      dc {vdd} pwl(0 0.4 10u {vdd})
-VDDIS   vddis  0      dc {vdd} pwl(0 0.4 10u {vdd})
-RVDDI   vddis  vddi   1
+* ---- supplies ----------------------------------------------------------------------------------
+* 10 us ramps, both biases through 1 Ohm
+VDDS   vdds  0    dc {vdd} pwl(0 0.4 10u {vdd})
+RVDD   vdds  vdd  1
+VBENCH vb    0    dc {vdd} pwl(0 0.4 10u {vdd})
+VDDIS  vddis 0    dc {vdd} pwl(0 0.4 10u {vdd})
+RVDDI  vddis vddi 1
 
-* ---- reference: 1.0 uA from a PMOS mirror on the ramped bench supply, ramped with it
-IREFS   irs    0      dc 1u pwl(0 0 10u 1u)
-XIRD    irs    irs    vb     vb   sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XIRO    iref   irs    vb     vb   sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
-CIREF   iref   0      50f
+* ---- reference ---------------------------------------------------------------------------------
+* 1.0 uA from a PMOS mirror on the ramped supply
+IREFS irs  0 dc 1u pwl(0 0 10u 1u)
+XIRD  irs  irs vb vb sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XIRO  iref irs vb vb sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+CIREF iref 0 50f
 
-* ---- macro in reset, CLK low, FBEN high, trim code 32, no input
-IIN     0      iin    0
-RIIN    iin    0      10G
-CIIN    iin    0      100f
-RCLK    0      clk    1k
-RRST    0      rstn   1k
-RFB     vb     fben   1k
-RTL     0      tlo    1k
-RTH     vb     thi    1k
-XDUT    vdd 0 iref iin clk rstn fben tlo tlo tlo tlo tlo thi bs argic_top
-CBS     bs     0      10f
+* ---- macro -------------------------------------------------------------------------------------
+* in reset, CLK low, code 32, no input
+IIN  0   iin  0
+RIIN iin 0    10G
+CIIN iin 0    100f
+RCLK 0   clk  1k
+RRST 0   rstn 1k
+RFB  vb  fben 1k
+RTL  0   tlo  1k
+RTH  vb  thi  1k
+XDUT vdd 0    iref iin clk rstn fben tlo tlo tlo tlo tlo thi bs argic_top
+CBS  bs  0    10f
 
-* ---- second bias: ideal 1 uA with 1 GOhm across it
-IREFI   vb     irefi  dc 1u pwl(0 0 10u 1u)
-RIREFI  vb     irefi  1G
-CIREFI  irefi  0      50f
-XBI     irefi  vbpi   vbpci  vbnci  vddi  0  argic_bias
+* ---- second bias -------------------------------------------------------------------------------
+* ideal 1 uA with 1 GOhm
+IREFI  vb    irefi dc    1u    pwl(0 0 10u 1u)
+RIREFI vb    irefi 1G
+CIREFI irefi 0     50f
+XBI    irefi vbpi  vbpci vbnci vddi 0 argic_bias
 
 .options reltol=1e-4 method=gear klu rshunt=1e12
 .save v(xdut.xint.xcore.xap) v(xdut.xint.xcore.xbp) v(xdut.xint.xcore.xan) v(xdut.xint.xcore.xbn) v(xdut.vbnc) v(xdut.vbp) v(xdut.vbpc) v(iref) v(vbnci) v(vbpi) v(vbpci) v(irefi) i(VDDIS)
 .tran 0.1u 300u
 
 .control
-* ---- operating point, no ramp
+
+* ---- operating point, no ramp ------------------------------------------------------------------
 op
 let op_vbnc   = v(xdut.vbnc)
 let op_vbp    = v(xdut.vbp)
@@ -70,7 +71,7 @@ set opb = $&op_vbp
 set opc = $&op_vbpc
 set opd = $&op_vbnc_ideal
 
-* ---- supply ramp
+* ---- supply ramp -------------------------------------------------------------------------------
 run
 meas tran fin_vbnc   find v(xdut.vbnc) at=300u
 meas tran fin_vbp    find v(xdut.vbp)  at=300u
@@ -124,7 +125,8 @@ if md_bn < mem_drain_min_v
 end
 echo "mem_drain_min_v = $&mem_drain_min_v"
 
-* ---- operating point against the settled ramp, worst net
+* ---- operating point against ramp --------------------------------------------------------------
+* worst net
 let d1 = abs($opa/fin_vbnc - 1)
 let d2 = abs($opb/fin_vbp - 1)
 let d3 = abs($opc/fin_vbpc - 1)

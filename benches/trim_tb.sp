@@ -1,34 +1,36 @@
 ARGIC trim DAC bench: transfer, DNL at every carry, the half-LSB sink (R4)
-* argic_trimdac with argic_bias (IREF 1 uA from a PMOS mirror); OUT held at 0.72 V by a source (the
-* summing-node voltage it sees through IIN); the current into OUT (positive = sourced into the node) at
-* every code 0..63, with FBEN high and low (a DC sweep of a code voltage; bench-only behavioural sources
-* turn it into the six bit levels).
-* Prints: trim_lsb_na (mean step), trim_range_na (code 63 minus code 0), trim_zero_na (code 32, FBEN high:
-* zero by construction), trim_dnl_max_lsb (largest |step/LSB - 1| over the 63 steps), trim_dnl_carry_lsb
-* (the 31/32 carry), trim_half_sink_lsb (at code 32, FBEN high minus FBEN low, in LSB: +0.5 is the
-* half-LSB sink that makes the search round; a source would read -0.5).
+* ------------------------------------------------------------------------------------------------
+* trim_tb.sp   trim DAC transfer, DNL and half-LSB sink
+* ------------------------------------------------------------------------------------------------
+* OUT is held at 0.72 V, the summing-node voltage it sees through IIN. Bench-only behavioural sources
+* turn a swept code voltage into the six bit levels.
 .param fb=1
 VDD vdd 0 {vdd}
-* reference: 1.0 uA from a PMOS mirror on the supply (compliance up to VBENCH)
-IREFS irs 0 1u
-XIRD irs irs vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XIRO iref irs vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
-CIREF iref 0 50f
-XB iref vbp vbpc vbnc vdd 0 argic_bias
-VCODE code 0 0
-B0 t0 0 v = {vdd} * (floor(v(code) + 0.5) - 2 * floor((v(code) + 0.5) / 2))
-B1 t1 0 v = {vdd} * (floor((v(code) + 0.5) / 2) - 2 * floor((v(code) + 0.5) / 4))
-B2 t2 0 v = {vdd} * (floor((v(code) + 0.5) / 4) - 2 * floor((v(code) + 0.5) / 8))
-B3 t3 0 v = {vdd} * (floor((v(code) + 0.5) / 8) - 2 * floor((v(code) + 0.5) / 16))
-B4 t4 0 v = {vdd} * (floor((v(code) + 0.5) / 16) - 2 * floor((v(code) + 0.5) / 32))
-B5 t5 0 v = {vdd} * (floor((v(code) + 0.5) / 32) - 2 * floor((v(code) + 0.5) / 64))
-VF fben 0 {fb*vdd}
-XT t0 t1 t2 t3 t4 t5 fben out iref vbnc vdd 0 argic_trimdac
-VO out 0 0.72
+
+* ---- supply and reference ----------------------------------------------------------------------
+* 1.0 uA from a PMOS mirror on the supply
+IREFS irs  0   1u
+XIRD  irs  irs vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XIRO  iref irs vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+CIREF iref 0   50f
+XB    iref vbp vbpc vbnc vdd 0 argic_bias
+
+* ---- code and trim DAC -------------------------------------------------------------------------
+VCODE code 0  0
+B0    t0   0  v = {vdd} * (floor(v(code) + 0.5) - 2 * floor((v(code) + 0.5) / 2))
+B1    t1   0  v = {vdd} * (floor((v(code) + 0.5) / 2) - 2 * floor((v(code) + 0.5) / 4))
+B2    t2   0  v = {vdd} * (floor((v(code) + 0.5) / 4) - 2 * floor((v(code) + 0.5) / 8))
+B3    t3   0  v = {vdd} * (floor((v(code) + 0.5) / 8) - 2 * floor((v(code) + 0.5) / 16))
+B4    t4   0  v = {vdd} * (floor((v(code) + 0.5) / 16) - 2 * floor((v(code) + 0.5) / 32))
+B5    t5   0  v = {vdd} * (floor((v(code) + 0.5) / 32) - 2 * floor((v(code) + 0.5) / 64))
+VF    fben 0  {fb*vdd}
+XT    t0   t1 t2 t3 t4 t5 fben out iref vbnc vdd 0 argic_trimdac
+VO    out  0  0.72
 .control
 dc VCODE 0 63 1
 let ihigh = i(VO)
 let lsb = (ihigh[63] - ihigh[0]) / 63
+* DNL over the 63 steps
 let steps = abs((ihigh[1,63] - ihigh[0,62]) / lsb - 1)
 let dnl = vecmax(steps)
 let carry = steps[31]
@@ -43,6 +45,7 @@ echo "trim_dnl_max_lsb = $&dnl"
 echo "trim_dnl_carry_lsb = $&carry"
 set lsbv = $&lsb
 set izv = $&izero
+* half-LSB sink at code 32, FBEN low
 alterparam fb = 0
 reset
 dc VCODE 32 32 1

@@ -1,59 +1,54 @@
 ARGIC vr bench: the reference's track-and-hold mirror with a threshold shift set on M2
+* ------------------------------------------------------------------------------------------------
+* vr.sp   track-and-hold mirror against the reference's error expressions
+* ------------------------------------------------------------------------------------------------
 * Background: "Distortion Analysis of Switched Current Circuits", sections 3.1 to 3.3 (Figure 1.2d).
-* M1 (diode) and M2 (output) are ARGIC's memory device, nfet_01v8 W=2 L=8; the switch Ms between their
-* gates is a CMOS transmission gate W=1 L=0.15, closed (tracking) for every point here, with half-size
-* dummies on M2's gate (the side that holds) and the memory cell's gate capacitor (W=16 L=15, ~2 pF).
-* Sources (bench only): Idc = 1.0 uA from a source with 1 GOhm and 50 fF across it (as IREF in the macro
-* benches) and the input i1 from a source with 10 GOhm and 100 fF (as IIN), both into M1's drain.
-* M2's drain is held at M1's drain voltage at every point by a unity-gain VCVS (ideal, bench only), so
-* lambda*Vds does not enter; Iout is read through the 0 V ammeter VAM in that drain. This VCVS is the
-* output's load: in the macro the held current goes into a node at about the same voltage.
-* M1's current is read by the 0 V ammeter VS1 in its source.
-* Threshold shift: the reference's dVt = Vt1 - Vt2, so M2's delvto is set to the kit's own value (read
-* first: 0 at tt, not at ss and ff) minus dVt. Shifts: 0, +10, +5, -5, -10 mV.
-* Each shift: an operating point at i1 = 0 (offset), two at i1 = +-10 nA (small-signal gain, central
-* difference), and 64 at i1 = 0.25 uA cos(2 pi k/64), k = 0..63 (i1/Idc = 0.25), written to vr.dat for
-* benches/vr_post.py (HD2 by DFT). Each shift's figures have the unshifted device's own subtracted.
-* Vgst of M1 at Idc, unshifted, two ways: 2 Idc/gm (main: the square-law Vgst of the device's own gm) and
-* Vgs - vth (the model's vth; the _vth figures).
-* The deck prints (dVt = +10 mV): vr_vgst_mv, vr_vgst_vth_mv, vr_dvt_mv, offset_pct, offset_pred_pct,
-* gain_err_pct, gain_err_pred_pct, the ratios measured/predicted, and the ratios at the other three shifts;
-* the post prints hd2_db, hd2_pred_db, hd2_ratio (signed amplitude ratio) and the same at the other shifts.
-* Run time: about 0.5 s (335 operating points).
+* M2's drain is held at M1's drain voltage by a unity-gain VCVS, so lambda Vds does not enter. In the
+* macro the held current also goes into a node at about that voltage.
+* The reference's dVt is Vt1 - Vt2, so M2's delvto is set to the kit's own value minus dVt. The kit's
+* value is 0 at tt and not at ss and ff, so it is read first.
+
+* ---- supplies ----------------------------------------------------------------------------------
 .param idc=1u
-VDD vdd 0 {vdd}
-VBENCH vb 0 {vdd}
-* bias current into M1, a reference source: 1 GOhm and 50 fF across it
-IDC vb d1 {idc}
-RDC vb d1 1G
-CDC vb d1 50f
-* input i1 (altered in .control), a high-impedance source: 10 GOhm and 100 fF
-I1 vb d1 0
-RI1 d1 0 10G
-CI1 d1 0 100f
-* switch phase: closed (tracking), from 1 kOhm sources
-VPH phs 0 {vdd}
-RPH phs ph 1k
-VPHB phbs 0 0
+VDD    vdd 0 {vdd}
+VBENCH vb  0 {vdd}
+
+* ---- sources -----------------------------------------------------------------------------------
+* bias current, 1 GOhm and 50 fF across it
+IDC  vb   d1  {idc}
+RDC  vb   d1  1G
+CDC  vb   d1  50f
+* input i1, set in .control
+I1   vb   d1  0
+RI1  d1   0   10G
+CI1  d1   0   100f
+* switch closed, through 1 kOhm
+VPH  phs  0   {vdd}
+RPH  phs  ph  1k
+VPHB phbs 0   0
 RPHB phbs phb 1k
-* M1: diode-connected memory device (W=2 L=8: Vgst ~0.2 V at 1 uA), source current read by VS1
-XM1 d1 d1 s1 0 sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-VS1 s1 0 0
-* Ms: transmission gate between the gates, NMOS half (W=1 L=0.15, as the core's gate switch)
-XSN d1 ph g2 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* Ms: PMOS half
-XSP d1 phb g2 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* dummies on the held side (M2's gate), half size, complementary phase: take each half's gate-side charge
-XDN g2 phb g2 0 sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XDP g2 ph g2 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-* memory gate capacitor, as in the core (W=16 L=15, ~2 pF): inert in DC, here for the hold it would give
-XCG 0 g2 0 0 sky130_fd_pr__nfet_01v8 w=16 l=15 ad=4.64 as=4.64 pd=32.58 ps=32.58
-* M2: output memory device, the same geometry; its delvto carries the threshold shift
-XM2 d2 g2 0 0 sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* M2's drain held at M1's drain voltage; Iout = i(VAM), positive into M2's drain
-E2 d2s 0 d1 0 1
+
+* ---- mirror ------------------------------------------------------------------------------------
+* M1, memory device as a diode, Vgst ~0.2 V
+XM1 d1 d1  s1 0   sky130_fd_pr__nfet_01v8 w=2   l=8    ad=0.58  as=0.58  pd=4.58  ps=4.58
+VS1 s1  0  0
+* Ms, the core's gate switch, NMOS half
+XSN d1 ph  g2 0   sky130_fd_pr__nfet_01v8 w=1   l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58
+* Ms, PMOS half
+XSP d1 phb g2 vdd sky130_fd_pr__pfet_01v8 w=1   l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58
+* half-size dummies on the held side
+XDN g2 phb g2 0   sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58  ps=1.58
+XDP g2 ph  g2 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58  ps=1.58
+* gate capacitor, ~2 pF as in the core
+XCG 0  g2  0  0   sky130_fd_pr__nfet_01v8 w=16  l=15   ad=4.64  as=4.64  pd=32.58 ps=32.58
+* M2, same geometry, threshold shift on its delvto
+XM2 d2 g2  0  0   sky130_fd_pr__nfet_01v8 w=2   l=8    ad=0.58  as=0.58  pd=4.58  ps=4.58
+* M2's drain at M1's drain voltage
+E2  d2s 0  d1 0 1
 VAM d2s d2 0
-* tight tolerances: the second harmonic at dVt = 5 mV is ~0.1 nA on 1 uA
+
+* ---- simulation --------------------------------------------------------------------------------
+* tight tolerances: HD2 at dVt = 5 mV is ~0.1 nA
 .options reltol=1e-7 abstol=1e-16 vntol=1e-10
 .save i(vam) i(vs1) v(d1)
 .control
@@ -67,7 +62,7 @@ let shifts[1] = 10m
 let shifts[2] = 5m
 let shifts[3] = -5m
 let shifts[4] = -10m
-* the kit's own delvto of M2 (and M1's, which must be equal)
+* the kit's own delvto of M2 and M1
 let dvkit = @m.xm2.msky130_fd_pr__nfet_01v8[delvto]
 let dvkit1 = @m.xm1.msky130_fd_pr__nfet_01v8[delvto]
 let dvset = vector(5)
