@@ -1,14 +1,13 @@
-# ---------------------------------------------------------------------------------------------------------
-# argic/bitstream.py: late changes of the comparator's bit
-# ---------------------------------------------------------------------------------------------------------
-"""The comparator decides as P1 falls and its SR latch holds BS until the next decision.  A change of BS more
-than `window` after the last decision edge is a flip with nothing driving it (a numerical one in simulation,
-or a disturbed latch on silicon); the loop then steers a phase with the wrong sign.  Decision edges are the
-falls of P1 and of P1A: P1A also falls alone at the release of reset, where the first decision is made."""
+# ------------------------------------------------------------------------------------------------
+# bitstream.py   late changes of the comparator's bit
+# ------------------------------------------------------------------------------------------------
+"""A change of BS more than `window` after the last decision edge is a flip with nothing driving it, a
+numerical one in simulation or a disturbed latch on silicon. P1A falls alone at the release of reset, where
+the first decision is made, so its falls count as decision edges too."""
 
 import numpy as np
 
-# ---- defaults ----
+# ---- defaults ----------------------------------------------------------------------------------
 WINDOW_S = 1e-6
 
 

@@ -1,20 +1,12 @@
-"""One ngspice process per mismatch sample, driven through its pipe mode; and the trim device over a deck.
+# ------------------------------------------------------------------------------------------------
+# ngspice.py   ngspice pipe-mode session and trim device
+# ------------------------------------------------------------------------------------------------
+"""Each command is followed by an echo of a sentinel unique to the session, and has finished when that line
+comes back. stderr is merged into stdout under `stdbuf -oL`, so a message can't land inside a printed number.
+A command that does not finish within timeout_s kills the process group and raises SimError.
 
-NgspiceSession starts `ngspice -p DECK` and sends control commands on stdin.  After each command it sends
-`echo SENTINEL` with a sentinel unique to the session and the command; the command has finished when that line
-comes back.  stderr is merged into stdout (under `stdbuf -oL` where it exists, so a message can't land inside a
-printed number), hence everything a command prints arrives before its sentinel.  A command that does not finish
-within timeout_s kills the process group and raises SimError (a stall); any line that ngspice prints as an error
-raises SimError too.
-
-One session is one sample: alterparam and reset re-read the deck with its `.option seed`, so a mismatch draw
-repeats after each reset.  (In ngspice-45 a deck without a seed draws afresh at each reset; the signoff header
-always sets one.)  reset also restores the deck's .temp, so the session re-applies a temperature set by
-set_temp after each reset, and each run checks that ngspice ran at it.
-
-tran() is the R10 run: it destroys every plot first, so no vector of an earlier run survives, runs, and fails
-unless the last time point reached the stop time.  value_at_end() reads a vector's last value, and fails on a
-missing vector or a value it can't read as one finite number.
+In ngspice-45 `reset` restores the deck's .temp, so the session re-applies a temperature set by set_temp
+after each reset. tran() destroys every plot first and fails unless the run reached its stop time (R10).
 """
 
 import math
@@ -54,11 +46,11 @@ _ERROR_PATTERNS = [
     r"unable to open",
     r"can't open",
 ]
-_ERROR = re.compile("|".join(f"(?:{pattern})" for pattern in _ERROR_PATTERNS), re.IGNORECASE)
-_PROMPT = re.compile(r"^ngspice \d+ -> ?")
-_NAME = re.compile(r"^[A-Za-z_][A-Za-z0-9_]*$")
-_TEMP = re.compile(r"Doing analysis at TEMP\s*=\s*(\S+)")
-_END_NAME = "argic_end_value"
+_ERROR        = re.compile("|".join(f"(?:{pattern})" for pattern in _ERROR_PATTERNS), re.IGNORECASE)
+_PROMPT       = re.compile(r"^ngspice \d+ -> ?")
+_NAME         = re.compile(r"^[A-Za-z_][A-Za-z0-9_]*$")
+_TEMP         = re.compile(r"Doing analysis at TEMP\s*=\s*(\S+)")
+_END_NAME     = "argic_end_value"
 _STOP_REL_TOL = 1e-9
 
 
@@ -113,7 +105,7 @@ class NgspiceSession:
             self.close()
             raise SimError(f"deck {self.deck_path} does not load: {error}") from None
 
-    # ---- process --------------------------------------------------------------------------------------------
+    # ---- process -----------------------------------------------------------------------------------
 
     def _read(self):
         try:
@@ -172,7 +164,7 @@ class NgspiceSession:
         except Exception:
             pass
 
-    # ---- commands -------------------------------------------------------------------------------------------
+    # ---- commands ----------------------------------------------------------------------------------
 
     def _exchange(self, text, timeout_s=None):
         """Send the command lines of text and wait for the sentinel.  Returns (output, error lines)."""

@@ -1,49 +1,39 @@
-# ---------------------------------------------------------------------------------------------------------
-# argic/residue.py: input-referred offset from count and residue
-# ---------------------------------------------------------------------------------------------------------
-"""The loop moves the A cells' held difference s = a+ - a- by s[k+1] = s[k] + 2 (i + e) - 2 FS y[k] a clock,
-with y[k] = +1 or -1 the bit that BS holds while s[k] is held.  Summed over N clocks from reset,
+# ------------------------------------------------------------------------------------------------
+# residue.py   input-referred offset from count and residue
+# ------------------------------------------------------------------------------------------------
+"""Summed over N clocks from reset, the loop gives
 
     i + e = (2 FS sum(y[0..N-1]) + s[N] - s[0]) / 2N
 
-so the count alone resolves FS / N and the residue s[N] - s[0] closes the gap.  At zero input this is the
-input-referred offset e.  In open loop (FBEN low, DAC parked) there is no y term, and s grows by 2 (i + e)
-a clock less its leak (1 - rho) s, which is 0.75 nA a clock at rho = 0.9985 and s = 0.5 uA.  So the
-open-loop reading fits the steps against s and takes the drift at s = 0: i + e = intercept / 2, and
-rho = 1 + slope.  (Summing the steps instead reads 1 % low over 16 clocks at rho = 0.9985, 9 % at 0.987.)  In
-closed loop s stays within a few FS of zero and the count carries the reading, so the sum above is used as
-it stands.
+so the count alone resolves FS / N and the residue s[N] - s[0] closes the gap. s is read through two copies
+of the memory NMOS whose gates follow the A+ and A- gates, at the middle of each phase-2 window.
 
-s is read through two copies of the memory NMOS whose gates follow the A+ and A- gates: each copy carries
-J + a, so s = I(A+ copy) - I(A- copy).  It is read at the middle of each phase-2 window (the A cells hold),
-and BS is read there too.  The first complete window after reset gives s[0] and y[0].
+In open loop s also leaks by (1 - rho) s a clock, so the reading fits the steps against s and takes the drift
+at s = 0. Summing the steps instead reads 1 % low over 16 clocks at rho = 0.9985.
 
-A reading is refused (ResidueError) unless every copy current lies within 0.5 J to 1.5 J, BS is clearly
-high or low, and every step of s is the loop's own: once the mean drift 2 (i + e) is taken out, each step must
-lie within STEP_TOL of -2 FS y[k] (closed loop) or of 0 (open loop).  The clusters are 2 FS = 0.5 uA apart.
-STEP_TOL = FS / 2 leaves room for a DAC weight error, copy gain error and leak of together ~50 nA a step,
-and refuses a copy that reads half or twice its share (a step of FS or 4 FS, 250 nA off), a swapped sign of
-s (4 FS off) and a copy that is stuck (2 FS off).  An open-loop record has no 2 FS steps, so it can't show
-the copies' gain: the offset bench reads its closed-loop run of the same sample through the same copies.
+An open-loop record has no 2 FS steps and can't show the copies' gain, so the offset bench reads its
+closed-loop run of the same sample through the same copies.
 """
 
 import dataclasses
 
 import numpy as np
 
-# ---- loop constants ----
+# ---- loop constants ----------------------------------------------------------------------------
 FS = 0.25e-6
-J = 1.0e-6
+J  = 1.0e-6
 
-# ---- acceptance ----
-FIT_SPAN = 10e-9
+# ---- acceptance --------------------------------------------------------------------------------
+FIT_SPAN         = 10e-9
 RHO_MIN, RHO_MAX = 0.9, 1.02
-COPY_MIN = 0.5 * J
-COPY_MAX = 1.5 * J
+COPY_MIN         = 0.5 * J
+COPY_MAX         = 1.5 * J
+# STEP_TOL leaves ~50 nA a step for DAC weight, copy gain and leak, and refuses a copy at half or
+# twice its share (250 nA off), a swapped sign of s (4 FS) and a stuck copy (2 FS).
 STEP_TOL = FS / 2
-BS_LOW = 0.2
-BS_HIGH = 0.8
-RUNT = 0.5
+BS_LOW   = 0.2
+BS_HIGH  = 0.8
+RUNT     = 0.5
 
 
 class ResidueError(ValueError):
@@ -73,7 +63,7 @@ class Residue:
         return (self.s_last - self.s_first) / (2 * self.clocks)
 
 
-# ---- record checks ----
+# ---- record checks -----------------------------------------------------------------------------
 
 def _vector(name, x, n=None):
     try:
@@ -149,7 +139,7 @@ def states(t, i_plus, i_minus, bs, p2, vdd, clocks, start=0.0):
     return ip - im, np.where(b >= BS_HIGH * vdd, 1, -1)
 
 
-# ---- offset ----
+# ---- offset ------------------------------------------------------------------------------------
 
 def offset(s, y=None):
     """The input-referred current (A) from s[0..N] and, in closed loop, y[0..N] (y[N] is not used).

@@ -1,12 +1,9 @@
-"""Harmonic distortion of a coherent record of held samples.
-
-The thd bench holds one memory cell's output once a clock (a track-and-hold), so the record has one value per
-period 1/fs and spans a whole number of signal periods.  The record is then coherent: the fundamental and each
-harmonic fall exactly on a DFT bin, and no window is used (a window would only spread them).  A harmonic above
-fs/2 aliases to the bin N - k; the held samples are what the next stage sees, so it is counted where it lands.
-
-Amplitudes are peak values in the unit of the samples; each harmonic is given in dBc, its amplitude over the
-fundamental's, and THD sums harmonics 2..n_harm in power.
+# ------------------------------------------------------------------------------------------------
+# thd.py   harmonic distortion of held samples
+# ------------------------------------------------------------------------------------------------
+"""The record is coherent, so each harmonic falls on a DFT bin and no window is used. A harmonic above fs/2 is
+counted on the bin it aliases to, because the held samples are what the next stage sees. Amplitudes are peak
+values, each harmonic is in dBc, and THD sums harmonics 2..n_harm in power.
 """
 
 import math

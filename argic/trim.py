@@ -1,31 +1,24 @@
-"""Production offset trim of ARGIC: a six-bit sign search at zero input, written against a device interface.
+# ------------------------------------------------------------------------------------------------
+# trim.py   production offset-trim sign search
+# ------------------------------------------------------------------------------------------------
+"""BS = 1 after an open-loop reading means the total input is above zero, so the code is too high. While FBEN
+is low the trim DAC also sinks half an LSB, so the search rounds instead of truncating (R4).
 
-The trim DAC adds (code - 32) x 2 nA to the input, code 0..63 on T5..T0 (T5 the MSB).  While FBEN is low the
-feedback DAC is parked and the trim DAC also sinks a half-LSB of 1 nA, so the sign search rounds instead of
-truncating (design review R4).  One reading at a code: reset, FBEN low, zero input, run `clocks` clocks, read BS.
-BS = 1 means the integrator drifted positive: the total input current is above zero, so the code is too high.
-
-After the search the ends of the found code c are read again (R10): c must read 0 and c + 1 must read 1.  The
-search itself has already seen c read 0 and c + 1 read 1 (the bit that was cleared last above c's lowest zero
-is exactly c + 1), so reusing those readings would make the check always pass; the ends are read afresh, which
-costs two readings and catches a device whose readings do not repeat.  c = 63 reading 0 is saturated high and
-c = 0 reading 1 is saturated low: the result says saturated, and the caller prints it so.  Any other
-disagreement, any reading that is not 0 or 1, and any failed reading raise TrimError; no code is returned after
-a failed reading.
-
-The same program drives a simulated device (tests), an ngspice deck (argic.ngspice.SpiceTrimDevice) or a tester.
+The ends c and c + 1 of the found code are read afresh (R10). The search has always already seen c read 0 and
+c + 1 read 1, so reusing those readings would make the check pass every time. No code is returned after a
+failed or garbled reading.
 """
 
 import abc
 import dataclasses
 import numbers
 
-BITS = 6
-CODE_MIN = 0
-CODE_MAX = (1 << BITS) - 1  # 63
-CODE_MID = 1 << (BITS - 1)  # 32: zero trim current
-LSB_NA = 2.0  # trim DAC step, nA
-HALF_LSB_NA = 1.0  # sunk while FBEN is low, nA
+BITS           = 6
+CODE_MIN       = 0
+CODE_MAX       = (1 << BITS) - 1  # 63
+CODE_MID       = 1 << (BITS - 1)  # 32: zero trim current
+LSB_NA         = 2.0  # trim DAC step, nA
+HALF_LSB_NA    = 1.0  # sunk while FBEN is low, nA
 DEFAULT_CLOCKS = 16
 
 

@@ -1,8 +1,8 @@
-# ----------------------------------------------------------------------------------------------------
-# argic_sicore.tcl  Memory core layout from the kit's device generators
-# ----------------------------------------------------------------------------------------------------
+# ------------------------------------------------------------------------------------------------
+# argic_sicore.tcl   memory core layout from the kit's device generators
+# ------------------------------------------------------------------------------------------------
 
-# ---- device sizes (um) ----
+# ---- device sizes (um) -------------------------------------------------------------------------
 set mem_w    2    ;# memory NMOS unit
 set mem_l    16
 set cap_w    8    ;# gate capacitor unit
@@ -24,7 +24,7 @@ set cms_w    1    ;# common-mode output switches
 set sw_l     0.15
 set park_l   1    ;# PMOS that face a VDD-level net
 
-# ---- routing grid (um) ----
+# ---- routing grid (um) -------------------------------------------------------------------------
 set dev_gap    1.2   ;# between devices in a row
 set sw_gap     3.4   ;# rows with switches: room for the jogs
 set jog        1.4   ;# summing-node strip of a switch, moved off its neighbour
@@ -38,7 +38,7 @@ set ring_pad   1.4   ;# devices to guard ring
 set out [expr {[info exists env(LAYOUT_DIR)] ? $env(LAYOUT_DIR) : "build/layout"}]
 file mkdir $out
 
-# ---- units ----
+# ---- units -------------------------------------------------------------------------------------
 proc u {um} { return [expr {int(round($um * 200.0))}] }
 proc um {i} { return [expr {$i / 200.0}] }
 proc rect {layer x0 y0 x1 y1} {
@@ -46,7 +46,7 @@ proc rect {layer x0 y0 x1 y1} {
     paint $layer
 }
 
-# ---- device table ----
+# ---- device table ------------------------------------------------------------------------------
 # Each entry: name kind w l nf gate drain source. For nf=2 the middle diffusion is the drain.
 # Rows run bottom to top.
 set on_vss {VSS VSS VSS}
@@ -141,11 +141,11 @@ lappend rows [list \
     [list MJBN2 p $j_w $j_l $j_nf VBP jbn VDD] [list MJAP2 p $j_w $j_l $j_nf VBP jap VDD] \
     [list DJ4 p $j_w $j_l $j_nf {*}$on_vdd]]
 
-# ---- channel spacing (um) ----
+# ---- channel spacing (um) ----------------------------------------------------------------------
 # Least distance from a row's top to the next row's bottom, for the wells between them.
 array set chan_min [list $pmos_first 6.0]
 
-# ---- generator geometry ----
+# ---- generator geometry ------------------------------------------------------------------------
 # Reads a generated device's contacts back from its .mag: polycont = gate pads, diffc = strips.
 proc dev_geometry {def} {
     global out geo
@@ -226,7 +226,7 @@ proc place_device {dev x y {record 1}} {
 set half_stub [expr {[u $stub] / 2}]
 set half_wire [expr {[u $wire] / 2}]
 
-# ---- top cell ----
+# ---- top cell ----------------------------------------------------------------------------------
 set top argic_sicore
 load $top
 tech unlock *
@@ -292,7 +292,7 @@ proc channel_slots {ln un} {
     return $slots
 }
 
-# ---- measure ----
+# ---- measure -----------------------------------------------------------------------------------
 set nrows [llength $rows]
 set row_width {}
 foreach rowdef $rows {
@@ -302,7 +302,7 @@ set width [tcl::mathfunc::max {*}$row_width]
 set term_gate {}
 set term_sd {}
 
-# ---- place, rows centred ----
+# ---- place, rows centred -----------------------------------------------------------------------
 set y 0
 set below {}
 for {set r 0} {$r < $nrows} {incr r} {
@@ -325,7 +325,7 @@ for {set r 0} {$r < $nrows} {incr r} {
     set y $ytop
 }
 
-# ---- wells and rings ----
+# ---- wells and rings ---------------------------------------------------------------------------
 set rx0 [expr {-[u $ring_pad]}]
 set rx1 [expr {$width + [u $ring_pad]}]
 set nbot [expr {[lindex $row_bottom 0] - [u $ring_pad]}]
@@ -354,7 +354,7 @@ for {set c [expr {$pmos_first + 1}]} {$c < $nrows} {incr c} {
     rung [expr {([lindex $row_top [expr {$c - 1}]] + [lindex $row_bottom $c]) / 2}] nsc nsd
 }
 
-# ---- channel routing ----
+# ---- channel routing ---------------------------------------------------------------------------
 # Tracks: metal2, one per net and channel; stubs: metal1, straight from each terminal.
 set track_y {}
 set shields {}
@@ -410,7 +410,7 @@ for {set c 0} {$c <= $nrows} {incr c} {
     }
 }
 
-# ---- trunks ----
+# ---- trunks ------------------------------------------------------------------------------------
 # Vertical metal1 at the left (VSS on the ring's edge) and VDD on the n-well ring's right edge.
 set ports {NAP NBP NAN NBN P1A P1AB P2A P2AB P2 P2B VBP VBPC VBN VBNC VDD VSS}
 set probes {gap gbp gan gbn VCMR}
@@ -467,7 +467,7 @@ foreach n [lsort [dict keys $track_y]] {
     }
 }
 
-# ---- shields ----
+# ---- shields -----------------------------------------------------------------------------------
 # Grounded metal2 tracks and metal1 columns, tied to the VSS trunk and to each other.
 set xfar [expr {$tx + [u $trunk_gap] - [u 0.6]}]
 set symin $nbot
@@ -500,7 +500,7 @@ set vbn_x [expr {$tx - [u 1.0]}]
 rect metal2 [expr {$vbn_x - [u 0.3]}] 0 [expr {$vbn_x + [u 0.3]}] [u 0.6]
 dict set label_at VBN [list metal2 $vbn_x [u 0.3]]
 
-# ---- labels ----
+# ---- labels ------------------------------------------------------------------------------------
 set idx 0
 foreach n [concat $ports $probes] {
     lassign [dict get $label_at $n] layer x y
@@ -511,7 +511,7 @@ foreach n [concat $ports $probes] {
     }
 }
 
-# ---- write ----
+# ---- write -------------------------------------------------------------------------------------
 select top cell
 lassign [box values] bx0 by0 bx1 by1
 puts "argic_sicore size [um [expr {$bx1 - $bx0}]] x [um [expr {$by1 - $by0}]] um"

@@ -1,6 +1,7 @@
-# ----------------------------------------------------------------------------------------------------
-# plot_layout.py  Renders doc/argic_sicore_layout.png from the built GDS
-# ----------------------------------------------------------------------------------------------------
+# ------------------------------------------------------------------------------------------------
+# plot_layout.py   core layout plot for the datasheet
+# ------------------------------------------------------------------------------------------------
+
 import os
 import sys
 
@@ -11,7 +12,7 @@ GDS = sys.argv[1] if len(sys.argv) > 1 else "build/layout/argic_sicore.gds"
 PNG = sys.argv[2] if len(sys.argv) > 2 else "doc/argic_sicore_layout.png"
 LYP = os.path.expandvars("$PDK_ROOT/sky130A/libs.tech/klayout/tech/sky130A.lyp")
 
-# ---- layers shown ----
+# ---- layers shown ------------------------------------------------------------------------------
 SHOWN = {(64, 18), (64, 20), (65, 20), (66, 20), (67, 20), (68, 20), (69, 20), (93, 44), (94, 20), (67, 44),
          (68, 44)}
 
@@ -20,7 +21,7 @@ view.load_layout(GDS, 0)
 view.load_layer_props(LYP)
 view.max_hier()
 
-# ---- hide what clutters ----
+# ---- hide what clutters ------------------------------------------------------------------------
 it = view.begin_layers()
 while not it.at_end():
     props = it.current()

@@ -1,6 +1,6 @@
-# ---------------------------------------------------------------------------------------------------------
-# tests/test_bitstream.py: late comparator changes, known records
-# ---------------------------------------------------------------------------------------------------------
+# ------------------------------------------------------------------------------------------------
+# test_bitstream.py   late comparator changes, known records
+# ------------------------------------------------------------------------------------------------
 
 import sys
 from pathlib import Path
@@ -12,8 +12,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from argic.bitstream import late_changes  # noqa: E402
 
-T = 1 / 32768
-VDD = 1.8
+T    = 1 / 32768
+VDD  = 1.8
 STEP = 10e-9
 
 

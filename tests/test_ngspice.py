@@ -1,7 +1,7 @@
-"""argic.ngspice: a real ngspice session on the small decks in tests/cases (fixtures, not the macro).
-
-No test is skipped when ngspice is missing: a check that can't run fails.
-"""
+# ------------------------------------------------------------------------------------------------
+# test_ngspice.py   ngspice session on small fixture decks
+# ------------------------------------------------------------------------------------------------
+"""No test is skipped when ngspice is missing, because a check that can't run fails."""
 
 import sys
 import time
@@ -14,7 +14,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from argic.ngspice import NgspiceSession, SimError, SpiceTrimDevice  # noqa: E402
 from argic.trim import DeviceError, TrimError, residue_na, search  # noqa: E402
 
-CASES = Path(__file__).resolve().parent / "cases"
+CASES      = Path(__file__).resolve().parent / "cases"
 STEP, STOP = 1e-7, 20e-6  # the RC decks settle within 20 us
 
 
@@ -142,7 +142,7 @@ def test_an_unknown_parameter_and_an_unknown_command_raise(rc):
         rc.param("no_such_param")
 
 
-# ---- the trim program over a deck ----------------------------------------------------------------------------
+# ---- the trim program over a deck --------------------------------------------------------------
 
 @pytest.fixture
 def trim_session(tmp_path):

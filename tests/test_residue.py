@@ -1,6 +1,6 @@
-# ---------------------------------------------------------------------------------------------------------
-# tests/test_residue.py: offset from count and residue, known records
-# ---------------------------------------------------------------------------------------------------------
+# ------------------------------------------------------------------------------------------------
+# test_residue.py   offset from count and residue, known records
+# ------------------------------------------------------------------------------------------------
 
 import sys
 from pathlib import Path
@@ -12,8 +12,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from argic.residue import FS, J, ResidueError, hold_times, offset, read, states  # noqa: E402
 
-T = 1 / 32768
-VDD = 1.8
+T      = 1 / 32768
+VDD    = 1.8
 POINTS = 40
 
 
@@ -43,7 +43,7 @@ def record(s, y, gain_plus=0.5, gain_minus=0.5, release=2):
     return t, i_plus, i_minus, bs, p2
 
 
-# ---- known answers ----
+# ---- known answers -----------------------------------------------------------------------------
 
 @pytest.mark.parametrize("e", [5e-9, -7.3e-9, 5.5e-9, 0.4e-9])
 def test_closed_loop_reads_the_offset(e):
@@ -101,7 +101,7 @@ def test_states_sign_and_bits():
     assert list(got_y) == list(y[:9])
 
 
-# ---- refused records ----
+# ---- refused records ---------------------------------------------------------------------------
 
 def test_dead_copy_fails():
     s, y = loop(5e-9)

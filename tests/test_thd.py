@@ -1,4 +1,6 @@
-"""argic.thd: harmonics of held samples, against records with a known answer."""
+# ------------------------------------------------------------------------------------------------
+# test_thd.py   harmonics of held samples, known answers
+# ------------------------------------------------------------------------------------------------
 
 import math
 import sys
@@ -11,8 +13,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from argic.thd import harmonics  # noqa: E402
 
-FS = 32768.0  # the macro's clock
-F0 = 1024.0  # the thd bench's tone: 32 clocks a period
+FS  = 32768.0  # the macro's clock
+F0  = 1024.0  # the thd bench's tone: 32 clocks a period
 IDC = 1e-6  # the cell's bias, A
 AMP = 0.25e-6  # i/Idc = 0.25
 

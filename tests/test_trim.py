@@ -1,4 +1,6 @@
-"""argic.trim: the sign search and its end checks, on a simulated device with a known offset."""
+# ------------------------------------------------------------------------------------------------
+# test_trim.py   sign search and end checks, simulated device
+# ------------------------------------------------------------------------------------------------
 
 import sys
 from pathlib import Path
