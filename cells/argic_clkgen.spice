@@ -44,7 +44,7 @@ XMs5n RSTI rb   VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.121
 XMs5p RSTI rb   VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * ---- advanced phase 1 --------------------------------------------------------------------------
-* a1n = not(ck.y2b + rb); series NMOS L=1 so P1A rises 1.1 ns after P2 falls
+* a1n = not(ck.y2b + rb), series NMOS L=1 for a 1.1 ns lead after P2
 XMa1n a1n  ck  a1x VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1    ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMa2n a1x  y2b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1    ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMa3n a1n  rb  VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

@@ -7,7 +7,7 @@
 .subckt argic_cmp NP NN P1A P1AB P1 RSTN Y YB VDD VSS
 
 * ---- sampling gates ----------------------------------------------------------------------------
-* W=0.84, the least whose half-size dummy can be drawn; NMOS for 0.40 V, PMOS for 1.10 V
+* W=0.84, the least whose half-size dummy can be drawn
 XSNP SP P1A  NP VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XSPP SP P1AB NP VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 * half-size dummies
@@ -21,7 +21,7 @@ XDNN SN P1AB SN VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd
 XDPN SN P1A  SN VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * ---- StrongARM latch ---------------------------------------------------------------------------
-* input pair 4 um^2 each for matching; NMOS, the common mode goes down to 0.40 V at ff_hot
+* input pair, 4 um^2 each for matching, NMOS for a 0.40 V common mode
 XM1  DM  SP TL  VSS sky130_fd_pr__nfet_01v8 w=8    l=0.5  ad=2.32   as=2.32   pd=16.58 ps=16.58
 XM2  DP  SN TL  VSS sky130_fd_pr__nfet_01v8 w=8    l=0.5  ad=2.32   as=2.32   pd=16.58 ps=16.58
 * hold capacitors, ~120 fF of PMOS in accumulation
@@ -43,7 +43,7 @@ XM11 DM  EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.3  ad=0.1218 as=0.1218 pd
 XM12 DP  EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.3  ad=0.1218 as=0.1218 pd=1.42  ps=1.42
 
 * ---- enable ------------------------------------------------------------------------------------
-* EN = NOR(P1, P1A), P1 nearest the output; PMOS L=0.3 for leakage
+* EN = NOR(P1, P1A), PMOS L=0.3 for leakage
 XEP1 EA P1A VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.3  ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XEP2 EN P1  EA  VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.3  ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XEN1 EN P1A VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -59,14 +59,14 @@ XBRN R OP VSS VSS sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2
 XBRP R OP VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1    ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * ---- SR latch ----------------------------------------------------------------------------------
-* YB = not((S + Y) . RSTN); PMOS 0.84/0.3 leak pA at ff_hot, against ~50 nA at L=0.15
+* YB = not((S + Y) . RSTN), PMOS L=0.3 leak pA at ff_hot
 XBP1 BA S    VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.3  ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XBP2 YB Y    BA  VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.3  ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XBP3 YB RSTN VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.3  ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XBN1 YB S    BC  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XBN2 YB Y    BC  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XBN3 BC RSTN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* Y = not((R + YB) . 1); third NMOS tied on to match the YB gate's load
+* Y = not((R + YB) . 1), third NMOS tied on for equal loads
 XYP1 YA R    VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.3  ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XYP2 Y  YB   YA  VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.3  ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XYN1 Y  R    YC  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

@@ -1,8 +1,8 @@
 * ------------------------------------------------------------------------------------------------
 * argic_fbdac.spice   one-bit cascoded feedback current DAC
 * ------------------------------------------------------------------------------------------------
-* y = 1 sinks from NP on phase 1 and from NN on phase 2; y = 0 the other way round. The sink is steered
-* make-before-break like the input, so Y, which changes just after P1 falls, switches in a gap.
+* y = 1 sinks from NP on phase 1 and from NN on phase 2, and y = 0 the other way round. The sink is
+* steered make-before-break like the input, so Y, which changes just after P1 falls, switches in a gap.
 * Junction areas: ad=as=0.29*W, pd=ps=2*(W+0.29).
 .subckt argic_fbdac Y YB FBEN RSTN P1 P1B P2 P2B NP NN VBN VBNC VDD VSS
 
@@ -15,12 +15,12 @@ XMSC d  VBNC d0  VSS sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58
 CWD  d VSS 10f
 
 * ---- switches ----------------------------------------------------------------------------------
-* CMOS halves W=1 for the ss_cold node range; no dummies, since each edge falls in a gap
+* CMOS halves W=1 for the ss_cold node range, no dummies since each edge falls in a gap
 XTPN d snp  NP  VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XTPP d snpb NP  VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XTNN d snn  NN  VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XTNP d snnb NN  VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* park on VDD while en is low; L=1 keeps its leakage out of the node at ff_hot
+* park on VDD, L=1 keeps its leakage out of the node at ff_hot
 XTK  d en   VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=1    ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * ---- enable ------------------------------------------------------------------------------------

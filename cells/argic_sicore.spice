@@ -108,7 +108,7 @@ XCMD  cmds cmd  VDD  VDD sky130_fd_pr__pfet_01v8 w=2   l=4  ad=0.58  as=0.58  pd
 XCMDC cmd  VBPC cmds VDD sky130_fd_pr__pfet_01v8 w=2   l=1  ad=0.58  as=0.58  pd=4.58 ps=4.58
 
 * ---- replica cell ------------------------------------------------------------------------------
-* J copy into a cascoded memory-geometry diode; VCMR is an A gate at zero signal
+* J copy into a memory-geometry diode, VCMR as an A gate at zero signal
 XRJ1 rj   VBP  VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 XRJ2 rj   VBP  VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 XRJC VCMR VBPC rj  VDD sky130_fd_pr__pfet_01v8 w=8 l=1  ad=2.32 as=2.32 pd=16.58 ps=16.58

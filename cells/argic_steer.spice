@@ -6,7 +6,7 @@
 .subckt argic_steer IIN NP NN P1 P1B P2 P2B VDD VSS
 
 * ---- switches ----------------------------------------------------------------------------------
-* to NP while P2 is low; CMOS halves W=1, no dummies since the memory gates open first
+* to NP while P2 is low, CMOS halves W=1 without dummies
 XSPN IIN P2B NP VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XSPP IIN P2  NP VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * to NN while P1 is low

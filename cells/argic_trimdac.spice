@@ -95,7 +95,7 @@ XFP  fbb FBEN VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 
 XFN  fbb FBEN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * ---- wire loads --------------------------------------------------------------------------------
-* OUT runs to IIN; pg spans the bit array
+* OUT runs to IIN, pg spans the bit array
 CWO OUT VSS 10f
 CWG pg  VDD 10f
 .ends argic_trimdac
