@@ -7,12 +7,12 @@ from pathlib import Path
 
 import numpy as np
 
-ROOT = Path(__file__).resolve().parent.parent
-CSV = ROOT / "doc" / "offset_samples.csv"
-PNG = ROOT / "doc" / "offset_trim.png"
-FS_NA = 250.0
+ROOT      = Path(__file__).resolve().parent.parent
+CSV       = ROOT / "doc" / "offset_samples.csv"
+PNG       = ROOT / "doc" / "offset_trim.png"
+FS_NA     = 250.0
 LIMIT_PCT = 2.0
-CORNERS = (("tt", "tab:blue"), ("ss_cold", "tab:green"), ("ff_hot", "tab:red"))
+CORNERS   = (("tt", "tab:blue"), ("ss_cold", "tab:green"), ("ff_hot", "tab:red"))
 
 
 def read_rows():

@@ -17,11 +17,11 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from argic.thd import harmonics  # noqa: E402
 
-FS = 32768.0
-F0 = 1024.0
+FS      = 32768.0
+F0      = 1024.0
 PERIODS = 4
-CSV = ROOT / "doc" / "thd_samples_tt.csv"
-PNG = ROOT / "doc" / "thd_spectrum.png"
+CSV     = ROOT / "doc" / "thd_samples_tt.csv"
+PNG     = ROOT / "doc" / "thd_spectrum.png"
 
 
 # ---- samples from a run
