@@ -98,11 +98,11 @@ The runs named in the table below are these three.
 |---|---|
 | A | `bash .ci/run` in a fresh clone at a111d80, `signoff run` on signoff/argic_sicore.toml and signoff/argic.toml |
 | B | the same in a fresh clone at d8fccc7, with the same figures as A (per-sample offsets in doc/offset_samples.csv) |
-| C | `signoff sim signoff/argic.toml BENCH --corner C` at tt, ss_cold and ff_hot for dac_tb and noise_tb, and at tt for thd, on this branch |
+| C | `signoff sim signoff/argic.toml BENCH --corner C` at tt, ss_cold and ff_hot for dac_tb and noise_tb, and at tt for thd, at ca58844 (no device has changed since) |
 
 The source names what was simulated. "Extracted core" means the memory core from its extracted layout
 (capacitance only) with every other block from its schematic. Figures are at tt unless a corner is named.
-Offsets are input-referred and absolute. No row has been run on the real-number model yet.
+Offsets are input-referred and absolute. No figure in the table comes from the real-number model.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Source | Run |
 |---|---|---|---|---|---|---|---|
