@@ -1178,7 +1178,9 @@ benches/dac_tb.sp holds argic_bias and argic_fbdac at DC with phase 1 static. IR
 on the bench supply through an ammeter, so the weight is taken against the current that reaches the pin. Each
 summing node is held by a controlled source at the voltage of a replica cell (the core's J copy into a
 cascoded memory-geometry diode at 1 uA), so the node follows the corner as it does in the core. y = 1 (NP)
-and y = 0 (NN) are two operating points, and the worse is printed.
+and y = 0 (NN) are two operating points, and the worse is printed. The first run failed with "no such
+variable": `reset` drops the vectors of the first operating point, so its readings are now kept in control
+variables before the second one.
 
 ### 3. Results
 
