@@ -78,9 +78,7 @@ def deck_text(header, netlist, vvp, extra="", params=None):
 * operating point at ss reported a singular matrix at the latch output and VBNC.
 * reltol 1e-4: at the default 1e-3 the comparator's latch flipped late in phase 2 with nothing driving it
 * (every such clock counts with no feedback); 1e-4, 1e-5 and trtol 1 gave the same decisions.
-* bypass: a device whose terminal voltages and predicted currents moved less than the tolerances keeps its
-* last evaluation (a third less CPU a clock); the equivalence bench runs the tight setting without it.
-.options reltol=1e-4 xtrtol=7 trtol=7 method=gear klu rshunt=1e12 bypass=1
+.options reltol=1e-4 xtrtol=7 trtol=7 method=gear klu rshunt=1e12
 * supplies: VDD feeds the macro only
 VDD vdd 0 {{vdd}}
 VBENCH vb 0 {{vdd}}

@@ -13,9 +13,11 @@
 .subckt argic_sicore NAP NBP NAN NBN P1A P1AB P2A P2AB P2 P2B VBP VBPC VBN VBNC VDD VSS
 
 * ---- cell A+, tracks on P1A --------------------------------------------------------------------
-* J source, two units of 1/2 uA, fingers of W=2 like the bias diode
-XMJAP1 jap VBP  VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
-XMJAP2 jap VBP  VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+* J source, four W=2 fingers: as nf=2 they fall in a bin with Pclm < 0
+XMJAP1A jap VBP  VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMJAP1B jap VBP  VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMJAP2A jap VBP  VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMJAP2B jap VBP  VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * J cascode, W=8 L=1 on VBPC
 XMJCAP NAP VBPC jap VDD sky130_fd_pr__pfet_01v8 w=8   l=1    ad=2.32  as=2.32  pd=16.58 ps=16.58
 * memory cascode, wide so the memory drain sits above Vdsat
@@ -34,9 +36,11 @@ XDNAP  gap P1AB gap VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 p
 XDPAP  gap P1A  gap VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58  ps=1.58
 
 * ---- cell B+, tracks on P2A --------------------------------------------------------------------
-* J source, two units of 1/2 uA
-XMJBP1 jbp VBP  VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
-XMJBP2 jbp VBP  VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+* J source, four W=2 fingers
+XMJBP1A jbp VBP  VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMJBP1B jbp VBP  VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMJBP2A jbp VBP  VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMJBP2B jbp VBP  VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * J cascode
 XMJCBP NBP VBPC jbp VDD sky130_fd_pr__pfet_01v8 w=8   l=1    ad=2.32  as=2.32  pd=16.58 ps=16.58
 * memory cascode
@@ -55,9 +59,11 @@ XDNBP  gbp P2AB gbp VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 p
 XDPBP  gbp P2A  gbp VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58  ps=1.58
 
 * ---- cell A-, tracks on P1A --------------------------------------------------------------------
-* J source, two units of 1/2 uA
-XMJAN1 jan VBP  VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
-XMJAN2 jan VBP  VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+* J source, four W=2 fingers
+XMJAN1A jan VBP  VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMJAN1B jan VBP  VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMJAN2A jan VBP  VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMJAN2B jan VBP  VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * J cascode
 XMJCAN NAN VBPC jan VDD sky130_fd_pr__pfet_01v8 w=8   l=1    ad=2.32  as=2.32  pd=16.58 ps=16.58
 * memory cascode
@@ -76,9 +82,11 @@ XDNAN  gan P1AB gan VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 p
 XDPAN  gan P1A  gan VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58  ps=1.58
 
 * ---- cell B-, tracks on P2A --------------------------------------------------------------------
-* J source, two units of 1/2 uA
-XMJBN1 jbn VBP  VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
-XMJBN2 jbn VBP  VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+* J source, four W=2 fingers
+XMJBN1A jbn VBP  VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMJBN1B jbn VBP  VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMJBN2A jbn VBP  VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMJBN2B jbn VBP  VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * J cascode
 XMJCBN NBN VBPC jbn VDD sky130_fd_pr__pfet_01v8 w=8   l=1    ad=2.32  as=2.32  pd=16.58 ps=16.58
 * memory cascode
@@ -109,8 +117,10 @@ XCMDC cmd  VBPC cmds VDD sky130_fd_pr__pfet_01v8 w=2   l=1  ad=0.58  as=0.58  pd
 
 * ---- replica cell ------------------------------------------------------------------------------
 * J copy into a memory-geometry diode, VCMR as an A gate at zero signal
-XRJ1 rj   VBP  VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
-XRJ2 rj   VBP  VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+XRJ1A rj   VBP  VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XRJ1B rj   VBP  VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XRJ2A rj   VBP  VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XRJ2B rj   VBP  VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XRJC VCMR VBPC rj  VDD sky130_fd_pr__pfet_01v8 w=8 l=1  ad=2.32 as=2.32 pd=16.58 ps=16.58
 XRMC VCMR VBNC rx  VSS sky130_fd_pr__nfet_01v8 w=8 l=1  ad=2.32 as=2.32 pd=16.58 ps=16.58
 XRM1 rx   VCMR VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58  ps=4.58

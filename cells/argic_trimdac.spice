@@ -35,8 +35,9 @@ XI0P tb0 T0  VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 p
 XI0N tb0 T0  VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * ---- bit 1 -------------------------------------------------------------------------------------
-* 2 unit fingers
-XB1  b1  pg  VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=8 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16
+* 2 unit devices: as nf=2 or nf=4, W=1 falls in a bin with Pclm < 0
+XB1A b1  pg  VDD VDD sky130_fd_pr__pfet_01v8 w=1    l=8    ad=0.29   as=0.29   pd=2.58 ps=2.58
+XB1B b1  pg  VDD VDD sky130_fd_pr__pfet_01v8 w=1    l=8    ad=0.29   as=0.29   pd=2.58 ps=2.58
 XS1N b1  T1  OUT VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.3  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XS1P b1  tb1 OUT VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.3  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XD1  b1  tb1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1    ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -44,8 +45,11 @@ XI1P tb1 T1  VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 p
 XI1N tb1 T1  VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * ---- bit 2 -------------------------------------------------------------------------------------
-* 4 unit fingers
-XB2  b2  pg  VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=8 nf=4 ad=0.58 as=0.87 pd=5.16 ps=7.74
+* 4 unit devices
+XB2A b2  pg  VDD VDD sky130_fd_pr__pfet_01v8 w=1    l=8    ad=0.29   as=0.29   pd=2.58 ps=2.58
+XB2B b2  pg  VDD VDD sky130_fd_pr__pfet_01v8 w=1    l=8    ad=0.29   as=0.29   pd=2.58 ps=2.58
+XB2C b2  pg  VDD VDD sky130_fd_pr__pfet_01v8 w=1    l=8    ad=0.29   as=0.29   pd=2.58 ps=2.58
+XB2D b2  pg  VDD VDD sky130_fd_pr__pfet_01v8 w=1    l=8    ad=0.29   as=0.29   pd=2.58 ps=2.58
 XS2N b2  T2  OUT VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.3  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XS2P b2  tb2 OUT VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.3  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XD2  b2  tb2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1    ad=0.1218 as=0.1218 pd=1.42 ps=1.42

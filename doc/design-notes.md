@@ -665,15 +665,21 @@ body nodes of the off devices are singular (also with uic, with KLU or Sparse, w
 rshunt 1e10). startup_tb therefore ramps from 0.4 V, where every device is below threshold at ss and
 near it at ff. The fast corners' start from 0.4 V is a little easier than from 0 V.
 
-#### 4.3 Kit bins with Pclm < 0 at ss (open)
+#### 4.3 Kit bins with Pclm < 0 (mended)
 
-Every device geometry in cells/ (52) was checked with the model check on, one device per deck, at tt,
-ss, ff, sf and fs (scratch /tmp/w_f6/scan). After the fix of 4.1 only the trim DAC's PMOS fail, and only
-at ss: the W=1 fingers at L=8 (XPD, XB0 to XB5) and XH (W=1 L=16), Pclm = -0.0088. W=0.84, 1.5 and 2 at
-L=8, and W=1 at L=4, pass. The trim DAC meets its rows at ss_cold and at both ss crossings, so nothing has
-failed yet, but a false low-voltage branch like that of 4.1 is not excluded for these devices. Not mended
-here, because no crossing run fails and the block is not this work's: refingering at W=0.84 or 2 is the
-likely fix.
+A later scan (one device a deck, ngspice's model check on, tt, ss, ff, sf and fs, -40 and 85 C, with and
+without mismatch, the continuous models that signoff's header loads) found the fault in the fingered forms,
+not the units. A PMOS finger of W <= 1.1 um at L = 8 written with nf > 1 is binned by its finger width into a
+bin with a negative Vsat and Pclm: the trim DAC's bit 2 (W=4 nf=4) at every process and its bit 1 (W=2 nf=2) at
+ss. The same W=1 L=8 unit with nf=1 passes, and so do W=8, 16 and 32 with nf equal to W. The core's schematic
+had the same fault in its J sources (W=4 L=4 nf=2, every process), which no bench simulated: the extraction
+gives each finger as its own W=2 L=4 device, which passes.
+
+Fix: bits 1 and 2 of the trim DAC are 2 and 4 separate W=1 L=8 unit devices, and each J source of the core's
+schematic is two separate W=2 L=4 fingers, as drawn. After the change all 49 geometries of cells/ and the 13
+of the extraction pass at every process and both temperatures. trim_tb at tt, ss_cold and ff_hot gave DNL
+0.004, 0.341 and 0.263 LSB and the half-LSB sink 0.537, 0.517 and 0.553 LSB; `make signoff-core` passed (DRC,
+LVS, thd_core).
 
 #### 4.4 Retention and THD of the memory core (open, not from the bias)
 
@@ -1163,7 +1169,14 @@ mean over the 10 offset samples of each corner in the clean-clone CI run at a111
 At reltol 1e-5 a clock cost 2.9 to 3.8 s. The whole CI run took 57 min 50 s on 8 cores (394 CPU-minutes) at
 a111d80 and 64 min 24 s (444 CPU-minutes) in a second clean-clone run at d8fccc7, with the same figures.
 
-<<<<<<< HEAD
+Device bypass (`.options bypass=1`: a device whose terminal voltages moved less than the tolerances keeps its
+last evaluation) cut the load time of a 10-clock macro run by a third. It was not taken: in the equivalence
+bench at reltol 1e-4 with bypass against 1e-5 without it, 256 clocks at +30 nA, the decision sequences
+parted after decision 25 (tt), 34 (ss_cold) and 41 (ff_hot), with 26, 34 and 58 decisions different and the
+same count of ones (143) in each pair. Without bypass the same bench gave 0, 1 and 1. Most of a clock's cost
+is in the 30 ns after each CLK edge (about 200 of the 470 time points of a clock each), where the clock
+generator's gates switch; the time points elsewhere are at the 1 us step cap.
+
 ## Decimator (rtl/argic_dec.sv)
 
 ### 1. Benches and flow
@@ -1233,7 +1246,7 @@ unknown. In `signoff run signoff/argic.toml --only faults` the patched copy fail
 unknown_outputs = 409, and `signoff sim` gives 0 on the clean design. That faults run was stopped during its
 clean-copy pass, which reruns every row of the configuration (loop and offset included), so the faults
 check itself has no verdict from here.
-=======
+
 ## Feedback DAC current (F10)
 
 ### 1. Limit
@@ -1303,4 +1316,3 @@ The weighted figure is the unweighted one times about sqrt(2), so flicker noise 
 cancellation and white noise dominates. The estimate is 0.030 % FS over 256 clocks at every corner, under the
 0.1 % FS of the architecture's budget (row noise_256). The comparator's kT/C noise and the steering switches
 are not in it.
->>>>>>> docs
