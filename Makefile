@@ -1,14 +1,8 @@
-# ARGIC: switched-current coulomb-counter front end on SKY130.
-# make run      simulate the macro at typical: the production trim, then the two count ratios (loop bench)
-# make test     what CI runs: the Python tests, then the whole sign-off, whose last line must be
-#               SIGNOFF PASS or SIGNOFF OPEN (everything failing is on signoff/pending)
-# make blocks   each block's own bench at typical
-# make pytest   the Python product code's tests only
-# make layout   the memory core's layout (build/layout/argic_sicore.gds) from its Magic script
-# make signoff-core  the drawn core's own sign-off (signoff/argic_sicore.toml: DRC, LVS, extracted THD)
-# make equivalence  256 clocks at reltol 1e-4 against 1e-5 at each corner (not in CI)
-# make offset  the offset bench, 10 mismatch samples at each corner (in CI too)
-# make offset-blocks  the offset before trim split by block, 10 samples at tt (not in CI)
+# ---------------------------------------------------------------------------------------------------------
+# Makefile: build, simulate and sign off the ARGIC macro
+# ---------------------------------------------------------------------------------------------------------
+
+# ---- settings ----
 PYTHON ?= python3
 CONFIG := signoff/argic.toml
 
@@ -16,6 +10,7 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 .PHONY: run test pytest signoff signoff-core blocks lock linearity offset offset-blocks equivalence layout layout-png
 
+# ---- designing ----
 run:
 	signoff sim $(CONFIG) loop --corner tt
 
@@ -46,9 +41,10 @@ signoff-core: layout
 	signoff run signoff/argic_sicore.toml 2>&1 | tee build/signoff-core.log
 	@tail -n 1 build/signoff-core.log | grep -Eq '^SIGNOFF (PASS|OPEN)' || { echo "core sign-off did not end PASS or OPEN"; exit 1; }
 
-test: pytest lock signoff-core
+# The two configurations run side by side: the core's is short, and the macro's bounds the CI time.
+test: pytest lock layout
 	@mkdir -p build
-	$(MAKE) --no-print-directory signoff
+	$(MAKE) --no-print-directory -j2 --output-sync=target signoff-core signoff
 
 blocks:
 	for b in clkgen_tb cmp_tb trim_tb idd thd; do signoff sim $(CONFIG) $$b --corner tt || exit 1; done
@@ -57,6 +53,7 @@ linearity:
 	@echo "make linearity: the real-number model is not built yet (signoff/pending: model)"; exit 1
 
 # The accuracy check in a configuration of its own, written to build/ (the CI configuration leaves it out).
+# Outside CI
 equivalence:
 	@mkdir -p build
 	cp $(CONFIG) build/equivalence.toml
