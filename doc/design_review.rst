@@ -65,8 +65,9 @@ The first review hunted ordinary operation, limits and mode changes, and budgets
      - offset before trim budget too loose for its drift after a 27 C trim
      - medium
      - offset before trim within +-6 nA at 27 C; drift split into temperature and supply
-     - offset bench at every corner with the 27 C code (rows offset_before_trim, offset_after_trim); the
-       worst sample at the crossings is not run (signoff/pending)
+     - offset bench at every corner with the 27 C code (rows offset_before_trim, offset_after_trim); samples
+       8 and 9 rerun at the four crossings with their 27 C codes, 0.52 to 1.27 % FS after trim
+       (doc/design-notes.md, "Offset measurement and results", 7)
    * - R8
      - retention rho ~0.985 from the charge step and gm ro
      - high

@@ -955,6 +955,9 @@ Each item gives what was seen, its cause and the fix.
    positive" on a fingered trim DAC PMOS (xdut.xtrim.xb2). Cause: the kit's models need ngspice's
    `ngbehavior=hsa`, which signoff writes into each run folder's .spiceinit and a bare run folder lacks. Fix:
    scratch runs copy signoff's .spiceinit; the benches themselves run only under signoff.
+   Later found to be the model check itself (which signoff's .spiceinit turns off): bit 2 of the trim DAC was
+   written as W=4 nf=4, a form the kit bins into a bin with negative Vsat and Pclm. Mended in the circuit
+   (section "Corners", 4.3).
 2. `alter` of a device's delvto was lost at the next run. Cause: `reset` re-reads the deck and drops every
    alter (seen: 5 mV set, 0 read back after reset). Fix: residue_run() resets first and then applies the
    alters, so offset_blocks sets a block's shifts after each reset.
@@ -986,6 +989,29 @@ Each item gives what was seen, its cause and the fix.
    dead bias fails the run; not done in these runs.
 8. `signoff sim ... --samples 1` is refused (0, or 2 or more); the first sample was taken from the 10-sample
    run at tt.
+
+### 7. The worst samples at the crossings (R7)
+
+Samples 9 (the largest offset before trim, 4.5 to 4.8 % FS at the three corners) and 8 (the largest offset
+after trim, 1.34 % FS at ss_cold) were run again at the four crossings with the code found at 27 C, 1.8 V on
+each crossing's process. The runs used benches/offset.py as it stands, outside signoff: its header was
+signoff's header of tt sample 1 with the fet, corner and res/cap includes, .temp, vdd and .option seed
+switched (scratch /tmp/r7, not kept), the netlist that of the CI runs (extracted core, the trim DAC with its
+unit devices), and signoff's .spiceinit. Every run ended normally with no late BS change.
+
+| sample | crossing | trim code | offset before trim, % FS | offset after trim, nA | % FS |
+|---|---|---|---|---|---|
+| 9 | ss, -40 C, 1.98 V | 27 | 4.62 | +1.30 | 0.52 |
+| 9 | ff, 85 C, 1.62 V | 27 | 4.52 | -2.13 | 0.85 |
+| 9 | fs, 85 C, 1.62 V | 26 | 3.59 | -2.75 | 1.10 |
+| 9 | sf, 85 C, 1.62 V | 28 | 4.44 | -1.83 | 0.73 |
+| 8 | ss, -40 C, 1.98 V | 32 | 1.31 | -3.17 | 1.27 |
+| 8 | ff, 85 C, 1.62 V | 32 | 0.89 | -2.08 | 0.83 |
+| 8 | fs, 85 C, 1.62 V | 32 | 0.94 | -2.25 | 0.90 |
+| 8 | sf, 85 C, 1.62 V | 32 | 0.86 | -2.04 | 0.82 |
+
+Every offset after trim is within the 2 % FS of offset_after_trim. Sample 8's worst, 1.27 % FS at ss and
+1.98 V, is close to its 1.34 % FS at ss_cold (1.62 V), so supply moves it little.
 
 ## Memory core layout
 
