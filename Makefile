@@ -9,6 +9,7 @@
 # make equivalence  256 clocks at reltol 1e-4 against 1e-5 at each corner (not in CI)
 # make offset  the offset bench, 10 mismatch samples at each corner (in CI too)
 # make offset-blocks  the offset before trim split by block, 10 samples at tt (not in CI)
+# make linearity  the model bench at tt, then the model over 33 levels x 65536 clocks (doc/linearity.csv, not in CI)
 PYTHON ?= python3
 CONFIG := signoff/argic.toml
 
@@ -53,8 +54,13 @@ test: pytest lock signoff-core
 blocks:
 	for b in clkgen_tb cmp_tb trim_tb idd thd; do signoff sim $(CONFIG) $$b --corner tt || exit 1; done
 
-linearity:
-	@echo "make linearity: the real-number model is not built yet (signoff/pending: model)"; exit 1
+# The model's linearity: the model bench at tt gives the parameters, then 33 levels x 65536 clocks in Icarus.
+linearity: layout
+	@mkdir -p build/linearity
+	signoff sim $(CONFIG) model --corner tt > build/linearity/model_tt.log 2>&1 \
+		|| { tail -n 30 build/linearity/model_tt.log; exit 1; }
+	@cat build/linearity/model_tt.log
+	$(PYTHON) benches/linearity.py build/linearity/model_tt.log doc/linearity.csv doc/linearity.png
 
 # The accuracy check in a configuration of its own, written to build/ (the CI configuration leaves it out).
 equivalence:

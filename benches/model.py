@@ -1,0 +1,333 @@
+# ---------------------------------------------------------------------------------------------------------
+# benches/model.py: real-number model against the transistors, one corner
+# ---------------------------------------------------------------------------------------------------------
+"""Signoff command bench.  Block runs at the corner give the model's parameters; the production trim runs on
+the model; model and macro then run from reset at the same code, and their count ratios and residue-corrected
+ratios are compared (design review F9).
+
+Parameters, each from its own run at the corner:
+- offset: the macro's open-loop residue at code 32 (FBEN low, zero input, 16 clocks) plus the half-LSB sink
+  read in the same run, as the offset bench reads its offset before trim;
+- rho: the open-loop leak fit (argic.residue) of two runs at codes 40 and 24 (about +-16 nA, 12 clocks, s
+  out to about +-0.36 uA), averaged so that a step that is not a leak cancels between the two signs;
+- gain error and HD2: one memory cell of the core as a track-and-hold (the thd bench's circuit) driven by a
+  staircase of DC levels up to i/Idc = 0.25, its held current fitted by a cubic (model_run.cell_fit);
+- DAC weight error: the feedback DAC's DC sink current, with the bias from the bench's IREF source, against
+  FS, its node held at 0.6, 0.75 and 0.9 V (the parameter at 0.75 V).
+Closed loop, model and macro at the trim code: +-0.125 uA over 256 clocks and +-0.9 FS over 64 clocks.  The
+"zero" model (every parameter ideal) runs the same four cases.  About 700 simulated macro clocks in one
+ngspice session (alterparam and reset between runs).  Any failed simulation or refused reading exits non-zero.
+"""
+
+import resource
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+import numpy as np  # noqa: E402
+
+import macro_bench as mb  # noqa: E402
+import model_run as mr  # noqa: E402
+import offset as ob  # noqa: E402
+from core_source import core_source  # noqa: E402
+from argic import NgspiceSession, SimError, TrimError, residue, search  # noqa: E402
+
+# ---- settings ----
+FS = mr.FS
+CLOCKS_OPEN = 16
+CLOCKS_LEAK = 12
+LEAK_CODES = (40, 24)
+CASES = {                      # name: (input current, clocks)
+    "pos": (+0.125e-6, 256),
+    "neg": (-0.125e-6, 256),
+    "p09": (+0.9 * FS, 64),
+    "n09": (-0.9 * FS, 64),
+}
+HALF = ("pos", "neg")
+NEAR_FS = ("p09", "n09")
+CELL_STEP = 0.25 * mr.HD2_AMP      # staircase step, up to i/Idc = 0.25
+CELL_HALF_STEPS = 4
+DAC_NODES = (0.6, 0.75, 0.9)
+DAC_NODE = 0.75
+
+
+# ---- memory cell: gain error and HD2 ----
+
+def cell_staircase():
+    """[(level in A, clocks)]: settle at zero, then up and down through the levels, so that a memory of the
+    previous level enters the two passes with opposite signs and cancels in the fit."""
+    up = [k * CELL_STEP for k in range(-CELL_HALF_STEPS, CELL_HALF_STEPS + 1)]
+    return [(0.0, 3), (up[0], 3)] + [(x, 2) for x in up[1:]] + [(up[-1], 1)] + [(x, 2) for x in up[-2::-1]]
+
+
+def cell_deck(header, netlist, staircase):
+    """One cell of the core as a track-and-hold (benches/thd.sp's circuit), fed a staircase of DC levels
+    that change in the middle of phase 2, from 3 T on.  Returns the deck, its stop time, the PWL knots and
+    the time of the P2A fall that ends the hold of each level's last clock."""
+    t = mb.T
+    knots = [(0.0, 0.0)]
+    ends = []
+    clock = 3
+    for level, clocks in staircase:
+        start = (clock + 0.25) * t
+        knots += [(start, knots[-1][1]), (start + 100e-9, level)]
+        clock += clocks
+        ends.append((clock + 0.5) * t)
+    stop = (clock + 1) * t
+    pwl = " ".join(f"{x:.12g} {y:.12g}" for x, y in knots)
+    pwl_neg = " ".join(f"{x:.12g} {-y:.12g}" for x, y in knots)
+    knots_t, knots_i = (np.array(v) for v in zip(*knots))
+    return f"""* ARGIC model bench: one memory cell of the core, DC staircase (written by benches/model.py)
+.include {header}
+.include {netlist}
+.param tclk={t:.12g}
+VDD vdd 0 {{vdd}}
+VBENCH vb 0 {{vdd}}
+{mb.IREF_SOURCE}
+VCLK clks 0 pulse(0 {{vdd}} {{tclk/2}} 5n 5n {{tclk/2-5n}} {{tclk}})
+RCLK clks clk 1k
+VRST rsts 0 pwl(0 0 {mb.T_RSTN:.12g} 0 {mb.T_RSTN + 5e-9:.12g} {{vdd}})
+RRST rsts rstn 1k
+XB iref vbp vbpc vbnc vdd 0 argic_bias
+XCK clk rstn p1 p1b p1a p1ab p2 p2b p2a p2ab rsti vdd 0 argic_clkgen
+XC nap nbp nan nbn p1a p1ab p2a p2ab p2 p2b vbp vbpc iref vbnc vdd 0 argic_sicore
+* input: into NAP on phase 1, into a 0.7 V dump on phase 2; A- gets the same inverted (common mode quiet)
+IIN 0 iin pwl({pwl})
+RIIN iin 0 10G
+CIIN iin 0 100f
+XS iin nap dump p1 p1b p2 p2b vdd 0 argic_steer
+VDUMP dump 0 0.7
+IINM 0 iinm pwl({pwl_neg})
+RIINM iinm 0 10G
+CIINM iinm 0 100f
+XSM iinm nan dumpm p1 p1b p2 p2b vdd 0 argic_steer
+VDUMPM dumpm 0 0.7
+* phase 2: A+ gives its held current to B+, which tracks it, through the ammeter VAM
+VAM nap nam 0
+XTN nam p2 nbp 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XTP nam p2b nbp vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XTNM nan p2 nbn 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XTPM nan p2b nbn vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* reltol 1e-5: the quadratic term is ~70 pA of 1.25 uA at tt; 1e-6 gave the same fit within 0.3 % (tt)
+.options klu method=gear reltol=1e-5 abstol=1e-14
+.save i(VAM) v(p2a)
+.end
+""", stop, (knots_t, knots_i), ends
+
+
+def cell_parameters(run_dir, header, netlist, temp):
+    """(CellFit, levels, held currents) from the cell deck at the corner.  Each level is read 1 us before
+    the P2A fall that ends the hold of its last clock (A+ tracked it in the phase 1 before)."""
+    staircase = cell_staircase()
+    text, stop, _, ends = cell_deck(header, netlist, staircase)
+    deck = run_dir / "cell.sp"
+    deck.write_text(text)
+    path = run_dir / "cell.dat"
+    with NgspiceSession(deck, cwd=run_dir, timeout_s=1800) as session:
+        session.set_temp(temp)
+        session.tran(0.1e-6, stop)
+        path.unlink(missing_ok=True)
+        session.command(f"wrdata {path} i(VAM) v(p2a)")
+    try:
+        data = np.loadtxt(path)
+        t, iam, p2a = data[:, 0], data[:, 1], data[:, 3]
+    except (OSError, ValueError, IndexError) as error:
+        raise SimError(f"cell: can't read the record back: {error}") from None
+    vdd = float(mb.env("SIGNOFF_VDD"))
+    high = p2a > vdd / 2
+    falls = t[1:][high[:-1] & ~high[1:]]
+    levels, held = [], []
+    for (level, _), end in list(zip(staircase, ends))[1:]:
+        near = falls[np.abs(falls - end) < 0.1 * mb.T]
+        if len(near) != 1:
+            raise SimError(f"cell: {len(near)} P2A falls near {end / mb.T:.2f} T, not one")
+        levels.append(level)
+        # A+ holds J + i against its J source, so the current out of its node through VAM is -i.
+        held.append(-float(np.interp(near[0] - 1e-6, t, iam)))
+    return mr.cell_fit(levels, held), levels, held
+
+
+# ---- feedback DAC: weight against FS ----
+
+def dac_deck(header, netlist):
+    return f"""* ARGIC model bench: feedback DAC sink current with its bias (written by benches/model.py)
+.include {header}
+.include {netlist}
+VDD vdd 0 {{vdd}}
+VBENCH vb 0 {{vdd}}
+* reference: 1.0 uA from a PMOS mirror on the bench supply, read by VIREF
+IREFS irs 0 1u
+XIRD irs irs vb vb sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XIRO irefm irs vb vb sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+VIREF irefm iref 0
+CIREF iref 0 50f
+XB iref vbp vbpc vbnc vdd 0 argic_bias
+* y = 1, phase 1: the DAC sinks from NP
+VY y 0 {{vdd}}
+VYB yb 0 0
+VFB fben 0 {{vdd}}
+VRS rstn 0 {{vdd}}
+VP1 p1 0 {{vdd}}
+VP1B p1b 0 0
+VP2 p2 0 0
+VP2B p2b 0 {{vdd}}
+VNP np 0 {DAC_NODE}
+VNN nn 0 {DAC_NODE}
+XD y yb fben rstn p1 p1b p2 p2b np nn iref vbnc vdd 0 argic_fbdac
+.options reltol=1e-6 abstol=1e-15
+.end
+"""
+
+
+def dac_parameters(run_dir, header, netlist):
+    """{node voltage: DAC current (A)} and the IREF pin current (A), by operating points at the corner."""
+    deck = run_dir / "dac.sp"
+    deck.write_text(dac_deck(header, netlist))
+    currents = {}
+    iref = None
+    with NgspiceSession(deck, cwd=run_dir, timeout_s=600) as session:
+        for vnode in DAC_NODES:
+            session.command(f"alter VNP dc={vnode:.6g}\nalter VNN dc={vnode:.6g}")
+            session.command("destroy all")
+            session.command("op")
+            i_np = session.value_at_end("i(VNP)")
+            i_nn = session.value_at_end("i(VNN)")
+            if abs(i_nn) > 1e-3 * abs(i_np):
+                raise SimError(f"dac: NN carries {i_nn * 1e9:.4g} nA while the DAC is steered to NP")
+            currents[vnode] = -i_np    # the sink draws current out of VNP's + terminal
+            if vnode == DAC_NODE:
+                iref = session.value_at_end("i(VIREF)")
+    for vnode, current in currents.items():
+        if not 0.5 * FS < current < 1.5 * FS:
+            raise SimError(f"dac: the sink reads {current * 1e9:.4g} nA at {vnode} V: not a sink of about FS")
+    if iref is None or not 0.5e-6 < iref < 1.5e-6:
+        raise SimError(f"dac: the IREF pin reads {iref!r} A")
+    return currents, iref
+
+
+# ---- the macro ----
+
+def macro_runs(run_dir, header, netlist, temp, vdd, code_of):
+    """Open-loop runs, then (code_of(offset, rho) gives the trim code) the four closed-loop cases.
+    Returns (offset, half sink, rho per leak run, readings by case, code, late BS changes, clocks)."""
+    clocks = 0
+    late_total = 0
+    with ob.open_session(run_dir, header, netlist, "model_deck") as session:
+        session.set_temp(temp)
+        zero, half, _ = ob.residue_run(session, run_dir, "open_zero", 32, 0, 0.0, CLOCKS_OPEN, vdd)
+        clocks += 2.5 + CLOCKS_OPEN
+        rhos = {}
+        for code in LEAK_CODES:
+            reading, _, _ = ob.residue_run(session, run_dir, f"open_leak{code}", code, 0, 0.0, CLOCKS_LEAK, vdd)
+            if reading.rho is None or np.ptp([reading.s_first, reading.s_last]) < residue.FIT_SPAN:
+                raise SimError(f"open_leak{code}: s did not move enough for a leak fit")
+            rhos[code] = reading.rho
+            clocks += 2.5 + CLOCKS_LEAK
+        offset = zero.offset + half
+        code = code_of(offset, float(np.mean(list(rhos.values()))))
+        readings = {}
+        for name, (iin, n) in CASES.items():
+            reading, _, late = ob.residue_run(session, run_dir, f"closed_{name}", code, 1, iin, n, vdd)
+            readings[name] = reading
+            late_total += late
+            clocks += 2.5 + n
+    return offset, half, rhos, readings, late_total, clocks
+
+
+def main():
+    header = mb.env("SIGNOFF_HEADER")
+    netlist = mb.env("SIGNOFF_NETLIST")
+    run_dir = Path(mb.env("SIGNOFF_DIR"))
+    corner = mb.env("SIGNOFF_CORNER")
+    temp = float(mb.env("SIGNOFF_TEMP"))
+    vdd = float(mb.env("SIGNOFF_VDD"))
+    core = core_source(netlist)
+    found = {}
+
+    def trim_on_model(offset, rho):
+        # The parameters so far make the model; the trim searches it, as it would a die.
+        params = dict(found["params"], OFFSET=offset, RHO=rho)
+        found["params"] = params
+        model = mr.Model(run_dir, params, "model_trim")
+        result = search(mr.ModelTrimDevice(model))
+        found["trim"] = result
+        return result.code
+
+    try:
+        fit, levels, held = cell_parameters(run_dir, header, netlist, temp)
+        print(f"# cell: {len(levels)} settled levels, fit residual {fit.rms_error * 1e12:.2f} pA, "
+              f"held offset {fit.offset * 1e9:+.3f} nA", flush=True)
+        dac, iref = dac_parameters(run_dir, header, netlist)
+        print("# dac: " + ", ".join(f"{v:g} V {i * 1e9:.4f} nA" for v, i in dac.items())
+              + f"; IREF pin {iref * 1e9:.3f} nA", flush=True)
+        found["params"] = {"GAIN_ERR": fit.gain_err, "HD2": fit.hd2, "DAC_ERR": dac[DAC_NODE] / FS - 1}
+        offset, half, rhos, readings, late, clocks = macro_runs(run_dir, header, netlist, temp, vdd,
+                                                                trim_on_model)
+        params = found["params"]
+        result = found["trim"]
+
+        model = mr.Model(run_dir, params, "model_fit")
+        zero = mr.Model(run_dir, None, "model_zero")
+        code = result.code
+        ratio_m, ratio_z, ratio_t, corr_m, corr_z, corr_t = {}, {}, {}, {}, {}, {}
+        for name, (iin, n) in CASES.items():
+            run_m = model.run(code, 1, iin, n, trace=True)
+            run_z = zero.run(code, 1, iin, n, trace=True)
+            reading = readings[name]
+            ratio_m[name], corr_m[name] = run_m.ratio, run_m.corrected
+            ratio_z[name], corr_z[name] = run_z.ratio, run_z.corrected
+            ratio_t[name] = reading.count / reading.clocks
+            corr_t[name] = mr.corrected_ratio(reading.count, reading.s_first, reading.s_last, reading.clocks)
+        keys = list(CASES)
+        ratio_diff = mr.differences_pct(ratio_m, ratio_t, keys)
+        corr_diff = mr.differences_pct(corr_m, corr_t, keys)
+        zero_diff = mr.differences_pct(corr_z, corr_t, keys)
+    except (SimError, TrimError, residue.ResidueError, mr.ModelError) as error:
+        print(f"model bench failed: {error}", file=sys.stderr)
+        return 1
+
+    cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"# corner {corner}; sources: parameters and ratios 'model' from model/argic_model.sv in Icarus; "
+          f"'transistors' from the macro deck and the cell and DAC decks in ngspice, memory core {core}, "
+          "every other block schematic")
+    print(f"trim_code = {result.code}")
+    print(f"trim_saturated = {1 if result.saturated else 0}")
+    print(f"# trim on the model: {result.status}; readings (code, bs): {result.readings}")
+    print("# parameters (transistors: offset and rho from the macro in open loop, gain error and HD2 from "
+          "the cell deck, DAC weight from the DAC deck)")
+    print(f"offset_na = {params['OFFSET'] * 1e9:.4f}")
+    print(f"half_sink_na = {half * 1e9:.4f}")
+    print(f"rho = {params['RHO']:.6f}")
+    for code_leak, rho in rhos.items():
+        print(f"rho_code{code_leak} = {rho:.6f}")
+    print(f"gain_err_pct = {params['GAIN_ERR'] * 100:.5f}")
+    print(f"hd2 = {params['HD2']:.4e}")
+    print(f"hd2_db = {mr.hd2_db(params['HD2']):.2f}")
+    print(f"hd2_sign = {1 if params['HD2'] >= 0 else -1}")
+    print(f"dac_err_pct = {params['DAC_ERR'] * 100:.4f}")
+    for vnode, current in dac.items():
+        print(f"dac_na_{int(round(vnode * 100)):03d} = {current * 1e9:.4f}")
+    print(f"dac_vs_iref_pct = {(dac[DAC_NODE] / (iref / 4) - 1) * 100:.4f}")
+    print("# count ratios (model, transistors) and residue-corrected ratios (model, zero model, transistors)")
+    for name in keys:
+        print(f"ratio_{name}_model = {ratio_m[name]:.6f}")
+        print(f"ratio_{name}_tr = {ratio_t[name]:.6f}")
+        print(f"corr_{name}_model = {corr_m[name]:.6f}")
+        print(f"corr_{name}_zero = {corr_z[name]:.6f}")
+        print(f"corr_{name}_tr = {corr_t[name]:.6f}")
+        print(f"corr_diff_{name}_pct = {corr_diff[name]:.4f}")
+        print(f"zero_diff_{name}_pct = {zero_diff[name]:.4f}")
+    print(f"ratio_diff_pct = {mr.worst(ratio_diff, HALF):.4f}")
+    print(f"resid_diff_half_pct = {mr.worst(corr_diff, HALF):.4f}")
+    print(f"resid_diff_09_pct = {mr.worst(corr_diff, NEAR_FS):.4f}")
+    print(f"zero_diff_half_pct = {mr.worst(zero_diff, HALF):.4f}")
+    print(f"zero_diff_09_pct = {mr.worst(zero_diff, NEAR_FS):.4f}")
+    print(f"spurious_bs = {late}")
+    print(f"# {clocks:g} simulated macro clocks; ngspice CPU {cpu.ru_utime + cpu.ru_stime:.0f} s")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
