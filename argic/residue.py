@@ -118,10 +118,15 @@ def hold_times(t, p2, vdd, start=0.0):
     return np.array([(rise + fall) / 2 for (rise, fall), ok in zip(windows, keep) if ok])
 
 
-def states(t, i_plus, i_minus, bs, p2, vdd, clocks, start=0.0):
+def states(t, i_plus, i_minus, bs, p2, vdd, clocks, start=0.0, copy_range=None):
     """s[0..clocks] (A) and y[0..clocks] (+1/-1) at the first clocks + 1 phase-2 windows after `start`.
 
-    i_plus, i_minus: drain currents of the copies on the A+ and A- gates (A, positive into the drain)."""
+    i_plus, i_minus: drain currents of the copies on the A+ and A- gates (A, positive into the drain).
+    copy_range: (low, high) accepted copy current, A; default COPY_MIN to COPY_MAX.  Near full scale the
+    loop's own |s| reaches 2 FS + 2 |i|, so a copy carries up to J + FS + |i|: a run there widens it."""
+    copy_min, copy_max = (COPY_MIN, COPY_MAX) if copy_range is None else copy_range
+    if not 0 < copy_min < J < copy_max:
+        raise ValueError(f"copy_range must hold J between two positive bounds, not {copy_range!r}")
     if isinstance(clocks, bool) or not isinstance(clocks, (int, np.integer)) or clocks < 1:
         raise ValueError(f"clocks must be a positive integer, not {clocks!r}")
     if not vdd > 0:
@@ -137,11 +142,11 @@ def states(t, i_plus, i_minus, bs, p2, vdd, clocks, start=0.0):
 
     ip, im, b = (np.interp(times, t, x) for x in (i_plus, i_minus, bs))
     for name, current in (("A+", ip), ("A-", im)):
-        bad = np.nonzero((current < COPY_MIN) | (current > COPY_MAX))[0]
+        bad = np.nonzero((current < copy_min) | (current > copy_max))[0]
         if len(bad):
             k = bad[0]
             raise ResidueError(f"the {name} copy reads {current[k] * 1e6:.4g} uA at window {k}, outside "
-                               f"{COPY_MIN * 1e6:g} to {COPY_MAX * 1e6:g} uA: dead or off its gate")
+                               f"{copy_min * 1e6:g} to {copy_max * 1e6:g} uA: dead or off its gate")
     garbled = np.nonzero((b > BS_LOW * vdd) & (b < BS_HIGH * vdd))[0]
     if len(garbled):
         k = garbled[0]
@@ -197,7 +202,7 @@ def leak_fit(s, drift):
     return rho, float(intercept)
 
 
-def read(t, i_plus, i_minus, bs, p2, vdd, clocks, closed=True, start=0.0):
+def read(t, i_plus, i_minus, bs, p2, vdd, clocks, closed=True, start=0.0, copy_range=None):
     """offset() over a record: states() at the phase-2 windows, with the DAC term when closed."""
-    s, y = states(t, i_plus, i_minus, bs, p2, vdd, clocks, start)
+    s, y = states(t, i_plus, i_minus, bs, p2, vdd, clocks, start, copy_range)
     return offset(s, y if closed else None)

@@ -49,6 +49,9 @@ HALF = ("pos", "neg")
 NEAR_FS = ("p09", "n09")
 CELL_STEP = 0.25 * mr.HD2_AMP      # staircase step, up to i/Idc = 0.25
 CELL_HALF_STEPS = 4
+# At 0.9 FS the loop's |s| reaches 2 FS + 2 |i| = 0.95 uA: a copy carries up to J + 0.475 uA and its own gain
+# error on top (1.513 uA read at tt), past argic.residue's default 1.5 J.
+COPY_RANGE_NEAR_FS = (0.4 * residue.J, 1.6 * residue.J)
 DAC_NODES = (0.6, 0.75, 0.9)
 DAC_NODE = 0.75
 
@@ -209,6 +212,35 @@ def dac_parameters(run_dir, header, netlist):
 
 # ---- the macro ----
 
+def closed_run(session, run_dir, name, code, iin, clocks, vdd, copy_range):
+    """One closed-loop run from reset, read as benches/offset.py's residue_run reads it, with the copies'
+    accepted range widened near full scale.  Returns (Residue, late BS changes)."""
+    for key, value in dict(mb.code_params(code), fben=1, iin=iin, vdd=vdd).items():
+        session.alterparam(key, value)
+    session.reset()
+    stop = ob.stop_time(clocks)
+    session.tran(1e-6, stop)
+    path = Path(run_dir) / f"{name}.dat"
+    path.unlink(missing_ok=True)
+    session.command(f"wrdata {path} i(vcpa) i(vcpn) v(bs) v(xdut.p2)")
+    try:
+        data = np.loadtxt(path)
+        t, i_plus, i_minus, bs, p2 = data[:, 0], -data[:, 1], -data[:, 3], data[:, 5], data[:, 7]
+    except (OSError, ValueError, IndexError) as error:
+        raise SimError(f"{name}: can't read the record back: {error}") from None
+    if t[-1] < stop * (1 - 1e-9):
+        raise SimError(f"{name}: the record ends at {t[-1]:.6g} s, before {stop:.6g} s")
+    reading = residue.read(t, i_plus, i_minus, bs, p2, vdd, clocks, closed=True, start=mb.T_RSTN,
+                           copy_range=copy_range)
+    late, times = mb.spurious_bs(session, run_dir, name, vdd)
+    if late:
+        print(f"# {name}: BS changed away from a decision at {', '.join(f'{x * 1e6:.2f}' for x in times[:8])} us")
+    print(f"# {name}: code {code}, {clocks} clocks at {iin * 1e9:+.1f} nA: {reading.offset * 1e9:+.4f} nA "
+          f"(count {reading.count}, s {reading.s_first * 1e9:+.2f} -> {reading.s_last * 1e9:+.2f} nA, "
+          f"worst step off {reading.worst_step * 1e9:.2f} nA)", flush=True)
+    return reading, late
+
+
 def macro_runs(run_dir, header, netlist, temp, vdd, code_of):
     """Open-loop runs, then (code_of(offset, rho) gives the trim code) the four closed-loop cases.
     Returns (offset, half sink, rho per leak run, readings by case, code, late BS changes, clocks)."""
@@ -229,7 +261,8 @@ def macro_runs(run_dir, header, netlist, temp, vdd, code_of):
         code = code_of(offset, float(np.mean(list(rhos.values()))))
         readings = {}
         for name, (iin, n) in CASES.items():
-            reading, _, late = ob.residue_run(session, run_dir, f"closed_{name}", code, 1, iin, n, vdd)
+            wide = COPY_RANGE_NEAR_FS if name in NEAR_FS else None
+            reading, late = closed_run(session, run_dir, f"closed_{name}", code, iin, n, vdd, wide)
             readings[name] = reading
             late_total += late
             clocks += 2.5 + n

@@ -159,3 +159,23 @@ def test_model_refuses_unknown_or_garbled_parameters(tmp_path):
         mr.Model(tmp_path, {"OFSET": 1e-9})
     with pytest.raises(mr.ModelError):
         mr.Model(tmp_path, {"RHO": float("nan")})
+
+
+# ---- residue reader near full scale ----
+
+def test_copy_range_widens_for_the_loop_near_full_scale():
+    from argic import residue
+    sys.path.insert(0, str(Path(__file__).resolve().parent))
+    from test_residue import VDD, record
+    i = 0.9 * FS
+    s, y = loop(i, 64)
+    t, ip, im, bs, p2 = record(s, y, gain_plus=0.53, gain_minus=0.53)   # copies 6 % strong
+    assert np.max(ip) > residue.COPY_MAX
+    with pytest.raises(residue.ResidueError):
+        residue.read(t, ip, im, bs, p2, VDD, 64)
+    reading = residue.read(t, ip, im, bs, p2, VDD, 64, copy_range=(0.4e-6, 1.6e-6))
+    assert reading.offset / FS == pytest.approx(0.9, abs=0.01)
+    with pytest.raises(residue.ResidueError):
+        residue.read(t, ip * 0, im, bs, p2, VDD, 64, copy_range=(0.4e-6, 1.6e-6))
+    with pytest.raises(ValueError):
+        residue.read(t, ip, im, bs, p2, VDD, 64, copy_range=(1.1e-6, 1.6e-6))
