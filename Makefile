@@ -55,12 +55,14 @@ blocks:
 	for b in clkgen_tb cmp_tb trim_tb idd thd; do signoff sim $(CONFIG) $$b --corner tt || exit 1; done
 
 # The model's linearity: the model bench at tt gives the parameters, then 33 levels x 65536 clocks in Icarus.
+# The bench's own printout (its run folder's command.log) is read; a missed row still leaves its figures, and
+# benches/linearity.py fails when any parameter is missing from it.
+MODEL_TT_LOG := build/signoff/argic.sim.model/spec/model/tt/command.log
 linearity: layout
 	@mkdir -p build/linearity
-	signoff sim $(CONFIG) model --corner tt > build/linearity/model_tt.log 2>&1 \
-		|| { tail -n 30 build/linearity/model_tt.log; exit 1; }
-	@cat build/linearity/model_tt.log
-	$(PYTHON) benches/linearity.py build/linearity/model_tt.log doc/linearity.csv doc/linearity.png
+	rm -f $(MODEL_TT_LOG)
+	-signoff sim $(CONFIG) model --corner tt 2>&1 | tee build/linearity/model_tt.log
+	$(PYTHON) benches/linearity.py $(MODEL_TT_LOG) doc/linearity.csv doc/linearity.png
 
 # The accuracy check in a configuration of its own, written to build/ (the CI configuration leaves it out).
 equivalence:

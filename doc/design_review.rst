@@ -170,7 +170,9 @@ One reader reran the first landing's decks with mismatch at every corner, then r
      - model_ratio cannot tell a real model from an empty one
      - high
      - residue-corrected ratios at +-0.125 uA and +-0.9 FS; a test with every parameter at zero
-     - not built (the model; signoff/pending)
+     - model bench rows model_resid_half, model_resid_09, model_zero_half, model_zero_09 at every corner; the
+       ideal model is told apart at ff_hot only, and the fitted model misses at ff_hot (signoff/pending);
+       tests/test_model.py
    * - F10
      - a circuit fault in the drawn core reaches only LVS
      - medium

@@ -1162,3 +1162,139 @@ The whole macro at reltol 1e-4, one ngspice thread: 1.5 to 1.8 CPU-seconds a clo
 mean over the 10 offset samples of each corner in the clean-clone CI run at a111d80 (the machine fully loaded).
 At reltol 1e-5 a clock cost 2.9 to 3.8 s. The whole CI run took 57 min 50 s on 8 cores (394 CPU-minutes) at
 a111d80 and 64 min 24 s (444 CPU-minutes) in a second clean-clone run at d8fccc7, with the same figures.
+
+## Real-number model
+
+### 1. Model
+
+model/argic_model.sv is the loop of the architecture in real numbers, one update a clock:
+
+    s[n+1] = RHO s[n] + 2 (i_in (1 + GAIN_ERR) + i_trim + OFFSET) + 2 K2 i_in^2 - 2 I_FB (1 + DAC_ERR) y[n]
+
+with y[n] = +1 while BS = 1 (s > 0), I_FB = FS = 0.25 uA, i_trim = (TRIM - 32) x 2 nA less the 1 nA half-LSB
+sink while FBEN is low, and no DAC term while FBEN is low. K2 = 2 HD2 / (0.25 uA), so that a cell carrying a
+sine of 0.25 uA on its 1 uA shows the second harmonic HD2 (signed) against the fundamental. The state and BS
+change on falling clk edges (the macro's decision instant), so BS is stable at every rising edge, where the
+decimator samples it. rst_n clears s and BS at once; the first falling edge with rst_n high releases the loop
+and the first decision follows one clock later, as on the macro (benches/macro_bench.py gives the timing).
+
+The parameters below are module parameters, whose defaults are the ideal loop.
+
+| parameter | meaning | default | extracted from (benches/model.py, at the corner) |
+|---|---|---|---|
+| OFFSET | input-referred offset, A | 0 | macro, open loop (FBEN low), code 32, zero input, 16 clocks from reset: argic.residue's drift at s = 0, plus the half-LSB sink's device current read in the same run |
+| RHO | retention a clock | 1 | macro, open loop at codes 40 and 24 (about +-16 nA), 12 clocks each: argic.residue's leak fit, the mean of the two signs |
+| GAIN_ERR | input gain error | 0 | one memory cell of the core as a track-and-hold (the thd bench's circuit): its held current over a DC staircase to i/Idc = +-0.25, up and down, fitted by a cubic; the slope at zero less 1 |
+| HD2 | signed second-harmonic ratio of a cell at i/Idc = 0.25 | 0 | the same fit: the quadratic term over the slope, times 0.25 uA / 2 |
+| DAC_ERR | feedback DAC weight error | 0 | the DAC with the bias, fed IREF from the bench's PMOS mirror, at DC with its node held at 0.75 V: sink current / FS - 1 |
+
+### 2. Comparison with the transistors
+
+The bench finds the trim code by running argic.trim.search on the model (model_run.ModelTrimDevice runs the
+model in Icarus through benches/model_tb.sv) and runs model and macro at that code from reset: +-0.125 uA over
+256 clocks and +-0.9 FS over 64 clocks. The macro runs (open loop and closed loop, about 700 clocks) share
+one ngspice session with alterparam and reset between them. The model's s and BS are read at the middle of the
+same phase-2 windows as the macro's (argic.residue). For each case it prints the count ratio sum(y)/N and the
+residue-corrected ratio (sum(y) + (s[N] - s[0]) / 2 FS) / N of the model, of an ideal model ("zero", every
+parameter at its default) and of the transistors. ratio_diff_pct is the larger count-ratio difference at
++-0.125 uA (locked row model_ratio), resid_diff_half_pct and resid_diff_09_pct the larger residue-corrected
+differences at +-0.125 uA and +-0.9 FS, and zero_diff_half_pct, zero_diff_09_pct the same for the ideal model.
+
+The limits of the residue rows follow from the reading errors of the model's own parameters, not from a
+result. The open-loop offset and the closed-loop one at the same code agreed within 0.26 nA in ten samples
+(0.10 % FS, offset section 4), the residue reader is good to 0.12 nA (0.05 % FS, residue_known), and a DAC
+weight read at DC misses its switch charge, allowed 0.1 % of weight (0.05 % FS at half scale). So
+model_resid_half allows 0.2 % FS. Near full scale the DAC part doubles and the single cell's HD2 may not reach
+the differential loop (0.05 % FS), so model_resid_09 allows 0.3 % FS. Rows model_zero_half and model_zero_09
+ask the ideal model's differences to exceed the same limits (design review F9). The count ratio moves in
+steps of 2/256 = 0.78 % FS, and the residue correction resolves about 0.05 % FS.
+
+Sources: every model figure is from model/argic_model.sv in Icarus. Every transistor figure is from ngspice
+with the memory core extracted from its layout and every other block from its schematic. The bench prints a
+comment line that says so.
+
+### 3. Results
+
+Runs of 2026-12-24 in this worktree: `signoff sim signoff/argic.toml model --corner tt` (the run made by `make
+linearity`) and, for ss_cold and ff_hot, `signoff sim build/model_CORNER.toml model --corner CORNER` (copies of
+signoff/argic.toml, so that the runs had folders of their own and could run side by side). No mismatch. The
+model's parameters (source: transistors, memory core extracted, other blocks schematic) are listed first.
+
+| figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| trim_code (search on the model) | 32 | 32 | 32 |
+| offset_na (open loop, sink added back) | +0.1536 | -0.4026 | +0.5922 |
+| half_sink_na | 1.2013 | 0.9416 | 1.4337 |
+| rho (codes 40 / 24) | 0.99792 (0.99788 / 0.99795) | 0.99786 (0.99781 / 0.99791) | 0.99217 (0.99216 / 0.99219) |
+| gain_err_pct (cell) | -0.161 | -0.195 | +0.105 |
+| hd2 (cell, signed) / dBc | -9.05e-5 / -80.9 | +6.15e-4 / -64.2 | +1.31e-3 / -57.6 |
+| dac_err_pct (DC, node at 0.75 V) | -0.026 | -0.216 | +0.147 |
+
+The cell's HD2 agrees with the thd bench's HD2 (-79.9, -63.7 and -57.8 dBc at tt, ss_cold and ff_hot, thd.sp
+on the extracted core, section on the core's layout), which measures the same cell with a sine. The comparison
+(model and zero model against transistors, % FS; the rows' limits in brackets):
+
+| figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| ratio_diff_pct, count ratios (model_ratio, <= 2) | 0.7812 | 0.7812 | 0.0000 |
+| resid_diff_half_pct (model_resid_half, <= 0.2) | 0.1525 | 0.0827 | 0.2737 (missed) |
+| resid_diff_09_pct (model_resid_09, <= 0.3) | 0.1806 | 0.2594 | 0.6146 (missed) |
+| zero_diff_half_pct (model_zero_half, >= 0.2) | 0.1673 (missed) | 0.1860 (missed) | 0.4337 |
+| zero_diff_09_pct (model_zero_09, >= 0.3) | 0.2342 (missed) | 0.2973 (missed) | 0.6038 |
+
+The residue-corrected ratios themselves (model / zero model / transistors):
+
+| case | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| +0.125 uA, 256 clocks | 0.49870 / 0.5 / 0.50023 | 0.49772 / 0.5 / 0.49814 | 0.49867 / 0.5 / 0.50084 |
+| -0.125 uA, 256 clocks | -0.49772 / -0.5 / -0.49833 | -0.50067 / -0.5 / -0.50150 | -0.49293 / -0.5 / -0.49566 |
+| +0.9 FS, 64 clocks | 0.89727 / 0.9 / 0.89907 | 0.89755 / 0.9 / 0.89703 | 0.89688 / 0.9 / 0.89900 |
+| -0.9 FS, 64 clocks | -0.89638 / -0.9 / -0.89766 | -0.89882 / -0.9 / -0.90141 | -0.88782 / -0.9 / -0.89396 |
+
+model_ratio is met at every corner: the count ratios differ by one count of 256 at most (a different limit
+cycle at exactly half scale, below). The residue rows are met at tt and ss_cold and missed at ff_hot, and the
+ideal model is not told apart at tt and ss_cold, where the transistors sit within 0.19 % FS (half scale) and
+0.30 % FS (0.9 FS) of the ideal loop. All four misses stand in signoff/pending. Each corner took 1570 to 1670
+CPU-seconds of ngspice (697.5 macro clocks, the cell deck about 120 s, the DAC deck under a second).
+
+Where the model misses at ff_hot. A scratch least-squares fit of the macro's closed-loop steps over the four
+runs of the ff_hot record (build/signoff/model_ff_hot.sim.model, 640 steps; drift = c + a i - (1 - rho) s -
+2 FS w y, with the caveat of argic.residue that s and y move together in closed loop) gives an offset of
++0.60 nA (the open-loop +0.59 agrees), rho 0.9970 and gain and DAC errors of +0.49 and +0.58 % that nearly
+cancel in the ratio. The same fit gives rho 0.9976 at ss_cold, and 0.9979 from the tt +0.125 uA run, as the
+open loop does there. So at ff_hot the open-loop leak (FBEN low, DAC parked) is about 2.6 times the
+closed-loop one, and the model's RHO of 0.9922 pulls its ratios by 0.3 to 0.4 % FS. The likely cause is
+leakage of the parked DAC's off switches, which face VDD only while the DAC is parked; this was not checked
+by a run. Second, the model adds the single cell's HD2 to the input (+0.21 % FS at +-0.9 FS at ff_hot), while
+the transistors' even part at +-0.9 FS, (ratio(+0.9 FS) + ratio(-0.9 FS)) / 2 = +0.25 % FS, equals their offset
+(+0.24 % FS): the differential loop cancels the cells' second-order term to first order, so one cell's HD2
+overstates it. Neither was changed here, since both are in the extraction that this bench is meant to check.
+
+At exactly +-FS/2 the ideal loop's state returns to s = 0 every fourth clock, so the limit cycle that a run
+falls into ({0.75, 0.5, 0.25, 0} uA or {-0.25, 0.5, 0.25, 0} uA) follows the sign of a sub-nA residual, and the
+leak then acts on a different mean s. In the tt +0.125 uA run the transistors' mean s was 0.14 uA (their record
+read back by argic.residue) and the model's 0.29 uA (the model rerun outside the bench with the same
+parameters), which at rho = 0.9979 alone moves the residue-corrected ratio by about 0.06 % FS. The macro also
+left reset with BS = 1 in the +0.125 uA runs at every corner (the comparator's decision on s near 0 as reset
+is released), where the model holds BS at 0.
+
+### 4. Linearity
+
+`make linearity` had not finished when this section was written.
+
+### 5. Design failures met
+
+1. The residue reader refused the +0.9 FS run on the macro: "the A+ copy reads 1.513 uA at window 2, outside
+   0.5 to 1.5 uA" (tt). Cause: from reset the loop's |s| reaches 2 FS + 2 |i| = 0.95 uA at 0.9 FS, so a copy
+   carries J + 0.475 uA plus its own gain error, past the reader's 1.5 J. Fix: argic.residue takes an optional
+   copy range, and the bench reads its +-0.9 FS runs with 0.4 to 1.6 J (a dead or stuck copy still fails;
+   tests/test_model.py).
+2. The first cell staircase (levels alternating in sign, two clocks each, read at both clocks) fitted with a
+   residual of 189 pA against a quadratic term of about 70 pA: the first clock after a step of 250 to 500 nA
+   carried a transient of 0.15 to 0.5 nA. Fix: a monotonic staircase up and down, read at each level's
+   second clock. The two passes then agreed within 0.02 nA, and the residual fell to 45 pA (tt).
+3. The cell deck at reltol 1e-6 took 229 s at tt; 1e-5 took 121 s and gave the same gain error and HD2
+   within 0.3 %. The deck runs at 1e-5.
+4. `make linearity` first stopped after the model bench, because `signoff sim` exits non-zero when a row is
+   missed (model_zero_half at tt). The target now reads the bench's own printout and lets
+   benches/linearity.py fail on any missing figure.
