@@ -243,7 +243,7 @@ def closed_run(session, run_dir, name, code, iin, clocks, vdd, copy_range):
 
 def macro_runs(run_dir, header, netlist, temp, vdd, code_of):
     """Open-loop runs, then (code_of(offset, rho) gives the trim code) the four closed-loop cases.
-    Returns (offset, half sink, rho per leak run, readings by case, code, late BS changes, clocks)."""
+    Returns (offset, half sink, rho per leak run, readings by case, late BS changes, clocks)."""
     clocks = 0
     late_total = 0
     with ob.open_session(run_dir, header, netlist, "model_deck") as session:
