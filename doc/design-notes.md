@@ -1263,9 +1263,14 @@ runs of the ff_hot record (build/signoff/model_ff_hot.sim.model, 640 steps; drif
 +0.60 nA (the open-loop +0.59 agrees), rho 0.9970 and gain and DAC errors of +0.49 and +0.58 % that nearly
 cancel in the ratio. The same fit gives rho 0.9976 at ss_cold, and 0.9979 from the tt +0.125 uA run, as the
 open loop does there. So at ff_hot the open-loop leak (FBEN low, DAC parked) is about 2.6 times the
-closed-loop one, and the model's RHO of 0.9922 pulls its ratios by 0.3 to 0.4 % FS. The likely cause is
-leakage of the parked DAC's off switches, which face VDD only while the DAC is parked; this was not checked
-by a run. Second, the model adds the single cell's HD2 to the input (+0.21 % FS at +-0.9 FS at ff_hot), while
+closed-loop one, and the model's RHO of 0.9922 pulls its ratios by 0.3 to 0.4 % FS. The cause is the parked
+DAC. A scratch DC run at ff_hot (argic_fbdac with argic_bias, FBEN low, NP and NN held by sources, the bench's
+ff_hot header; /tmp, not kept) read 11.3 nA flowing from the DAC's output, held at VDD by its park device,
+through the off switches into each node at 0.75 V, falling by 23 nS (13.8 nA at 0.65 V, 9.3 nA at 0.85 V).
+With FBEN high the off switch leaked 0.4 pA. Against a tracking cell's gm of about 10 uS, 23 nS loses about
+0.23 % a transfer, 0.46 % a clock, which is the open-loop excess (1 - 0.9922) - (1 - 0.9970) = 0.48 %. The
+loop itself never parks the DAC while it converts, so only the open-loop readings carry it (this bench's
+RHO, and the open-loop residues of the offset bench at ff_hot, whose leak fit takes it out). Second, the model adds the single cell's HD2 to the input (+0.21 % FS at +-0.9 FS at ff_hot), while
 the transistors' even part at +-0.9 FS, (ratio(+0.9 FS) + ratio(-0.9 FS)) / 2 = +0.25 % FS, equals their offset
 (+0.24 % FS): the differential loop cancels the cells' second-order term to first order, so one cell's HD2
 overstates it. Neither was changed here, since both are in the extraction that this bench is meant to check.
