@@ -23,12 +23,12 @@ module argic_model #(
     output logic       bs
 );
     // ---- loop constants ----
-    localparam real FS       = 0.25e-6;   // full scale, A
-    localparam real I_FB     = FS;        // feedback DAC
-    localparam real IDC      = 1.0e-6;    // memory cell bias J
+    localparam real FS       = 0.25e-6;     // full scale, A
+    localparam real I_FB     = FS;          // feedback DAC
+    localparam real IDC      = 1.0e-6;      // memory cell bias J
     localparam real HD2_AMP  = 0.25 * IDC;  // amplitude at which HD2 is given
-    localparam real TRIM_LSB = 2.0e-9;    // trim DAC step
-    localparam real HALF_LSB = 1.0e-9;    // sink while FBEN is low
+    localparam real TRIM_LSB = 2.0e-9;      // trim DAC step
+    localparam real HALF_LSB = 1.0e-9;      // sink while FBEN is low
 
     // Second-order coefficient: a cell carrying i holds i + K2 i^2, so a sine of amplitude HD2_AMP has
     // the second harmonic HD2 (signed) against its fundamental.
