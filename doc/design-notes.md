@@ -1216,7 +1216,7 @@ comment line that says so.
 ### 3. Results
 
 Runs of 2026-12-24 in this worktree: `signoff sim signoff/argic.toml model --corner tt` (the run made by `make
-linearity`) and, for ss_cold and ff_hot, `signoff sim build/model_CORNER.toml model --corner CORNER` (copies of
+linearity`; an earlier run of the same code gave the same figures) and, for ss_cold and ff_hot, `signoff sim build/model_CORNER.toml model --corner CORNER` (copies of
 signoff/argic.toml, so that the runs had folders of their own and could run side by side). No mismatch. The
 model's parameters (source: transistors, memory core extracted, other blocks schematic) are listed first.
 
@@ -1261,8 +1261,8 @@ Where the model misses at ff_hot. A scratch least-squares fit of the macro's clo
 runs of the ff_hot record (build/signoff/model_ff_hot.sim.model, 640 steps; drift = c + a i - (1 - rho) s -
 2 FS w y, with the caveat of argic.residue that s and y move together in closed loop) gives an offset of
 +0.60 nA (the open-loop +0.59 agrees), rho 0.9970 and gain and DAC errors of +0.49 and +0.58 % that nearly
-cancel in the ratio. The same fit gives rho 0.9976 at ss_cold, and 0.9979 from the tt +0.125 uA run, as the
-open loop does there. So at ff_hot the open-loop leak (FBEN low, DAC parked) is about 2.6 times the
+cancel in the ratio. The same fit gives rho 0.9977 at tt and 0.9976 at ss_cold, close to the open loop's
+0.9979 there. So at ff_hot the open-loop leak (FBEN low, DAC parked) is about 2.6 times the
 closed-loop one, and the model's RHO of 0.9922 pulls its ratios by 0.3 to 0.4 % FS. The cause is the parked
 DAC. A scratch DC run at ff_hot (argic_fbdac with argic_bias, FBEN low, NP and NN held by sources, the bench's
 ff_hot header; /tmp, not kept) read 11.3 nA flowing from the DAC's output, held at VDD by its park device,
@@ -1285,7 +1285,18 @@ is released), where the model holds BS at 0.
 
 ### 4. Linearity
 
-`make linearity` had not finished when this section was written.
+`make linearity` (benches/linearity.py) runs the model bench at tt and then the model in Icarus with the
+parameters that run printed (trim code 32, offset +0.1536 nA, RHO 0.997916, gain error -0.161 %, HD2 -9.05e-5,
+DAC weight error -0.026 %) at 33 levels from -FS to +FS, 65536 clocks each from reset. The run of 2026-12-24
+07:29 UTC wrote doc/linearity.csv (count ratio, residue-corrected ratio and INL at each level) and
+doc/linearity.png. Source: model. No level failed or overloaded. Against the least-squares line (slope 0.99667,
+intercept +0.054 % FS) the largest |INL| is 0.055 % FS, at zero input, with 0.041 and 0.035 % FS at -FS and
++FS and 0.029 % FS at +FS/4; elsewhere it stays within 0.017 % FS.
+
+The dip at zero is the leak's dead zone: near zero input the loop settles into alternating bits, and a leak
+of 0.21 % a clock takes up an input of up to about (1 - RHO) FS / 4 (0.13 nA), so the ratio stays at zero
+while the offset of +0.15 nA would move it. The smaller steps at +FS/4 are the same at a limit cycle of
+period 4. The slope is the gain error, the DAC weight error and the leak together.
 
 ### 5. Design failures met
 
