@@ -1294,7 +1294,7 @@ intercept +0.054 % FS) the largest |INL| is 0.055 % FS, at zero input, with 0.04
 +FS and 0.029 % FS at +FS/4; elsewhere it stays within 0.017 % FS.
 
 The dip at zero is the leak's dead zone: near zero input the loop settles into alternating bits, and a leak
-of 0.21 % a clock takes up an input of up to about (1 - RHO) FS / 4 (0.13 nA), so the ratio stays at zero
+of 0.21 % a clock takes up an input of up to about (1 - RHO) FS / 2 (0.26 nA), so the ratio stays at zero
 while the offset of +0.15 nA would move it. The smaller steps at +FS/4 are the same at a limit cycle of
 period 4. The slope is the gain error, the DAC weight error and the leak together.
 
