@@ -40,7 +40,9 @@ def read_parameters(log_text):
         try:
             values[name] = float(found[0])
         except ValueError:
-            raise mr.ModelError(f"{name} reads {found[0]!r}") from None
+            values[name] = float("nan")
+        if not np.isfinite(values[name]):
+            raise mr.ModelError(f"{name} reads {found[0]!r}, not a finite number")
     return values
 
 

@@ -179,3 +179,24 @@ def test_copy_range_widens_for_the_loop_near_full_scale():
         residue.read(t, ip * 0, im, bs, p2, VDD, 64, copy_range=(0.4e-6, 1.6e-6))
     with pytest.raises(ValueError):
         residue.read(t, ip, im, bs, p2, VDD, 64, copy_range=(1.1e-6, 1.6e-6))
+
+
+# ---- linearity: parameters from the model bench's printout ----
+
+LOG = "trim_code = 32\noffset_na = 0.1536\nrho = 0.997916\ngain_err_pct = -0.16127\nhd2 = -9.0493e-05\n" \
+      "dac_err_pct = -0.0259\n"
+
+
+def test_linearity_reads_the_printed_parameters():
+    import linearity
+    values = linearity.read_parameters("# a comment\n" + LOG)
+    assert values["rho"] == pytest.approx(0.997916)
+    assert values["hd2"] == pytest.approx(-9.0493e-05)
+
+
+@pytest.mark.parametrize("text", [LOG.replace("rho = 0.997916\n", ""), LOG.replace("0.1536", "nan?"), LOG.replace("0.1536", "nan"),
+                                  LOG + "rho = 0.99\n", ""])
+def test_linearity_refuses_a_missing_or_garbled_parameter(text):
+    import linearity
+    with pytest.raises(mr.ModelError):
+        linearity.read_parameters(text)
