@@ -1254,8 +1254,8 @@ The residue-corrected ratios themselves (model / zero model / transistors):
 model_ratio is met at every corner: the count ratios differ by one count of 256 at most (a different limit
 cycle at exactly half scale, below). The residue rows are met at tt and ss_cold and missed at ff_hot, and the
 ideal model is not told apart at tt and ss_cold, where the transistors sit within 0.19 % FS (half scale) and
-0.30 % FS (0.9 FS) of the ideal loop. All four misses stand in signoff/pending. Each corner took 1570 to 1670
-CPU-seconds of ngspice (697.5 macro clocks, the cell deck about 120 s, the DAC deck under a second).
+0.30 % FS (0.9 FS) of the ideal loop. All four misses stand in signoff/pending. Each corner took 1390 to 1670
+CPU-seconds of ngspice (tt, ss_cold and ff_hot: 1390, 1671 and 1568 s; 697.5 macro clocks, the cell deck about 120 s, the DAC deck under a second).
 
 Where the model misses at ff_hot. A scratch least-squares fit of the macro's closed-loop steps over the four
 runs of the ff_hot record (build/signoff/model_ff_hot.sim.model, 640 steps; drift = c + a i - (1 - rho) s -
