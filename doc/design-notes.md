@@ -1251,11 +1251,12 @@ The residue-corrected ratios themselves (model / zero model / transistors):
 | +0.9 FS, 64 clocks | 0.89727 / 0.9 / 0.89907 | 0.89755 / 0.9 / 0.89703 | 0.89688 / 0.9 / 0.89900 |
 | -0.9 FS, 64 clocks | -0.89638 / -0.9 / -0.89766 | -0.89882 / -0.9 / -0.90141 | -0.88782 / -0.9 / -0.89396 |
 
-model_ratio is met at every corner: the count ratios differ by one count of 256 at most (a different limit
-cycle at exactly half scale, below). The residue rows are met at tt and ss_cold and missed at ff_hot, and the
-ideal model is not told apart at tt and ss_cold, where the transistors sit within 0.19 % FS (half scale) and
-0.30 % FS (0.9 FS) of the ideal loop. All four misses stand in signoff/pending. Each corner took 1390 to 1670
-CPU-seconds of ngspice (tt, ss_cold and ff_hot: 1390, 1671 and 1568 s; 697.5 macro clocks, the cell deck about 120 s, the DAC deck under a second).
+model_ratio is met at every corner: the count ratios differ by one decision of 256 at most (2/256 = 0.78 %
+FS; a different limit cycle at exactly half scale, below). The residue rows are met at tt and ss_cold and
+missed at ff_hot, and the ideal model is not told apart at tt and ss_cold, where the transistors sit within
+0.19 % FS (half scale) and 0.30 % FS (0.9 FS) of the ideal loop. All four misses stand in signoff/pending.
+ngspice took 1390, 1671 and 1568 CPU-seconds at tt, ss_cold and ff_hot (697.5 macro clocks, the cell deck
+about 120 s, the DAC deck under a second).
 
 Where the model misses at ff_hot. A scratch least-squares fit of the macro's closed-loop steps over the four
 runs of the ff_hot record (build/signoff/model_ff_hot.sim.model, 640 steps; drift = c + a i - (1 - rho) s -
