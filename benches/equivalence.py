@@ -17,7 +17,7 @@ from argic import NgspiceSession, SimError  # noqa: E402
 # ---- run settings ----
 CLOCKS = 256
 IIN = 30e-9
-SETTINGS = {"ci": "", "tight": ".options reltol=1e-5"}
+SETTINGS = {"ci": "", "tight": ".options reltol=1e-5 chgtol=1e-14"}
 
 
 def decisions(run_dir, name, header, netlist, extra, temp, vdd):

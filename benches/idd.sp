@@ -37,7 +37,8 @@ CBS  bs  0 10f
 
 * ---- simulation --------------------------------------------------------------------------------
 * reltol 1e-4 keeps the latch from flipping late in phase 2
-.options reltol=1e-4 xtrtol=7 trtol=7 method=gear klu rshunt=1e12
+* chgtol as in the other macro decks (benches/macro_bench.py)
+.options reltol=1e-4 xtrtol=7 trtol=7 method=gear klu rshunt=1e12 chgtol=5e-14
 .save i(VDD) v(bs) v(xdut.p1) v(xdut.p1a)
 .tran 1u 1.3m
 .control

@@ -78,7 +78,10 @@ def deck_text(header, netlist, vvp, extra="", params=None):
 * operating point at ss reported a singular matrix at the latch output and VBNC.
 * reltol 1e-4: at the default 1e-3 the comparator's latch flipped late in phase 2 with nothing driving it
 * (every such clock counts with no feedback); 1e-4, 1e-5 and trtol 1 gave the same decisions.
-.options reltol=1e-4 xtrtol=7 trtol=7 method=gear klu rshunt=1e12
+* chgtol 5e-14: the charge floor of the truncation-error test, so it loosens only nodes holding under 50 fC
+* (gates and clock wiring; a memory gate holds 1.6 pC). A third less CPU; against reltol 1e-5 at default
+* chgtol it gave the same decisions as the setting without it, and offsets within 2 pA.
+.options reltol=1e-4 xtrtol=7 trtol=7 method=gear klu rshunt=1e12 chgtol=5e-14
 * supplies: VDD feeds the macro only
 VDD vdd 0 {{vdd}}
 VBENCH vb 0 {{vdd}}

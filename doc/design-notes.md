@@ -1203,6 +1203,37 @@ same count of ones (143) in each pair. Without bypass the same bench gave 0, 1 a
 is in the 30 ns after each CLK edge (about 200 of the 470 time points of a clock each), where the clock
 generator's gates switch; the time points elsewhere are at the 1 us step cap.
 
+### Truncation-error charge floor (chgtol)
+
+The macro decks now run with chgtol = 5e-14 C (ngspice's default is 1e-14). In the truncation-error test the
+charge tolerance of a node is reltol times the larger of its charge and chgtol, so the floor acts only on
+nodes holding less than chgtol: gates, switch nodes and clock wiring. A memory gate holds about 1.6 pC and
+keeps reltol 1e-4's tolerance. Three floors were compared with the setting without it, on the netlist of the
+time (extracted core, the trim DAC before its unit devices for the equivalence runs):
+
+- Equivalence, 256 clocks from reset at +30 nA, code 32, each setting against the stored reltol 1e-5 runs of
+  the equivalence bench at default chgtol (scratch /tmp/eqfast, a script around benches/equivalence.py's own
+  decisions()).
+- Offset bench, samples 8 and 9 at the crossings ss -40 C 1.98 V and ff 85 C 1.62 V (as section "Offset
+  measurement and results", 7), with the setting changed in a scratch copy of benches/.
+
+The next table gives the results: decisions that differ from reltol 1e-5 (tt / ss_cold / ff_hot), the largest
+difference of the comparator's sampled NP - NN from the 1e-5 run before the first differing decision, the
+largest offset difference from the runs without the floor, and the CPU of an offset run (mean of 4).
+
+| chgtol | decisions differing | largest NP - NN difference, uV (tt / ss_cold / ff_hot) | offsets, largest change | CPU of an offset run |
+|---|---|---|---|---|
+| 1e-14 (default) | 2 / 0 / 0 | 75 / 4.5 / 60 | | 612 s |
+| 3e-14 | 2 / 0 / 0 | 64 / 4.8 / 182 | 0.005 nA | 494 s |
+| 5e-14 (taken) | 2 / 0 / 0 | 395 at ff_hot; 5.6 at ss_cold | 0.002 nA | 415 s |
+| 1e-13 | 2 / 0 / 0 | 266 / 28 / 676 | 0.021 nA, and s[0] after reset 3 nA off | 361 s |
+
+The two differing decisions at tt are the same pair in every setting, the default included: decision 166 is
+sampled at -43 uV at reltol 1e-5 and at +19 to +218 uV at reltol 1e-4, and decision 167 makes up for it, so the
+count is unchanged (143 ones in every run). This is a marginal decision, not the late latch flip of F1: no run
+had a BS change away from a decision. With the earlier netlist the equivalence bench had found no difference at
+tt. 1e-13 was not taken because it moved the state left by the reset release by 3 nA in one run.
+
 ## Decimator (rtl/argic_dec.sv)
 
 ### 1. Benches and flow
