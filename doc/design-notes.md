@@ -1225,7 +1225,7 @@ largest offset difference from the runs without the floor, and the CPU of an off
 |---|---|---|---|---|
 | 1e-14 (default) | 2 / 0 / 0 | 75 / 4.5 / 60 | | 612 s |
 | 3e-14 | 2 / 0 / 0 | 64 / 4.8 / 182 | 0.005 nA | 494 s |
-| 5e-14 (taken) | 2 / 0 / 0 | 395 at ff_hot; 5.6 at ss_cold | 0.002 nA | 415 s |
+| 5e-14 (taken) | 2 / 0 / 0 | 200 / 5.6 / 395 | 0.002 nA | 415 s |
 | 1e-13 | 2 / 0 / 0 | 266 / 28 / 676 | 0.021 nA, and s[0] after reset 3 nA off | 361 s |
 
 The two differing decisions at tt are the same pair in every setting, the default included: decision 166 is
