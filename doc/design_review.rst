@@ -129,7 +129,9 @@ One reader reran the first landing's decks with mismatch at every corner, then r
      - high
      - macro decks at reltol 1e-4
      - rows loop_spurious_bs, idd_spurious_bs, offset_spurious_bs (BS changes more than 1 us after a
-       decision edge, argic.bitstream); `make equivalence`: 256 clocks at 1e-4 against 1e-5 at each corner
+       decision edge, argic.bitstream); `make equivalence`: 256 clocks at 1e-4 against 1e-5 at each corner;
+       the chgtol 5e-14 study (doc/design-notes.md, "Truncation-error charge floor"): the same decisions as
+       the setting without it, with one marginal pair at tt (decision 166, -43 uV at 1e-5) in both
    * - F2
      - the decision check read BS 2 us after the decision only
      - medium
@@ -199,3 +201,20 @@ One reader reran the first landing's decks with mismatch at every corner, then r
      - high
      - bodies back on the rails; sw_ron stays missed at ss_cold
      - ret_tb at ff_hot (row ret_rho)
+   * - N2
+     - a PMOS finger of W <= 1.1 um at L = 8 written with nf > 1 is binned into a kit bin with negative Vsat
+       and Pclm (ngspice's model check, which signoff's .spiceinit turns off): the trim DAC's bits 1 and 2,
+       and the J sources of the core's schematic
+     - medium
+     - those devices as separate unit devices (W=1 L=8, W=2 L=4), the form the layout draws
+     - a scan of every device geometry of cells/ and the extraction with the model check on, five processes,
+       -40 and 85 C (doc/design-notes.md, "Corners", 4.3); trim_tb rows; `make signoff-core` (LVS)
+   * - N3
+     - the feedback DAC, parked with its output at VDD (FBEN low), leaks about 11 nA through its off switches
+       into each summing node at ff_hot: the open-loop drift that the trim and the model read holds a leak
+       the converting loop does not have
+     - medium
+     - none in the circuit yet; the model takes its leak as described in doc/design-notes.md, "Real-number
+       model"
+     - the model bench's rows (model_resid_half, model_resid_09) at ff_hot
+
