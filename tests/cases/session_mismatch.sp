@@ -1,3 +1,7 @@
+* ARGIC test case session_mismatch.sp
+* ---------------------------------------------------------------------------------------------------------
+* tests/cases/session_mismatch.sp: one mismatch draw at a fixed seed
+* ---------------------------------------------------------------------------------------------------------
 * ARGIC test fixture for argic.ngspice: one mismatch draw (agauss, fixed seed) on a divider, to show that
 * alterparam and reset keep the draw within a session.  Nominal v(out) = 0.5; the draw moves it by ~2.5 %.
 .option seed=7

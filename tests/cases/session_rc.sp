@@ -1,3 +1,7 @@
+* ARGIC test case session_rc.sp
+* ---------------------------------------------------------------------------------------------------------
+* tests/cases/session_rc.sp: an RC divider that follows a parameter
+* ---------------------------------------------------------------------------------------------------------
 * ARGIC test fixture for argic.ngspice: an RC divider whose output follows .param rtop and the temperature
 * (not a circuit of the macro).  The input steps from 0 to 1 V at 1 us; v(out) settles (tau <= 0.75 us) to
 * rbot/(rtop + rbot): 0.5 at rtop = 1k and 27 C.  rbot has a temperature coefficient of 1 %/C, so at 85 C it is

@@ -1,3 +1,7 @@
+* ARGIC test case trim_device.sp
+* ---------------------------------------------------------------------------------------------------------
+* tests/cases/trim_device.sp: a behavioural stand-in for the trim reading
+* ---------------------------------------------------------------------------------------------------------
 * ARGIC test fixture for argic.trim over argic.ngspice: a behavioural stand-in for the macro's open-loop trim
 * reading (a test fixture, not the macro).  The integrator is a 1 pF capacitor fed from 1 us on by
 *   itot = iin + eos + (code - 32) x 2 nA - (1 - fben) x 1 nA       (the half-LSB sink while FBEN is low)
