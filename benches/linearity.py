@@ -1,14 +1,6 @@
 # ---------------------------------------------------------------------------------------------------------
 # benches/linearity.py: model linearity sweep, 33 levels over 65536 clocks
 # ---------------------------------------------------------------------------------------------------------
-"""`make linearity`: reads the parameters and trim code that a model-bench run printed (its log is the
-first argument), runs model/argic_model.sv in Icarus at 33 DC levels from -FS to +FS for 65536 clocks each
-from reset, and writes the count ratio, the residue-corrected ratio and the INL of each level to a results
-file and a plot.  INL is the corrected ratio less the least-squares line through the levels at which the loop
-kept its state bounded; a level whose |s[N]| exceeds OVERLOAD is listed as overloaded and left out of the
-line, and a level whose run fails is listed as failed.  The script exits non-zero if any level failed, if a
-parameter is missing from the log, or if fewer than LINE_MIN levels are left for the line.
-"""
 
 import re
 import sys
@@ -20,6 +12,9 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import model_run as mr  # noqa: E402
+
+# INL is the corrected ratio less the least-squares line through the levels whose state stayed bounded;
+# an overloaded level (|s[N]| above OVERLOAD) is listed and left out of the line.
 
 # ---- sweep ----
 FS = mr.FS
