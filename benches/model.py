@@ -8,19 +8,25 @@ ratios are compared (design review F9).
 Parameters, each from its own run at the corner:
 - offset: the macro's open-loop residue at code 32 (FBEN low, zero input, 16 clocks) plus the half-LSB sink
   read in the same run, as the offset bench reads its offset before trim;
-- rho: the open-loop leak fit (argic.residue) of two runs at codes 40 and 24 (about +-16 nA, 12 clocks, s
-  out to about +-0.36 uA), averaged so that a step that is not a leak cancels between the two signs;
-- gain error and HD2: one memory cell of the core as a track-and-hold (the thd bench's circuit) driven by a
-  staircase of DC levels up to i/Idc = 0.25, its held current fitted by a cubic (model_run.cell_fit);
+- rho: the macro with FBEN high driven just past full scale, FS + 16 nA at code 32, 12 clocks from reset, so
+  that BS stays high and the DAC sinks FS every phase, as while converting (not parked at VDD as with FBEN
+  low): argic.residue's leak fit of the steps.  BS leaves reset high, so only the positive side holds it;
+- gain error and HD2: the memory cell pair of the core as a track-and-hold (the thd bench's circuit) driven
+  differentially by a staircase of DC levels up to i/Idc = 0.25, the half-difference of the held currents
+  fitted by a cubic (model_run.cell_fit); the A+ cell alone is fitted too and printed;
 - DAC weight error: the feedback DAC's DC sink current, with the bias from the bench's IREF source, against
   FS, its node held at 0.6, 0.75 and 0.9 V (the parameter at 0.75 V).
-Closed loop, model and macro at the trim code: +-0.125 uA over 256 clocks and +-0.9 FS over 64 clocks.  The
-"zero" model (every parameter ideal) runs the same four cases.  About 700 simulated macro clocks in one
-ngspice session (alterparam and reset between runs).  Any failed simulation or refused reading exits non-zero.
+Closed loop, model and macro at the trim code: +-0.125 uA over 256 clocks and +-0.9 FS over 48 clocks.  The
+"zero" model (every parameter ideal) runs the same four cases.  The macro runs go to up to three ngspice
+processes at once, each of one thread, all reading the same deck and seed; each reads back its mismatch
+signature and the bench fails unless they agree.  Any failed simulation or refused reading exits non-zero.
 """
 
+import concurrent.futures
+import re
 import resource
 import sys
+import time
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
@@ -36,17 +42,21 @@ from argic import NgspiceSession, SimError, TrimError, residue, search  # noqa: 
 
 # ---- settings ----
 FS = mr.FS
+PROCESSES = 3                  # ngspice processes at once, one thread each
 CLOCKS_OPEN = 16
-CLOCKS_LEAK = 12
-LEAK_CODES = (40, 24)
+CLOCKS_OVER = 12
+OVER_DELTA = 16e-9             # past full scale: s moves 2 x 16 nA a clock
+OVER_CODE = 32
+OVER_STEPS_MIN = 8
 CASES = {                      # name: (input current, clocks)
     "pos": (+0.125e-6, 256),
     "neg": (-0.125e-6, 256),
-    "p09": (+0.9 * FS, 64),
-    "n09": (-0.9 * FS, 64),
+    "p09": (+0.9 * FS, 48),
+    "n09": (-0.9 * FS, 48),
 }
 HALF = ("pos", "neg")
 NEAR_FS = ("p09", "n09")
+SESSIONS = (("pos",), ("neg",), ("p09", "n09"))   # closed-loop cases by process
 CELL_STEP = 0.25 * mr.HD2_AMP      # staircase step, up to i/Idc = 0.25
 CELL_HALF_STEPS = 4
 # At 0.9 FS the loop's |s| reaches 2 FS + 2 |i| = 0.95 uA: a copy carries up to J + 0.475 uA and its own gain
@@ -56,7 +66,7 @@ DAC_NODES = (0.6, 0.75, 0.9)
 DAC_NODE = 0.75
 
 
-# ---- memory cell: gain error and HD2 ----
+# ---- memory cell pair: gain error and HD2 ----
 
 def cell_staircase():
     """[(level in A, clocks)]: settle at zero, then up and down through the levels, so that a memory of the
@@ -107,22 +117,25 @@ RIINM iinm 0 10G
 CIINM iinm 0 100f
 XSM iinm nan dumpm p1 p1b p2 p2b vdd 0 argic_steer
 VDUMPM dumpm 0 0.7
-* phase 2: A+ gives its held current to B+, which tracks it, through the ammeter VAM
+* phase 2: A+ and A- give their held currents to B+ and B-, which track them, through VAM and VAMM
 VAM nap nam 0
 XTN nam p2 nbp 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XTP nam p2b nbp vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XTNM nan p2 nbn 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XTPM nan p2b nbn vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+VAMM nan namm 0
+XTNM namm p2 nbn 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XTPM namm p2b nbn vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * reltol 1e-5: the quadratic term is ~70 pA of 1.25 uA at tt; 1e-6 gave the same fit within 0.3 % (tt)
 .options klu method=gear reltol=1e-5 abstol=1e-14
-.save i(VAM) v(p2a)
+.save i(VAM) i(VAMM) v(p2a)
 .end
 """, stop, (knots_t, knots_i), ends
 
 
 def cell_parameters(run_dir, header, netlist, temp):
-    """(CellFit, levels, held currents) from the cell deck at the corner.  Each level is read 1 us before
-    the P2A fall that ends the hold of its last clock (A+ tracked it in the phase 1 before)."""
+    """(pair fit, A+ fit, levels) from the cell deck at the corner.  Each level is read 1 us before the
+    P2A fall that ends the hold of its last clock (A+ and A- tracked +-level in the phase 1 before).  The
+    loop holds s = a+ - a-, so the pair's half-difference is what it sees: the halves' second-order terms
+    cancel in it, and what is left of HD2 is their difference."""
     staircase = cell_staircase()
     text, stop, _, ends = cell_deck(header, netlist, staircase)
     deck = run_dir / "cell.sp"
@@ -132,16 +145,16 @@ def cell_parameters(run_dir, header, netlist, temp):
         session.set_temp(temp)
         session.tran(0.1e-6, stop)
         path.unlink(missing_ok=True)
-        session.command(f"wrdata {path} i(VAM) v(p2a)")
+        session.command(f"wrdata {path} i(VAM) i(VAMM) v(p2a)")
     try:
         data = np.loadtxt(path)
-        t, iam, p2a = data[:, 0], data[:, 1], data[:, 3]
+        t, iam, iamm, p2a = data[:, 0], data[:, 1], data[:, 3], data[:, 5]
     except (OSError, ValueError, IndexError) as error:
         raise SimError(f"cell: can't read the record back: {error}") from None
     vdd = float(mb.env("SIGNOFF_VDD"))
     high = p2a > vdd / 2
     falls = t[1:][high[:-1] & ~high[1:]]
-    levels, held = [], []
+    levels, held, held_minus = [], [], []
     for (level, _), end in list(zip(staircase, ends))[1:]:
         near = falls[np.abs(falls - end) < 0.1 * mb.T]
         if len(near) != 1:
@@ -149,7 +162,9 @@ def cell_parameters(run_dir, header, netlist, temp):
         levels.append(level)
         # A+ holds J + i against its J source, so the current out of its node through VAM is -i.
         held.append(-float(np.interp(near[0] - 1e-6, t, iam)))
-    return mr.cell_fit(levels, held), levels, held
+        held_minus.append(-float(np.interp(near[0] - 1e-6, t, iamm)))
+    pair = (np.array(held) - np.array(held_minus)) / 2
+    return mr.cell_fit(levels, pair), mr.cell_fit(levels, held), levels
 
 
 # ---- feedback DAC: weight against FS ----
@@ -212,14 +227,17 @@ def dac_parameters(run_dir, header, netlist):
 
 # ---- the macro ----
 
-def closed_run(session, run_dir, name, code, iin, clocks, vdd, copy_range):
-    """One closed-loop run from reset, read as benches/offset.py's residue_run reads it, with the copies'
-    accepted range widened near full scale.  Returns (Residue, late BS changes)."""
-    for key, value in dict(mb.code_params(code), fben=1, iin=iin, vdd=vdd).items():
-        session.alterparam(key, value)
-    session.reset()
+def checked_tran(session, name, stop, temp):
+    """A transient from the last reset; fails unless it ran at `temp`."""
+    out = session.tran(1e-6, stop)
+    temps = [float(x) for x in re.findall(r"Doing analysis at TEMP\s*=\s*(\S+)", out)]
+    if not temps or any(abs(x - temp) > 1e-6 for x in temps):
+        raise SimError(f"{name}: the run was at TEMP {temps}, not {temp}")
+
+
+def record(session, run_dir, name, clocks, vdd, copy_range):
+    """s[0..clocks], y[0..clocks] at the phase-2 windows after reset (argic.residue)."""
     stop = ob.stop_time(clocks)
-    session.tran(1e-6, stop)
     path = Path(run_dir) / f"{name}.dat"
     path.unlink(missing_ok=True)
     session.command(f"wrdata {path} i(vcpa) i(vcpn) v(bs) v(xdut.p2)")
@@ -230,43 +248,66 @@ def closed_run(session, run_dir, name, code, iin, clocks, vdd, copy_range):
         raise SimError(f"{name}: can't read the record back: {error}") from None
     if t[-1] < stop * (1 - 1e-9):
         raise SimError(f"{name}: the record ends at {t[-1]:.6g} s, before {stop:.6g} s")
-    reading = residue.read(t, i_plus, i_minus, bs, p2, vdd, clocks, closed=True, start=mb.T_RSTN,
-                           copy_range=copy_range)
+    return (t, i_plus, i_minus, bs, p2), residue.states(t, i_plus, i_minus, bs, p2, vdd, clocks,
+                                                         start=mb.T_RSTN, copy_range=copy_range)
+
+
+def setup(session, code, fben, iin, vdd):
+    for key, value in dict(mb.code_params(code), fben=fben, iin=iin, vdd=vdd).items():
+        session.alterparam(key, value)
+    session.reset()
+
+
+def late_bs(session, run_dir, name, vdd):
     late, times = mb.spurious_bs(session, run_dir, name, vdd)
     if late:
         print(f"# {name}: BS changed away from a decision at {', '.join(f'{x * 1e6:.2f}' for x in times[:8])} us")
+    return late
+
+
+def over_run(session, run_dir, name, sign, vdd, temp):
+    """Past full scale with FBEN high: BS holds at `sign` and the DAC sinks FS every phase, so the steps of s
+    are the drift 2 (i - FS y) + 2 e less the leak (1 - rho) s, the DAC converting as in the loop.  The steps
+    after BS settles are fitted (argic.residue.leak_fit).  Returns (rho, drift at s = 0, late BS changes)."""
+    iin = sign * (FS + OVER_DELTA)
+    setup(session, OVER_CODE, 1, iin, vdd)
+    checked_tran(session, name, ob.stop_time(CLOCKS_OVER), temp)
+    _, (s, y) = record(session, run_dir, name, CLOCKS_OVER, vdd, COPY_RANGE_NEAR_FS)
+    off = np.nonzero(y[:CLOCKS_OVER] != sign)[0]
+    first = int(off[-1]) + 1 if len(off) else 0
+    steps = np.diff(s)[first:]
+    if len(steps) < OVER_STEPS_MIN:
+        raise SimError(f"{name}: BS held {sign:+d} over {len(steps)} steps only, not {OVER_STEPS_MIN}")
+    if np.ptp(s[first:-1]) < residue.FIT_SPAN or np.any(np.abs(steps - np.mean(steps)) > residue.STEP_TOL):
+        raise SimError(f"{name}: the steps of s are not a drift past full scale")
+    rho, at_zero = residue.leak_fit(s[first:-1], steps)
+    late = late_bs(session, run_dir, name, vdd)
+    print(f"# {name}: code {OVER_CODE}, {CLOCKS_OVER} clocks at {iin * 1e9:+.1f} nA, BS {sign:+d} from step "
+          f"{first}: rho {rho:.5f}, drift at s = 0 {at_zero * 1e9:+.4f} nA "
+          f"(s {s[first] * 1e9:+.2f} -> {s[-1] * 1e9:+.2f} nA)", flush=True)
+    return rho, at_zero, late
+
+
+def closed_run(session, run_dir, name, code, iin, clocks, vdd, temp, copy_range):
+    """One closed-loop run from reset, read as benches/offset.py's residue_run reads it, with the copies'
+    accepted range widened near full scale.  Returns (Residue, late BS changes)."""
+    setup(session, code, 1, iin, vdd)
+    checked_tran(session, name, ob.stop_time(clocks), temp)
+    _, (s, y) = record(session, run_dir, name, clocks, vdd, copy_range)
+    reading = residue.offset(s, y)
+    late = late_bs(session, run_dir, name, vdd)
     print(f"# {name}: code {code}, {clocks} clocks at {iin * 1e9:+.1f} nA: {reading.offset * 1e9:+.4f} nA "
           f"(count {reading.count}, s {reading.s_first * 1e9:+.2f} -> {reading.s_last * 1e9:+.2f} nA, "
           f"worst step off {reading.worst_step * 1e9:.2f} nA)", flush=True)
     return reading, late
 
 
-def macro_runs(run_dir, header, netlist, temp, vdd, code_of):
-    """Open-loop runs, then (code_of(offset, rho) gives the trim code) the four closed-loop cases.
-    Returns (offset, half sink, rho per leak run, readings by case, late BS changes, clocks)."""
-    clocks = 0
-    late_total = 0
-    with ob.open_session(run_dir, header, netlist, "model_deck") as session:
+def in_session(deck, run_dir, temp, work):
+    """work(session) in a fresh ngspice process on the shared deck; returns (result, mismatch signature)."""
+    with NgspiceSession(deck, cwd=run_dir, timeout_s=1800) as session:
         session.set_temp(temp)
-        zero, half, _ = ob.residue_run(session, run_dir, "open_zero", 32, 0, 0.0, CLOCKS_OPEN, vdd)
-        clocks += 2.5 + CLOCKS_OPEN
-        rhos = {}
-        for code in LEAK_CODES:
-            reading, _, _ = ob.residue_run(session, run_dir, f"open_leak{code}", code, 0, 0.0, CLOCKS_LEAK, vdd)
-            if reading.rho is None or np.ptp([reading.s_first, reading.s_last]) < residue.FIT_SPAN:
-                raise SimError(f"open_leak{code}: s did not move enough for a leak fit")
-            rhos[code] = reading.rho
-            clocks += 2.5 + CLOCKS_LEAK
-        offset = zero.offset + half
-        code = code_of(offset, float(np.mean(list(rhos.values()))))
-        readings = {}
-        for name, (iin, n) in CASES.items():
-            wide = COPY_RANGE_NEAR_FS if name in NEAR_FS else None
-            reading, late = closed_run(session, run_dir, f"closed_{name}", code, iin, n, vdd, wide)
-            readings[name] = reading
-            late_total += late
-            clocks += 2.5 + n
-    return offset, half, rhos, readings, late_total, clocks
+        result = work(session)
+        return result, mb.mismatch_signature(session)
 
 
 def main():
@@ -277,46 +318,78 @@ def main():
     temp = float(mb.env("SIGNOFF_TEMP"))
     vdd = float(mb.env("SIGNOFF_VDD"))
     core = core_source(netlist)
-    found = {}
-
-    def trim_on_model(offset, rho):
-        # The parameters so far make the model; the trim searches it, as it would a die.
-        params = dict(found["params"], OFFSET=offset, RHO=rho)
-        found["params"] = params
-        model = mr.Model(run_dir, params, "model_trim")
-        result = search(mr.ModelTrimDevice(model))
-        found["trim"] = result
-        return result.code
+    wall = time.monotonic()
+    deck = run_dir / "model_deck.sp"
+    deck.write_text(mb.deck_text(header, netlist, None, extra=ob.PROBE))
+    clocks = 0
+    late = 0
+    signatures = {}
 
     try:
-        fit, levels, held = cell_parameters(run_dir, header, netlist, temp)
-        print(f"# cell: {len(levels)} settled levels, fit residual {fit.rms_error * 1e12:.2f} pA, "
-              f"held offset {fit.offset * 1e9:+.3f} nA", flush=True)
         dac, iref = dac_parameters(run_dir, header, netlist)
         print("# dac: " + ", ".join(f"{v:g} V {i * 1e9:.4f} nA" for v, i in dac.items())
               + f"; IREF pin {iref * 1e9:.3f} nA", flush=True)
-        found["params"] = {"GAIN_ERR": fit.gain_err, "HD2": fit.hd2, "DAC_ERR": dac[DAC_NODE] / FS - 1}
-        offset, half, rhos, readings, late, clocks = macro_runs(run_dir, header, netlist, temp, vdd,
-                                                                trim_on_model)
-        params = found["params"]
-        result = found["trim"]
+        with concurrent.futures.ThreadPoolExecutor(PROCESSES) as pool:
+            cell_job = pool.submit(cell_parameters, run_dir, header, netlist, temp)
+            over_job = pool.submit(in_session, deck, run_dir, temp,
+                                   lambda session: over_run(session, run_dir, "over_pos", +1, vdd, temp))
+            open_job = pool.submit(in_session, deck, run_dir, temp,
+                                   lambda session: ob.residue_run(session, run_dir, "open_zero", 32, 0, 0.0,
+                                                                  CLOCKS_OPEN, vdd))
+            pair, cell_a, levels = cell_job.result()
+            (rho, drift_over, late_over), signatures["over_pos"] = over_job.result()
+            (zero_open, half, _), signatures["open_zero"] = open_job.result()
+        clocks += 2 * 2.5 + CLOCKS_OVER + CLOCKS_OPEN
+        print(f"# cell pair: {len(levels)} settled levels, fit residual {pair.rms_error * 1e12:.2f} pA, "
+              f"held offset {pair.offset * 1e9:+.3f} nA; A+ alone: HD2 {cell_a.hd2:+.3e}", flush=True)
+        late += late_over
+        params = {"OFFSET": zero_open.offset + half, "RHO": rho, "GAIN_ERR": pair.gain_err, "HD2": pair.hd2,
+                  "DAC_ERR": dac[DAC_NODE] / FS - 1}
+        # The parameters make the model; the trim searches it, as it would a die.
+        result = search(mr.ModelTrimDevice(mr.Model(run_dir, params, "model_trim")))
+        code = result.code
+
+        def closed_work(names):
+            def work(session):
+                out = {}
+                for name in names:
+                    iin, n = CASES[name]
+                    wide = COPY_RANGE_NEAR_FS if name in NEAR_FS else None
+                    out[name] = closed_run(session, run_dir, f"closed_{name}", code, iin, n, vdd, temp, wide)
+                return out
+            return work
+
+        readings = {}
+        with concurrent.futures.ThreadPoolExecutor(PROCESSES) as pool:
+            jobs = [pool.submit(in_session, deck, run_dir, temp, closed_work(names)) for names in SESSIONS]
+            for names, job in zip(SESSIONS, jobs):
+                out, signatures["+".join(names)] = job.result()
+                for name, (reading, late_run) in out.items():
+                    readings[name] = reading
+                    late += late_run
+        clocks += sum(2.5 + n for _, n in CASES.values())
+        reference = next(iter(signatures.values()))
+        if any(sig != reference for sig in signatures.values()):
+            raise SimError(f"the ngspice processes drew different mismatch: {signatures}")
 
         model = mr.Model(run_dir, params, "model_fit")
         zero = mr.Model(run_dir, None, "model_zero")
-        code = result.code
-        ratio_m, ratio_z, ratio_t, corr_m, corr_z, corr_t = {}, {}, {}, {}, {}, {}
+        ratio_m, ratio_t, corr_m, corr_z, corr_t = {}, {}, {}, {}, {}
         for name, (iin, n) in CASES.items():
             run_m = model.run(code, 1, iin, n, trace=True)
             run_z = zero.run(code, 1, iin, n, trace=True)
             reading = readings[name]
             ratio_m[name], corr_m[name] = run_m.ratio, run_m.corrected
-            ratio_z[name], corr_z[name] = run_z.ratio, run_z.corrected
+            corr_z[name] = run_z.corrected
             ratio_t[name] = reading.count / reading.clocks
             corr_t[name] = mr.corrected_ratio(reading.count, reading.s_first, reading.s_last, reading.clocks)
         keys = list(CASES)
         ratio_diff = mr.differences_pct(ratio_m, ratio_t, keys)
         corr_diff = mr.differences_pct(corr_m, corr_t, keys)
         zero_diff = mr.differences_pct(corr_z, corr_t, keys)
+        parts = {label: {source: mr.split(values, pair_keys) for source, values in
+                         (("model", corr_m), ("zero", corr_z), ("tr", corr_t))}
+                 for label, pair_keys in (("half", HALF), ("09", NEAR_FS))}
     except (SimError, TrimError, residue.ResidueError, mr.ModelError) as error:
         print(f"model bench failed: {error}", file=sys.stderr)
         return 1
@@ -325,20 +398,22 @@ def main():
     print(f"# corner {corner}; sources: parameters and ratios 'model' from model/argic_model.sv in Icarus; "
           f"'transistors' from the macro deck and the cell and DAC decks in ngspice, memory core {core}, "
           "every other block schematic")
+    print(f"# {len(signatures)} macro processes, one mismatch signature: {reference}")
     print(f"trim_code = {result.code}")
     print(f"trim_saturated = {1 if result.saturated else 0}")
     print(f"# trim on the model: {result.status}; readings (code, bs): {result.readings}")
-    print("# parameters (transistors: offset and rho from the macro in open loop, gain error and HD2 from "
-          "the cell deck, DAC weight from the DAC deck)")
+    print("# parameters (transistors: offset from the macro in open loop, rho from the macro past full scale "
+          "with FBEN high, gain error and HD2 from the cell pair deck, DAC weight from the DAC deck)")
     print(f"offset_na = {params['OFFSET'] * 1e9:.4f}")
     print(f"half_sink_na = {half * 1e9:.4f}")
     print(f"rho = {params['RHO']:.6f}")
-    for code_leak, rho in rhos.items():
-        print(f"rho_code{code_leak} = {rho:.6f}")
+    print(f"drift_over_na = {drift_over * 1e9:.4f}")
     print(f"gain_err_pct = {params['GAIN_ERR'] * 100:.5f}")
     print(f"hd2 = {params['HD2']:.4e}")
     print(f"hd2_db = {mr.hd2_db(params['HD2']):.2f}")
     print(f"hd2_sign = {1 if params['HD2'] >= 0 else -1}")
+    print(f"hd2_cell_a = {cell_a.hd2:.4e}")
+    print(f"gain_err_cell_a_pct = {cell_a.gain_err * 100:.5f}")
     print(f"dac_err_pct = {params['DAC_ERR'] * 100:.4f}")
     for vnode, current in dac.items():
         print(f"dac_na_{int(round(vnode * 100)):03d} = {current * 1e9:.4f}")
@@ -352,13 +427,23 @@ def main():
         print(f"corr_{name}_tr = {corr_t[name]:.6f}")
         print(f"corr_diff_{name}_pct = {corr_diff[name]:.4f}")
         print(f"zero_diff_{name}_pct = {zero_diff[name]:.4f}")
+    print("# residue-corrected ratios split into a common part (offset: (r+ + r-) / 2) and a differential part "
+          "(gain, DAC weight, leak: (r+ - r-) / 2), % FS; diff = model (or zero model) less transistors")
+    for label, by_source in parts.items():
+        for part in ("common", "diff"):
+            for source in ("model", "zero", "tr"):
+                print(f"split_{label}_{part}_{source}_pct = {by_source[source][part] * 100:.4f}")
+            for source in ("model", "zero"):
+                print(f"split_{label}_{part}_{source}_err_pct = "
+                      f"{(by_source[source][part] - by_source['tr'][part]) * 100:.4f}")
     print(f"ratio_diff_pct = {mr.worst(ratio_diff, HALF):.4f}")
     print(f"resid_diff_half_pct = {mr.worst(corr_diff, HALF):.4f}")
     print(f"resid_diff_09_pct = {mr.worst(corr_diff, NEAR_FS):.4f}")
     print(f"zero_diff_half_pct = {mr.worst(zero_diff, HALF):.4f}")
     print(f"zero_diff_09_pct = {mr.worst(zero_diff, NEAR_FS):.4f}")
     print(f"spurious_bs = {late}")
-    print(f"# {clocks:g} simulated macro clocks; ngspice CPU {cpu.ru_utime + cpu.ru_stime:.0f} s")
+    print(f"# {clocks:g} simulated macro clocks in {len(signatures)} processes, at most {PROCESSES} at once; "
+          f"ngspice CPU {cpu.ru_utime + cpu.ru_stime:.0f} s; wall {time.monotonic() - wall:.0f} s")
     return 0
 
 

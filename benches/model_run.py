@@ -229,3 +229,12 @@ def cell_fit(levels, held):
 def hd2_db(hd2):
     """|HD2| in dBc, floored at -400."""
     return 20 * math.log10(max(abs(hd2), 1e-20))
+
+
+def split(values, keys):
+    """{"common": (r+ + r-) / 2, "diff": (r+ - r-) / 2} of a pair of ratios (keys: the + case, the - case)."""
+    plus, minus = keys
+    if plus not in values or minus not in values:
+        raise ModelError(f"no ratio for {plus if plus not in values else minus}")
+    a, b = _finite(plus, values[plus]), _finite(minus, values[minus])
+    return {"common": (a + b) / 2, "diff": (a - b) / 2}

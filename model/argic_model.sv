@@ -10,8 +10,8 @@
 
 module argic_model #(
     parameter real OFFSET   = 0.0,   // input-referred offset, A
-    parameter real GAIN_ERR = 0.0,   // input gain error
-    parameter real HD2      = 0.0,   // signed HD2 of a memory cell at i/Idc = 0.25
+    parameter real GAIN_ERR = 0.0,   // tracking cell gain error
+    parameter real HD2      = 0.0,   // signed differential HD2 at i/Idc = 0.25
     parameter real RHO      = 1.0,   // retention a clock
     parameter real DAC_ERR  = 0.0    // feedback DAC weight error
 ) (
@@ -30,8 +30,8 @@ module argic_model #(
     localparam real TRIM_LSB = 2.0e-9;      // trim DAC step
     localparam real HALF_LSB = 1.0e-9;      // sink while FBEN is low
 
-    // Second-order coefficient: a cell carrying i holds i + K2 i^2, so a sine of amplitude HD2_AMP has
-    // the second harmonic HD2 (signed) against its fundamental.
+    // Second-order coefficient: the pair fed +-i holds a half-difference of i + K2 i^2, so a sine of
+    // amplitude HD2_AMP has the second harmonic HD2 (signed) against its fundamental.
     localparam real K2 = 2.0 * HD2 / HD2_AMP;
 
     real  s;          // a+ - a-, the A cells' held difference
@@ -42,12 +42,14 @@ module argic_model #(
     real  s_next;
     int   y;
 
+    // The tracking cell sums input, trim and DAC at its node and holds the sum: GAIN_ERR scales all three,
+    // so it cancels between input and DAC. HD2 is the differential pair's (the halves' terms cancel).
     always @* begin
         i_trim   = (real'(trim) - 32.0) * TRIM_LSB - (fben ? 0.0 : HALF_LSB);
-        hd2_term = 2.0 * K2 * i_in * i_in;
+        hd2_term = K2 * i_in * i_in;
         y        = bs ? 1 : -1;
-        dac_term = fben ? 2.0 * I_FB * (1.0 + DAC_ERR) * real'(y) : 0.0;
-        s_next   = RHO * s + 2.0 * (i_in * (1.0 + GAIN_ERR) + i_trim + OFFSET) + hd2_term - dac_term;
+        dac_term = fben ? I_FB * (1.0 + DAC_ERR) * real'(y) : 0.0;
+        s_next   = RHO * s + 2.0 * (1.0 + GAIN_ERR) * (i_in + hd2_term + i_trim - dac_term) + 2.0 * OFFSET;
     end
 
     always @(negedge clk or negedge rst_n) begin
