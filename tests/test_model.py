@@ -139,6 +139,31 @@ def test_model_parameters_move_the_corrected_ratio(tmp_path):
 
 
 @needs_icarus
+def test_cell_gain_scales_input_and_dac_alike(tmp_path):
+    # The tracking cell holds the sum of input, trim and DAC: its gain error leaves the ratio in place.
+    run = mr.Model(tmp_path, {"GAIN_ERR": 0.01}, "gain").run(32, 1, 0.125e-6, 256)
+    assert run.corrected == pytest.approx(0.5, abs=1e-4)
+
+
+def test_pair_cancels_equal_second_order_terms():
+    k2 = 2 * 1e-3 / mr.HD2_AMP
+    plus = LEVELS + k2 * LEVELS ** 2
+    minus = -LEVELS + k2 * LEVELS ** 2          # the A- half carries -i
+    assert mr.cell_fit(LEVELS, plus).hd2 == pytest.approx(1e-3, abs=1e-9)
+    assert mr.cell_fit(LEVELS, (plus - minus) / 2).hd2 == pytest.approx(0.0, abs=1e-12)
+
+
+def test_split_known_and_refuses_missing():
+    parts = mr.split({"p": 0.5012, "n": -0.4990}, ("p", "n"))
+    assert parts["common"] == pytest.approx(0.0011)
+    assert parts["diff"] == pytest.approx(0.5001)
+    with pytest.raises(mr.ModelError):
+        mr.split({"p": 0.5}, ("p", "n"))
+    with pytest.raises(mr.ModelError):
+        mr.split({"p": 0.5, "n": float("nan")}, ("p", "n"))
+
+
+@needs_icarus
 def test_trim_on_the_model_rounds(tmp_path):
     for offset, code in [(-7.3e-9, 36), (0.4e-9, 32), (0.9e-9, 32), (1.1e-9, 31), (70e-9, 0)]:
         result = search(mr.ModelTrimDevice(mr.Model(tmp_path, {"OFFSET": offset}, "trim")))
