@@ -1349,45 +1349,54 @@ are not in it.
 
 model/argic_model.sv is the loop of the architecture in real numbers, one update a clock:
 
-    s[n+1] = RHO s[n] + 2 (i_in (1 + GAIN_ERR) + i_trim + OFFSET) + 2 K2 i_in^2 - 2 I_FB (1 + DAC_ERR) y[n]
+    s[n+1] = RHO s[n] + 2 (1 + GAIN_ERR) (i_in + K2 i_in^2 + i_trim - I_FB (1 + DAC_ERR) y[n]) + 2 OFFSET
 
 with y[n] = +1 while BS = 1 (s > 0), I_FB = FS = 0.25 uA, i_trim = (TRIM - 32) x 2 nA less the 1 nA half-LSB
-sink while FBEN is low, and no DAC term while FBEN is low. K2 = 2 HD2 / (0.25 uA), so that a cell carrying a
-sine of 0.25 uA on its 1 uA shows the second harmonic HD2 (signed) against the fundamental. The state and BS
-change on falling clk edges (the macro's decision instant), so BS is stable at every rising edge, where the
-decimator samples it. rst_n clears s and BS at once; the first falling edge with rst_n high releases the loop
-and the first decision follows one clock later, as on the macro (benches/macro_bench.py gives the timing).
+sink while FBEN is low, and no DAC term while FBEN is low. The tracking cell sums input, trim and DAC at its
+node and holds the sum, so its gain error scales all three and cancels between input and DAC; RHO carries the
+state's own two transfers. K2 = 2 HD2 / (0.25 uA): the cell pair fed +-i holds a half-difference of i + K2 i^2,
+so HD2 is the pair's signed second harmonic at 0.25 uA on its 1 uA (the halves' own terms cancel in s = a+ -
+a-). The state and BS change on falling clk edges (the macro's decision instant), so BS is stable at every
+rising edge, where the decimator samples it. rst_n clears s and BS at once; the first falling edge with rst_n
+high releases the loop and the first decision follows one clock later, as on the macro (benches/macro_bench.py
+gives the timing).
 
 The parameters below are module parameters, whose defaults are the ideal loop.
 
 | parameter | meaning | default | extracted from (benches/model.py, at the corner) |
 |---|---|---|---|
 | OFFSET | input-referred offset, A | 0 | macro, open loop (FBEN low), code 32, zero input, 16 clocks from reset: argic.residue's drift at s = 0, plus the half-LSB sink's device current read in the same run |
-| RHO | retention a clock | 1 | macro, open loop at codes 40 and 24 (about +-16 nA), 12 clocks each: argic.residue's leak fit, the mean of the two signs |
-| GAIN_ERR | input gain error | 0 | one memory cell of the core as a track-and-hold (the thd bench's circuit): its held current over a DC staircase to i/Idc = +-0.25, up and down, fitted by a cubic; the slope at zero less 1 |
-| HD2 | signed second-harmonic ratio of a cell at i/Idc = 0.25 | 0 | the same fit: the quadratic term over the slope, times 0.25 uA / 2 |
+| RHO | retention a clock | 1 | macro with FBEN high at FS + 16 nA, code 32, 12 clocks from reset: BS stays high and the DAC sinks FS every phase, as while converting; argic.residue's leak fit of the steps |
+| GAIN_ERR | tracking cell gain error | 0 | the memory cell pair of the core as a track-and-hold (the thd bench's circuit), fed +-i over a DC staircase to i/Idc = 0.25, up and down: the half-difference of the held currents fitted by a cubic; the slope at zero less 1 |
+| HD2 | signed differential second-harmonic ratio at i/Idc = 0.25 | 0 | the same fit: the quadratic term over the slope, times 0.25 uA / 2 |
 | DAC_ERR | feedback DAC weight error | 0 | the DAC with the bias, fed IREF from the bench's PMOS mirror, at DC with its node held at 0.75 V: sink current / FS - 1 |
 
 ### 2. Comparison with the transistors
 
 The bench finds the trim code by running argic.trim.search on the model (model_run.ModelTrimDevice runs the
 model in Icarus through benches/model_tb.sv) and runs model and macro at that code from reset: +-0.125 uA over
-256 clocks and +-0.9 FS over 64 clocks. The macro runs (open loop and closed loop, about 700 clocks) share
-one ngspice session with alterparam and reset between them. The model's s and BS are read at the middle of the
-same phase-2 windows as the macro's (argic.residue). For each case it prints the count ratio sum(y)/N and the
-residue-corrected ratio (sum(y) + (s[N] - s[0]) / 2 FS) / N of the model, of an ideal model ("zero", every
-parameter at its default) and of the transistors. ratio_diff_pct is the larger count-ratio difference at
-+-0.125 uA (locked row model_ratio), resid_diff_half_pct and resid_diff_09_pct the larger residue-corrected
-differences at +-0.125 uA and +-0.9 FS, and zero_diff_half_pct, zero_diff_09_pct the same for the ideal model.
+256 clocks and +-0.9 FS over 48 clocks. The macro runs go to separate ngspice processes, at most three at
+once and one thread each, all reading one deck (build/.../model_deck.sp) with one seed, alterparam and reset
+between the runs of a process: first the cell pair deck, the past-full-scale run and the open-loop run side by
+side, then +0.125 uA, -0.125 uA, and +-0.9 FS (one process). Each process reads back the mismatch signature of
+macro_bench.mismatch_signature and the bench fails unless all five agree. The model's s and BS are read at the
+middle of the same phase-2 windows as the macro's (argic.residue). For each case it prints the count ratio
+sum(y)/N and the residue-corrected ratio (sum(y) + (s[N] - s[0]) / 2 FS) / N of the model, of an ideal model
+("zero", every parameter at its default) and of the transistors, and each pair of cases split into a common
+part (r+ + r-) / 2 (offset) and a differential part (r+ - r-) / 2 (gain, DAC weight, leak), model and zero
+model less transistors (split_*_err_pct). ratio_diff_pct is the larger count-ratio difference at +-0.125 uA
+(locked row model_ratio), resid_diff_half_pct and resid_diff_09_pct the larger residue-corrected differences
+at +-0.125 uA and +-0.9 FS, and zero_diff_half_pct, zero_diff_09_pct the same for the ideal model.
 
 The limits of the residue rows follow from the reading errors of the model's own parameters, not from a
 result. The open-loop offset and the closed-loop one at the same code agreed within 0.26 nA in ten samples
 (0.10 % FS, offset section 4), the residue reader is good to 0.12 nA (0.05 % FS, residue_known), and a DAC
 weight read at DC misses its switch charge, allowed 0.1 % of weight (0.05 % FS at half scale). So
-model_resid_half allows 0.2 % FS. Near full scale the DAC part doubles and the single cell's HD2 may not reach
-the differential loop (0.05 % FS), so model_resid_09 allows 0.3 % FS. Rows model_zero_half and model_zero_09
-ask the ideal model's differences to exceed the same limits (design review F9). The count ratio moves in
-steps of 2/256 = 0.78 % FS, and the residue correction resolves about 0.05 % FS.
+model_resid_half allows 0.2 % FS. Near full scale the DAC part doubles and the pair's HD2 is read on one pair
+of cells (0.05 % FS), so model_resid_09 allows 0.3 % FS. Rows model_zero_half and model_zero_09 ask the ideal
+model's differences to exceed the same limits (design review F9). The count ratio moves in steps of 2/256 =
+0.78 % FS, and the residue correction resolves about 0.05 % FS; at 48 clocks the +-0.9 FS runs resolve
+2/48 = 4.2 % FS by count and the residue closes it, as at 64.
 
 Sources: every model figure is from model/argic_model.sv in Icarus. Every transistor figure is from ngspice
 with the memory core extracted from its layout and every other block from its schematic. The bench prints a
@@ -1395,89 +1404,80 @@ comment line that says so.
 
 ### 3. Results
 
-Runs of 2026-12-24 in this worktree: `signoff sim signoff/argic.toml model --corner tt` (the run made by `make
-linearity`; an earlier run of the same code gave the same figures) and, for ss_cold and ff_hot, `signoff sim build/model_CORNER.toml model --corner CORNER` (copies of
-signoff/argic.toml, so that the runs had folders of their own and could run side by side). No mismatch. The
-model's parameters (source: transistors, memory core extracted, other blocks schematic) are listed first.
+Runs of 2026-12-24 in this worktree: `signoff sim signoff/argic.toml model --corner tt` and, for ss_cold and
+ff_hot, `signoff sim build/model_CORNER.toml model --corner CORNER` (copies of signoff/argic.toml, so that the
+runs had folders of their own), one corner at a time. No mismatch: the five signatures agreed at each corner
+(they read the kit's own corner shifts, 0 at tt). The model's
+parameters (source: transistors, memory core extracted, other blocks schematic) are listed first.
 
 | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
 | trim_code (search on the model) | 32 | 32 | 32 |
-| offset_na (open loop, sink added back) | +0.1536 | -0.4026 | +0.5922 |
-| half_sink_na | 1.2013 | 0.9416 | 1.4337 |
-| rho (codes 40 / 24) | 0.99792 (0.99788 / 0.99795) | 0.99786 (0.99781 / 0.99791) | 0.99217 (0.99216 / 0.99219) |
-| gain_err_pct (cell) | -0.161 | -0.195 | +0.105 |
-| hd2 (cell, signed) / dBc | -9.05e-5 / -80.9 | +6.15e-4 / -64.2 | +1.31e-3 / -57.6 |
+| offset_na (open loop, sink added back) | +0.1536 | -0.4026 | +0.5915 |
+| rho (FBEN high, past full scale) | 0.997866 | 0.997446 | 0.99753 |
+| gain_err_pct (cell pair) | -0.0234 | -0.0464 | +0.2234 |
+| hd2 (cell pair, signed) / dBc | -1.33e-5 / -97.5 | -3.17e-5 / -90.0 | -1.34e-5 / -97.5 |
+| hd2_cell_a (A+ alone, for the thd bench) | -9.04e-5 | +6.15e-4 | +1.31e-3 |
 | dac_err_pct (DC, node at 0.75 V) | -0.026 | -0.216 | +0.147 |
 
-The cell's HD2 agrees with the thd bench's HD2 (-79.9, -63.7 and -57.8 dBc at tt, ss_cold and ff_hot, thd.sp
-on the extracted core, section on the core's layout), which measures the same cell with a sine. The comparison
-(model and zero model against transistors, % FS; the rows' limits in brackets):
+The A+ cell alone gives the HD2 of the thd bench (-79.9, -63.7 and -57.8 dBc at tt, ss_cold and ff_hot,
+thd.sp on the extracted core), and the pair's half-difference is 17, 26 and 40 dB below it at tt, ss_cold and
+ff_hot. The comparison (model and zero model against transistors, % FS; the rows' limits in brackets):
 
 | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| ratio_diff_pct, count ratios (model_ratio, <= 2) | 0.7812 | 0.7812 | 0.0000 |
-| resid_diff_half_pct (model_resid_half, <= 0.2) | 0.1525 | 0.0827 | 0.2737 (missed) |
-| resid_diff_09_pct (model_resid_09, <= 0.3) | 0.1806 | 0.2594 | 0.6146 (missed) |
-| zero_diff_half_pct (model_zero_half, >= 0.2) | 0.1673 (missed) | 0.1860 (missed) | 0.4337 |
-| zero_diff_09_pct (model_zero_09, >= 0.3) | 0.2342 (missed) | 0.2973 (missed) | 0.6038 |
+| ratio_diff_pct, count ratios (model_ratio, <= 2) | 0.0000 | 0.0000 | 0.0000 |
+| resid_diff_half_pct (model_resid_half, <= 0.2) | 0.0895 | 0.0055 | 0.1020 |
+| resid_diff_09_pct (model_resid_09, <= 0.3) | 0.0258 | 0.0833 | 0.0197 |
+| zero_diff_half_pct (model_zero_half, >= 0.2) | 0.1673 (missed) | 0.1860 (missed) | 0.4336 |
+| zero_diff_09_pct (model_zero_09, >= 0.3) | 0.2432 (missed) | 0.3090 | 0.6135 |
 
-The residue-corrected ratios themselves (model / zero model / transistors):
+The split of each difference into its common part (offset) and its differential part (gain, DAC weight, leak),
+model less transistors and, in brackets, zero model less transistors, % FS:
 
-| case | tt | ss_cold | ff_hot |
+| part | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| +0.125 uA, 256 clocks | 0.49870 / 0.5 / 0.50023 | 0.49772 / 0.5 / 0.49814 | 0.49867 / 0.5 / 0.50084 |
-| -0.125 uA, 256 clocks | -0.49772 / -0.5 / -0.49833 | -0.50067 / -0.5 / -0.50150 | -0.49293 / -0.5 / -0.49566 |
-| +0.9 FS, 64 clocks | 0.89727 / 0.9 / 0.89907 | 0.89755 / 0.9 / 0.89703 | 0.89688 / 0.9 / 0.89900 |
-| -0.9 FS, 64 clocks | -0.89638 / -0.9 / -0.89766 | -0.89882 / -0.9 / -0.90141 | -0.88782 / -0.9 / -0.89396 |
+| +-0.125 uA, common | -0.0487 (-0.0951) | +0.0019 (+0.1681) | -0.0524 (-0.2590) |
+| +-0.125 uA, differential | -0.0407 (+0.0722) | +0.0036 (+0.0179) | -0.0496 (+0.1746) |
+| +-0.9 FS, common | -0.0168 (-0.0692) | +0.0478 (+0.2193) | -0.0178 (-0.2495) |
+| +-0.9 FS, differential | -0.0090 (+0.1739) | +0.0355 (+0.0897) | -0.0019 (+0.3640) |
 
-model_ratio is met at every corner: the count ratios differ by one decision of 256 at most (2/256 = 0.78 %
-FS; a different limit cycle at exactly half scale, below). The residue rows are met at tt and ss_cold and
-missed at ff_hot, and the ideal model is not told apart at tt and ss_cold, where the transistors sit within
-0.19 % FS (half scale) and 0.30 % FS (0.9 FS) of the ideal loop. All four misses stand in signoff/pending.
-ngspice took 1390, 1671 and 1568 CPU-seconds at tt, ss_cold and ff_hot (697.5 macro clocks, the cell deck
-about 120 s, the DAC deck under a second).
+The fitted model is closer to the transistors than the ideal model in every part at every corner, and its
+worst difference is 1.9 to 34 times smaller than the ideal model's (1.9 at tt, +-0.125 uA).
+The zero rows still miss where the transistors themselves lie within the reading-error limits of the ideal
+loop: at tt (0.167 and 0.243 % FS) and at ss_cold half scale (0.186 % FS). That is a property of the circuit
+at those corners, not of the model, and the rows' limits were left as the reading errors give them; the misses
+stand in signoff/pending. ngspice took 1188, 1194 and 1155 CPU-seconds at tt, ss_cold and ff_hot (651
+macro clocks, the cell pair deck about 120 s, the DAC deck under a second), in 550, 528 and 511 s of wall
+time, against 1390 to 1671 CPU-seconds in one serial session before.
 
-Where the model misses at ff_hot. A scratch least-squares fit of the macro's closed-loop steps over the four
-runs of the ff_hot record (build/signoff/model_ff_hot.sim.model, 640 steps; drift = c + a i - (1 - rho) s -
-2 FS w y, with the caveat of argic.residue that s and y move together in closed loop) gives an offset of
-+0.60 nA (the open-loop +0.59 agrees), rho 0.9970 and gain and DAC errors of +0.49 and +0.58 % that nearly
-cancel in the ratio. The same fit gives rho 0.9977 at tt and 0.9976 at ss_cold, close to the open loop's
-0.9979 there. So at ff_hot the open-loop leak (FBEN low, DAC parked) is about 2.6 times the
-closed-loop one, and the model's RHO of 0.9922 pulls its ratios by 0.3 to 0.4 % FS. The cause is the parked
-DAC. A scratch DC run at ff_hot (argic_fbdac with argic_bias, FBEN low, NP and NN held by sources, the bench's
-ff_hot header; /tmp, not kept) read 11.3 nA flowing from the DAC's output, held at VDD by its park device,
-through the off switches into each node at 0.75 V, falling by 23 nS (13.8 nA at 0.65 V, 9.3 nA at 0.85 V).
-With FBEN high the off switch leaked 0.4 pA. Against a tracking cell's gm of about 10 uS, 23 nS loses about
-0.23 % a transfer, 0.46 % a clock, which is the open-loop excess (1 - 0.9922) - (1 - 0.9970) = 0.48 %. The
-loop itself never parks the DAC while it converts, so only the open-loop readings carry it (this bench's
-RHO, and the open-loop residues of the offset bench at ff_hot, whose leak fit takes it out). Second, the model adds the single cell's HD2 to the input (+0.21 % FS at +-0.9 FS at ff_hot), while
-the transistors' even part at +-0.9 FS, (ratio(+0.9 FS) + ratio(-0.9 FS)) / 2 = +0.25 % FS, equals their offset
-(+0.24 % FS): the differential loop cancels the cells' second-order term to first order, so one cell's HD2
-overstates it. Neither was changed here, since both are in the extraction that this bench is meant to check.
+What was wrong, and the fix (each a design failure, section 5, items 5 to 7): at ff_hot RHO came from the
+open loop with the DAC parked, whose off switches leak 11.3 nA into each node (0.46 % a clock more leak than
+the converting loop); at tt the cell's gain error was put on the input alone, while the tracking cell holds
+input and DAC alike; near full scale one cell's HD2 was added to the input, while the loop holds a pair's
+difference. The runs before the fix (same corners, same day) gave resid_diff_half_pct 0.1525, 0.0827 and
+0.2737 and resid_diff_09_pct 0.1806, 0.2594 and 0.6146 at tt, ss_cold and ff_hot.
 
 At exactly +-FS/2 the ideal loop's state returns to s = 0 every fourth clock, so the limit cycle that a run
 falls into ({0.75, 0.5, 0.25, 0} uA or {-0.25, 0.5, 0.25, 0} uA) follows the sign of a sub-nA residual, and the
-leak then acts on a different mean s. In the tt +0.125 uA run the transistors' mean s was 0.14 uA (their record
-read back by argic.residue) and the model's 0.29 uA (the model rerun outside the bench with the same
-parameters), which at rho = 0.9979 alone moves the residue-corrected ratio by about 0.06 % FS. The macro also
-left reset with BS = 1 in the +0.125 uA runs at every corner (the comparator's decision on s near 0 as reset
-is released), where the model holds BS at 0.
+leak then acts on a different mean s (about 0.06 % FS at tt between the two cycles). The macro also leaves
+reset with BS = 1 (seen in every run past full scale and at +0.125 uA), where the model holds BS at 0.
 
 ### 4. Linearity
 
 `make linearity` (benches/linearity.py) runs the model bench at tt and then the model in Icarus with the
-parameters that run printed (trim code 32, offset +0.1536 nA, RHO 0.997916, gain error -0.161 %, HD2 -9.05e-5,
-DAC weight error -0.026 %) at 33 levels from -FS to +FS, 65536 clocks each from reset. The run of 2026-12-24
-07:29 UTC wrote doc/linearity.csv (count ratio, residue-corrected ratio and INL at each level) and
-doc/linearity.png. Source: model. No level failed or overloaded. Against the least-squares line (slope 0.99667,
-intercept +0.054 % FS) the largest |INL| is 0.055 % FS, at zero input, with 0.041 and 0.035 % FS at -FS and
-+FS and 0.029 % FS at +FS/4; elsewhere it stays within 0.017 % FS.
+parameters that run printed (trim code 32, offset +0.1536 nA, RHO 0.997866, gain error -0.023 %, HD2
+-1.33e-5, DAC weight error -0.026 %) at 33 levels from -FS to +FS, 65536 clocks each from reset. The run of
+2026-12-24 08:02 UTC (benches/linearity.py on the log of the tt model-bench run of section 3) wrote
+doc/linearity.csv (count ratio, residue-corrected ratio and INL at each level) and doc/linearity.png. Source:
+model. No level failed or overloaded. The largest |INL| is 0.104 % FS at +FS and 0.065 % FS at -FS, 0.061 %
+FS at zero input, and within 0.023 % FS elsewhere.
 
-The dip at zero is the leak's dead zone: near zero input the loop settles into alternating bits, and a leak
-of 0.21 % a clock takes up an input of up to about (1 - RHO) FS / 2 (0.26 nA), so the ratio stays at zero
-while the offset of +0.15 nA would move it. The smaller steps at +FS/4 are the same at a limit cycle of
-period 4. The slope is the gain error, the DAC weight error and the leak together.
+The ends: with the cell's gain now on input and DAC alike, only the DAC weight error (-0.026 %) sets the
+range, so at +-FS the input meets a DAC 0.06 nA weaker than itself and the loop sits at the edge of overload,
+where the leak, not the DAC, holds s. The dip at zero is the leak's dead zone: near zero input the loop
+settles into alternating bits, and a leak of 0.21 % a clock takes up an input of up to about (1 - RHO) FS / 2
+(0.27 nA), so the ratio stays at zero while the offset of +0.15 nA would move it.
 
 ### 5. Design failures met
 
@@ -1495,3 +1495,24 @@ period 4. The slope is the gain error, the DAC weight error and the leak togethe
 4. `make linearity` first stopped after the model bench, because `signoff sim` exits non-zero when a row is
    missed (model_zero_half at tt). The target now reads the bench's own printout and lets
    benches/linearity.py fail on any missing figure.
+5. RHO at ff_hot was 0.9922 against about 0.9970 from a scratch least-squares fit of the closed-loop steps of
+   the same run (resid rows missed at ff_hot). Cause: it came from the open loop with FBEN low, where the DAC
+   parks its output at VDD and its off switches leak 11.3 nA into each node, falling 23 nS with the node
+   voltage (a scratch DC run of argic_fbdac with argic_bias at ff_hot, not kept), a leak the converting loop
+   never has.
+   Fix: RHO from the macro with FBEN high driven past full scale (FS + 16 nA, code 32, 12 clocks), where BS
+   stays high and the DAC sinks FS every phase; ff_hot now reads 0.99753. The negative side can't be used:
+   the macro leaves reset with BS = 1, so at -(FS + 16 nA) the first step was -1.03 uA and the A+ copy fell to
+   0.39 uA at window 8 (tt, refused by the reader).
+6. At tt the fitted model was no closer than the ideal one (0.153 against 0.167 % FS): its differential part
+   was 0.107 % FS low. Cause: the cell's gain error (-0.16 %) was put on the input alone, while the tracking
+   cell holds the sum of input, trim and DAC, so the gain error scales them alike and cancels in the ratio.
+   Fix: the model puts (1 + GAIN_ERR) on the whole sum; the tt differential error fell to -0.041 % FS.
+7. Near full scale the model added one cell's HD2 to the input (+0.21 % FS at ff_hot), while the loop holds
+   s = a+ - a- of a pair fed +-i, whose second-order terms cancel. Fix: the cell deck reads both cells (an
+   ammeter on A- as on A+) and fits the half-difference; its HD2 is 17, 26 and 40 dB below one cell's at tt,
+   ss_cold and ff_hot.
+8. Cost: the bench took 1390 to 1671 CPU-seconds a corner in one serial session (697.5 macro clocks). Fix: the
+   macro runs in up to three ngspice processes at once on one deck and seed (mismatch signatures compared),
+   the two open-loop leak runs replaced by one run past full scale, and the +-0.9 FS runs at 48 clocks: 651
+   clocks, 1155 to 1194 CPU-seconds and about 9 minutes of wall time a corner.
