@@ -1,26 +1,6 @@
 # ---------------------------------------------------------------------------------------------------------
 # benches/model.py: real-number model against the transistors, one corner
 # ---------------------------------------------------------------------------------------------------------
-"""Signoff command bench.  Block runs at the corner give the model's parameters; the production trim runs on
-the model; model and macro then run from reset at the same code, and their count ratios and residue-corrected
-ratios are compared (design review F9).
-
-Parameters, each from its own run at the corner:
-- offset: the macro's open-loop residue at code 32 (FBEN low, zero input, 16 clocks) plus the half-LSB sink
-  read in the same run, as the offset bench reads its offset before trim;
-- rho: the macro with FBEN high driven just past full scale, FS + 16 nA at code 32, 12 clocks from reset, so
-  that BS stays high and the DAC sinks FS every phase, as while converting (not parked at VDD as with FBEN
-  low): argic.residue's leak fit of the steps.  BS leaves reset high, so only the positive side holds it;
-- gain error and HD2: the memory cell pair of the core as a track-and-hold (the thd bench's circuit) driven
-  differentially by a staircase of DC levels up to i/Idc = 0.25, the half-difference of the held currents
-  fitted by a cubic (model_run.cell_fit); the A+ cell alone is fitted too and printed;
-- DAC weight error: the feedback DAC's DC sink current, with the bias from the bench's IREF source, against
-  FS, its node held at 0.6, 0.75 and 0.9 V (the parameter at 0.75 V).
-Closed loop, model and macro at the trim code: +-0.125 uA over 256 clocks and +-0.9 FS over 48 clocks.  The
-"zero" model (every parameter ideal) runs the same four cases.  The macro runs go to up to three ngspice
-processes at once, each of one thread, all reading the same deck and seed; each reads back its mismatch
-signature and the bench fails unless they agree.  Any failed simulation or refused reading exits non-zero.
-"""
 
 import concurrent.futures
 import re
@@ -39,6 +19,9 @@ import model_run as mr  # noqa: E402
 import offset as ob  # noqa: E402
 from core_source import core_source  # noqa: E402
 from argic import NgspiceSession, SimError, TrimError, residue, search  # noqa: E402
+
+# The leak is read with FBEN high just past full scale (BS held high, the DAC sinking FS every phase), not in
+# the open loop: with FBEN low the parked DAC leaks about 11 nA into each node at ff_hot.
 
 # ---- settings ----
 FS = mr.FS

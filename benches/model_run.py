@@ -1,15 +1,8 @@
 # ---------------------------------------------------------------------------------------------------------
 # benches/model_run.py: the real-number model in Icarus, and comparisons
 # ---------------------------------------------------------------------------------------------------------
-"""Runs model/argic_model.sv through benches/model_tb.sv in Icarus, gives the production trim a device on
-the model, and holds the comparisons of the model bench (benches/model.py) and of `make linearity`.
-
-A count ratio is sum(y[0..N-1]) / N, and a residue-corrected ratio is (sum(y[0..N-1]) + (s[N] - s[0]) / 2 FS)
-/ N, both in units of FS; y and s are read at the phase-2 windows 0..N after reset, on the model as on the
-transistors (argic.residue).  A memory cell's held current against its DC input is fitted by a cubic: the
-gain error is the slope at zero less 1, and HD2 the signed second-harmonic ratio that the quadratic term gives
-at i/Idc = 0.25.  Every function refuses a missing, short or garbled input (ModelError).
-"""
+# A residue-corrected ratio is (sum(y[0..N-1]) + (s[N] - s[0]) / 2 FS) / N in units of FS, with y and s read
+# at the phase-2 windows after reset, on the model as on the transistors.
 
 import dataclasses
 import math
