@@ -55,6 +55,9 @@ export NUM_CORES          = 2
 MK
 
 # ---- stock flow, synthesis to final ----
+# The flow must not join an outer make's job server: under `make test` (make -j2) the inherited MAKEFLAGS
+# raced the floorplan steps ("No rule to make target ... 2_1_floorplan.sdc").
+unset MAKEFLAGS MFLAGS MAKELEVEL MAKEOVERRIDES
 SECONDS=0
 if ! make -f "$FLOW_HOME/Makefile" FLOW_HOME="$FLOW_HOME" DESIGN_CONFIG="$RUN/flow/config.mk" \
         WORK_HOME="$RUN/flow" finish > flow.log 2>&1; then
