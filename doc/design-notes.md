@@ -1295,6 +1295,15 @@ dec_reset gave unknown_outputs = 0, and dec_bench at cd739f0 failures = 0 (15804
 - With the flow's default of every core on the shared machine, global placement without I/O took 150 s for
   415 cells. Two threads (NUM_CORES = 2) brought it to about 1.5 s.
 
+### Design failure: the flow under make -j2
+
+In the clean-clone CI run at 4e54c0d dec_flow failed with "No rule to make target ... 2_1_floorplan.sdc".
+Cause: `make test` starts the two sign-offs with make -j2, and the stock flow's make inherited MAKEFLAGS and
+joined that job server, so its floorplan steps ran out of order. The single-bench runs had no outer make. Fix:
+benches/dec_flow.sh clears MAKEFLAGS, MFLAGS, MAKELEVEL and MAKEOVERRIDES before the flow. Checked by
+`signoff sim signoff/argic.toml dec_flow --corner tt` with MAKEFLAGS="-j2 --output-sync=target" set: setup
+slack 24398 ns, hold slack 0.115 ns, no route violation. The whole CI was not run again after the fix.
+
 ### 4. Planted logic fault
 
 tests/faults/dec_sync_reset.patch (a [[fault]] in signoff/argic.toml on row dec_reset) writes both reset
