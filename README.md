@@ -8,11 +8,11 @@ no precision capacitor. The 32.768 kHz clock and the 1.0 uA reference current co
 trim (six bits, a sign search at zero input, 27 C, 1.8 V) nulls the offset; the decimator rtl/argic_dec.sv
 counts BS up and down and gives a window count.
 
-State: every block at transistor level; the memory core argic_sicore is drawn (layout/argic_sicore.tcl) and
-every bench simulates its extraction. What is met and what is open is in the results table below and in
-signoff/pending. The real-number model, the decimator's benches and flow and the datasheet are not built.
+Every block is at transistor level. The memory core argic_sicore is drawn (layout/argic_sicore.tcl) and every
+bench simulates its extraction. A real-number model (model/argic_model.sv), the decimator's benches and flow
+and the datasheet (doc/datasheet.md) are built. What is open is in signoff/pending.
 
-## Block diagram
+## 1. Block diagram
 
 ```
             IREF 1.0 uA                                         CLK 32.768 kHz   RSTN
@@ -39,7 +39,61 @@ signoff/pending. The real-number model, the decimator's benches and flow and the
 Per clock the differential state s = a+ - a- moves as s[n+1] = rho s[n] + 2 (i_in + i_trim) - 2 I_FB y[n],
 with I_FB = FS = IREF/4 and y = BS; the count ratio (ups - downs)/N is the input in units of FS.
 
-## Files
+## 2. Results
+
+Every figure below comes from one run: `bash .ci/run` in a fresh clone at 4e54c0d (2026-12-24, CI=true, empty
+HOME), which took 44 min 36 s on 8 cores (347 CPU-minutes). signoff/argic_sicore.toml ended SIGNOFF PASS.
+signoff/argic.toml ended SIGNOFF FAIL because the decimator's flow failed under `make -j2` (its make joined
+the outer job server). That was fixed afterwards in benches/dec_flow.sh and checked by a single-bench run
+under the same MAKEFLAGS, but the whole CI was not run again. Source: the memory core is its **extracted
+layout** in every bench; the other blocks are **schematic**; model rows compare the **model** (Icarus) with
+the transistors.
+
+The specification's rows, in that run:
+
+| row | limit | tt | ss_cold | ff_hot | state |
+|---|---|---|---|---|---|
+| ratio_tt / ratio_corners: count ratio error after trim, +-0.125 uA, 256 clocks | <= 1.5 / 3 % FS | 0.0 (code 32) | 0.0 | 0.0 | met |
+| offset_after_trim, 10 samples a corner, 27 C code held | <= 2 % FS | max 0.96 | max 1.47 | | met (30 samples, 0.003 to 1.47) |
+| offset_before_trim (reported) | | | | | 0.25 to 4.75 over 30 samples |
+| offset_tt_stretch | <= 0.5 % FS | max 0.96 | | | missed (stretch) |
+| thd_cell | <= -50 dBc | -77.3 | -63.1 | -57.4 | met (stretch -60 missed at ff_hot) |
+| idd_tt | <= 12 uA | 7.04 | | | met |
+| model_ratio: model against transistors | <= 2 % FS | 0.0 | 0.0 | 0.0 | met |
+| dec_bench / dec_reset | 0 | 0 / 0 | | | met |
+| dec_setup / dec_hold / dec_route | >= 0 / >= 0 / 0 | failed to run in this CI run; after the fix: 24398 ns / 0.115 ns / 0 | | | single-bench run |
+| thd_core (signoff/argic_sicore.toml) | <= -50 dBc | -76.9 or better | | | met, SIGNOFF PASS |
+
+The project's own rows in the same run include: model_resid_half 0.090 / 0.005 / 0.100 % FS (<= 0.2) and
+model_resid_09 0.027 / 0.093 / 0.020 (<= 0.3), met; model_zero_half 0.168 / 0.186 / 0.433 (>= 0.2) and
+model_zero_09 0.244 / 0.318 / 0.612 (>= 0.3), missed at tt (and ss_cold for the first), pending; residue_known
+0.19 nA (<= 0.3); ret_rho 0.99834 / 0.99843 / 0.99800; loop_cm_peak 0.043 / 0.032 / 0.042 uA; every
+spurious_bs row 0; dac_weight 0.008 / 0.103 / 0.090 % FS (<= 0.65); noise_256 0.030 % FS, an estimate from
+.noise; sw_ron 1060.5 kOhm at ss_cold (<= 50, pending after three attempts). `make linearity` (model, tt
+parameters): largest INL 0.104 % FS (doc/linearity.csv, doc/linearity.png).
+
+CI time: 44 min 36 s, against a bound of 60 and an aim of 30. The macro decks run at reltol 1e-4 with
+chgtol 5e-14, which cut a third of the CPU with the same decisions against reltol 1e-5 (doc/design-notes.md,
+"Truncation-error charge floor"); the two configurations run side by side and the model bench runs its macro
+cases in parallel processes.
+
+## 3. Sign-off
+
+`signoff` is a tool this project needs: CI runs `signoff run` whole on each configuration in signoff/
+(signoff/argic_sicore.toml and signoff/argic.toml, side by side) and prints signoff/pending. Only a last line of **SIGNOFF PASS** is signed off; SIGNOFF OPEN means that everything that
+failed stands in signoff/pending, which holds every unmet figure and every part not built yet.
+
+- `make test`: what .ci/run calls (after installing numpy and pytest): the Python tests, `signoff lock`, the
+  core's layout, then both sign-offs, each of which must end PASS or OPEN.
+- `make layout`, `make signoff-core`: the core's layout and its own sign-off.
+- `make run`: the macro at typical: the production trim on the transistor-level macro at 27 C, 1.8 V, then
+  256 clocks from reset at +0.125 uA and at -0.125 uA; prints trim_code, ratio_pos, ratio_neg,
+  ratio_err_pct and cm_peak_ua.
+- `make blocks`, `make offset` (the offset bench, 10 samples at each corner, also in CI), `make offset-blocks`
+  (the offset before trim split by block, not in CI), `make equivalence` (reltol 1e-4 against 1e-5, not in
+  CI), `make linearity` (the model over 33 levels x 65536 clocks, not in CI), `make pytest`.
+
+## 4. Files
 
 | path | what |
 |---|---|
@@ -52,10 +106,13 @@ with I_FB = FS = IREF/4 and y = BS; the count ratio (ups - downs)/N is the input
 | tests/ | pytest tests of argic/; tests/cases/ the small decks they use |
 | layout/argic_sicore.tcl, layout/plot_layout.py | the core's layout (Magic, the kit's device generators); the generator of doc/argic_sicore_layout.png |
 | signoff/argic_sicore.toml, signoff/argic_sicore.limits.toml | the drawn core's sign-off (DRC, LVS, extracted THD) and its locked limits |
-| tests/faults/ | the planted faults (patches applied to a copy by signoff) |
+| tests/faults/ | the planted faults (patches applied to a copy by signoff): trim DAC bit 4, feedback DAC sink, core layout, decimator reset |
+| model/argic_model.sv, benches/model.py, benches/model_run.py, benches/linearity.py | the real-number model, its bench against the transistors, `make linearity` |
+| benches/dec_*.sh, benches/dec_*_tb.sv | the decimator's self-checking bench, reset test and stock OpenROAD flow |
+| doc/datasheet.md, doc/*.png, doc/plot_*.py | the datasheet, its plots and their generators |
 | doc/design-notes.md, doc/design_review.rst | design failures (cause and fix); the review table |
 
-## Port and sizing changes against the architecture
+## 5. Port and sizing changes against the architecture
 
 No change to the architecture was made. Block-level changes:
 
@@ -72,76 +129,7 @@ No change to the architecture was made. Block-level changes:
   VBNC added for its cascoded sinks. Its half-LSB cell is a sink while FBEN is low (second review, case 1).
 - argic_cmp's RSTN and argic_fbdac's RSTN are fed RSTI, the clock generator's reset released in a gap.
 
-## Sign-off
-
-`signoff` is a tool this project needs: CI runs `signoff run` whole on each configuration in signoff/
-(signoff/argic_sicore.toml, then signoff/argic.toml) and prints signoff/pending. Only a last line of **SIGNOFF PASS** is signed off; SIGNOFF OPEN means that everything that
-failed stands in signoff/pending, which holds every unmet figure and every part not built yet.
-
-- `make test`: what .ci/run calls (after installing numpy and pytest): the Python tests, `signoff lock`, the
-  core's layout, then both sign-offs, each of which must end PASS or OPEN.
-- `make layout`, `make signoff-core`: the core's layout and its own sign-off.
-- `make run`: the macro at typical: the production trim on the transistor-level macro at 27 C, 1.8 V, then
-  256 clocks from reset at +0.125 uA and at -0.125 uA; prints trim_code, ratio_pos, ratio_neg,
-  ratio_err_pct and cm_peak_ua.
-- `make blocks`, `make offset` (the offset bench, 10 samples at each corner, also in CI), `make offset-blocks`
-  (the offset before trim split by block, not in CI), `make equivalence` (reltol 1e-4 against 1e-5, not in
-  CI), `make pytest`.
-
-## Results
-
-Every figure below comes from one run: `bash .ci/run` in a fresh clone of this repository at a111d80
-(2026-12-24, CI=true, empty HOME), which ran `signoff run` on both configurations; 57 min 50 s on 8 cores
-(394 CPU-minutes). Source: the memory core argic_sicore is its **extracted layout** in every bench; the other
-blocks (bias, clock generator, steering, comparator, DACs) are **schematic**, so signoff labels each row
-"met on the schematic". Corners: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C), ff_hot (ff, 1.98 V, 85 C).
-
-The specification's rows, in that run:
-
-| row | limit | tt | ss_cold | ff_hot | state |
-|---|---|---|---|---|---|
-| ratio_tt: count ratio error after trim, +-0.125 uA, 256 clocks | <= 1.5 % FS | 0.0 (0.5000 / -0.5000, code 32) | | | met |
-| ratio_corners | <= 3 % FS | 0.0 | 0.0 (code 32) | 0.0 (code 32) | met |
-| offset_after_trim, 10 samples a corner, code found at 27 C held | <= 2 % FS | 0.056 to 0.830 | 0.072 to 1.343 | 0.018 to 1.328 | met |
-| offset_before_trim (reported) | | 0.045 to 4.81 (over all 30 samples) | | | printed |
-| offset_tt_stretch | <= 0.5 % FS | 5 of 10 above, worst 0.830 | | | missed (stretch) |
-| thd_cell: memory-cell THD, 0.25 uA at 1.024 kHz on 1 uA | <= -50 dBc | -77.3 | -63.1 | -57.4 | met |
-| thd_cell_stretch | <= -60 dBc | | | -57.4 | missed (stretch) |
-| idd_tt: supply current while converting | <= 12 uA | 7.04 | | | met |
-| thd_core (signoff/argic_sicore.toml, core-only bench, extracted layout) | <= -50 dBc | -76.9 | -63.1 | -57.6 | met; that configuration ends SIGNOFF PASS (DRC clean, LVS match, layout fault caught) |
-| model_ratio, dec_bench, dec_reset, dec_setup, dec_hold, dec_route | | | | | not built (pending) |
-
-The project's own rows, same run:
-
-| row | figure | tt | ss_cold | ff_hot | limit |
-|---|---|---|---|---|---|
-| loop_cm_peak (R1) | held common mode, uA | 0.032 | 0.032 | 0.042 | <= 0.1 |
-| cm_decay (R1) | cm 8 clocks after a +0.3 uA start, uA | 0.042 | 0.056 | 0.033 | <= 0.1 |
-| loop/idd/offset_spurious_bs (F1) | BS changes > 1 us after a decision edge | 0 | 0 | 0 | 0 |
-| residue_known (F3, F7) | +5 nA read less zero input, error nA | 0.19 | | | <= 0.3 |
-| ret_rho (R8) | retention a clock | 0.99834 | 0.99843 | 0.99800 | >= 0.9975 |
-| sw_ron (R6) | switch on-resistance over 0.5-1.05 V, kOhm | | 1060.5 | 3.70 | <= 50 (missed at ss_cold, pending) |
-| clk gaps | P1-P2 / P2-P1 gap, ns | 16.2 | 25.7 | 12.4 | 5 to 50 |
-| cmp_decisions (R2) | wrong decisions, +-100 mV to +-0.1 mV | 0 | 0 | 0 | 0 |
-| trim_dnl (R4) | largest DNL over the 63 steps, LSB | 0.002 | 0.17 | 0.13 | <= 0.5 |
-| trim_half_lsb (R4) | half-LSB sink while FBEN low, LSB | 0.54 | 0.52 | 0.55 | 0.25 to 0.75 |
-| startup_settle (F6), 10 samples at tt | bias nets within 1 % after a 10 us ramp, us | 10.75 to 10.81 | | | <= 20 |
-| track_settle | memory cell, 0.25 uA step to 0.1 %, us | 1.75 | 1.48 | 1.89 | <= 15 |
-| vr_offset / vr_gain / vr_hd2 | measured over the reference's expression | 1.013 / 1.101 / 1.54 | 1.015 / 1.143 / 1.43 | 1.011 / 1.097 / 1.66 | 0.9-1.1 / 0.9-1.25 / 1.0-2.0 |
-
-At tt the open- and closed-loop nulls of the offset bench agree within 0.26 nA in all 10 samples (R2). The vr
-bench reproduces the three error expressions of "Distortion Analysis of Switched Current Circuits" (sections
-3.1 to 3.3): the offset within 1.5 %, the gain error 10 to 15 % and HD2 1.4 to 1.7 times above the square-law
-expressions, because the memory device runs in moderate inversion (doc/design-notes.md).
-
-CI time, the whole of .ci/run in a fresh clone on 8 cores: 57 min 50 s in the run above and 64 min 24 s in a
-second run at d8fccc7 (same figures, SIGNOFF PASS for the core and SIGNOFF OPEN for the macro), against a bound
-of 60 and an aim of 30: the bound is missed in the second run (signoff/pending, ci-time). The offset bench (30 samples of ~300 simulated clocks, 430 to 570 CPU-seconds each) and the loop bench
-(3 runs of ~670 clocks) take most of it; the whole macro runs at 1.5 to 1.8 s a simulated clock at reltol 1e-4
-on the schematic core and 1.9 s with the extracted core at every corner (1.90 at ss_cold; the offset samples of
-the run above, doc/design-notes.md).
-
-## Design review
+## 6. Design review
 
 doc/design_review.rst holds every finding (R1 to R10, the second reading's cases, F1 to F10 and those found
 since) with its failing case, severity, fix and the test or run that covers it. Findings whose test is not
