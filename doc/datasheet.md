@@ -92,17 +92,18 @@ in run C), and the source that drives IIN sees that voltage.
 
 ## 5. Electrical characteristics
 
-The runs named in the table below are these three.
+The runs named in the table below are these four.
 
 | Run | What was run |
 |---|---|
 | A | `bash .ci/run` in a fresh clone at a111d80, `signoff run` on signoff/argic_sicore.toml and signoff/argic.toml |
 | B | the same in a fresh clone at d8fccc7, with the same figures as A (per-sample offsets in doc/offset_samples.csv) |
+| D | `bash .ci/run` in a fresh clone at 4e54c0d (trim DAC bits 1 and 2 as unit devices, macro decks with chgtol 5e-14); its figures agree with A where both exist, offsets after trim 0.003 to 1.47 % FS over the 30 samples (doc/offset_samples.csv now holds this run's samples) |
 | C | `signoff sim signoff/argic.toml BENCH --corner C` at tt, ss_cold and ff_hot for dac_tb and noise_tb, and at tt for thd, at ca58844 (no device has changed since) |
 
 The source names what was simulated. "Extracted core" means the memory core from its extracted layout
 (capacitance only) with every other block from its schematic. Figures are at tt unless a corner is named.
-Offsets are input-referred and absolute. No figure in the table comes from the real-number model.
+Offsets are input-referred and absolute. The last rows compare the real-number model with the transistors.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Source | Run |
 |---|---|---|---|---|---|---|---|
@@ -129,6 +130,9 @@ Offsets are input-referred and absolute. No figure in the table comes from the r
 | Memory-gate switch on-resistance | node 0.5 to 1.05 V, ss_cold | | 1060 | | kOhm | switch devices in the bench | A |
 | Memory-cell tracking settling | 0.25 uA step to 0.1 %, worst corner ff_hot | | 1.75 | 1.89 | us | extracted core | A |
 | Bias start-up | bias nets within 1 % after a 10 us supply ramp, 10 samples, macro as load | | 10.75 | 10.81 | us | extracted core | A |
+| Model count ratio against transistors | +-0.125 uA, same code, every corner | | 0.0 | | % FS | model against extracted core | D |
+| Model residue-corrected ratio against transistors | +-0.125 uA / +-0.9 FS, worst corner | | 0.100 / 0.093 | | % FS | model against extracted core | D |
+| Model INL | 33 levels, 65536 clocks each, tt parameters | | | 0.104 | % FS | model | `make linearity` |
 
 The switch on-resistance at ss_cold is far above its 50 kOhm budget (signoff/pending, sw_ron), but the memory
 cell still settles within 1.5 us there. The offset after trim at tt misses the 0.5 % FS stretch goal in 5 of
@@ -141,7 +145,7 @@ generator doc/plot_thd.py with its input doc/thd_samples_tt.csv).
 
 ![Memory-cell THD spectrum at tt](thd_spectrum.png)
 
-The offset of each mismatch sample before and after trim is plotted in doc/offset_trim.png (run B, generator
+The offset of each mismatch sample before and after trim is plotted in doc/offset_trim.png (run D, generator
 doc/plot_offset.py with its input doc/offset_samples.csv). The dashed lines are the 2 % FS limit after trim.
 
 ![Offset before and after trim](offset_trim.png)
