@@ -20,8 +20,10 @@ XB    iref vbp  vbpc vbnc vdd 0 argic_bias
 
 * ---- summing-node replica ----------------------------------------------------------------------
 * the core's replica cell: two J units and cascode into a cascoded memory-geometry diode
-XRJ1 rj    vbp   vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
-XRJ2 rj    vbp   vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+XRJ1A rj    vbp   vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XRJ1B rj    vbp   vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XRJ2A rj    vbp   vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XRJ2B rj    vbp   vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XRJC vnode vbpc  rj  vdd sky130_fd_pr__pfet_01v8 w=8 l=1  ad=2.32 as=2.32 pd=16.58 ps=16.58
 XRMC vnode vbnc  rx  0   sky130_fd_pr__nfet_01v8 w=8 l=1  ad=2.32 as=2.32 pd=16.58 ps=16.58
 XRM1 rx    vnode 0   0   sky130_fd_pr__nfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58  ps=4.58

@@ -34,8 +34,10 @@ RFNC vbnc0 vbnc 1G noisy=0
 CFNC vbnc  0    1u
 
 * ---- cell A+ in track --------------------------------------------------------------------------
-XMJ1 jap vbp  vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
-XMJ2 jap vbp  vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+XMJ1A jap vbp  vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMJ1B jap vbp  vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMJ2A jap vbp  vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMJ2B jap vbp  vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMJC nap vbpc jap vdd sky130_fd_pr__pfet_01v8 w=8   l=1    ad=2.32  as=2.32  pd=16.58 ps=16.58
 XMC  nap vbnc xap 0   sky130_fd_pr__nfet_01v8 w=8   l=1    ad=2.32  as=2.32  pd=16.58 ps=16.58
 XMM1 xap gap  0   0   sky130_fd_pr__nfet_01v8 w=2   l=16   ad=0.58  as=0.58  pd=4.58  ps=4.58
