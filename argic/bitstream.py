@@ -7,6 +7,8 @@ the first decision is made, so its falls count as decision edges too."""
 
 import numpy as np
 
+from .vectors import checked
+
 # ---- defaults ----------------------------------------------------------------------------------
 WINDOW_S = 1e-6
 
@@ -30,25 +32,14 @@ def _changes(t, v, level):
     return _cross(t, v, level, idx)
 
 
-def _checked(name, x, n=None):
-    x = np.asarray(x, dtype=float)
-    if x.ndim != 1 or len(x) < 2:
-        raise ValueError(f"{name} must be a vector of at least two points")
-    if n is not None and len(x) != n:
-        raise ValueError(f"{name} has {len(x)} points, the time vector {n}")
-    if not np.all(np.isfinite(x)):
-        raise ValueError(f"{name} holds a value that is not a finite number")
-    return x
-
-
 def late_changes(t, bs, p1, p1a, vdd, window=WINDOW_S, start=None):
     """Changes of BS (crossings of vdd/2) more than `window` s after the last fall of P1 or P1A.
 
     Returns (count, times).  Changes before `start` (default: the first decision edge) are not judged: BS is
     held at 0 in reset.  Raises ValueError on a garbled record or one with no decision edge."""
-    t = _checked("t", t)
+    t = checked("t", t)
     n = len(t)
-    bs, p1, p1a = (_checked(name, x, n) for name, x in (("bs", bs), ("p1", p1), ("p1a", p1a)))
+    bs, p1, p1a = (checked(name, x, n) for name, x in (("bs", bs), ("p1", p1), ("p1a", p1a)))
     if np.any(np.diff(t) <= 0):
         raise ValueError("t is not increasing")
     if not vdd > 0:

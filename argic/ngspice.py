@@ -64,6 +64,17 @@ def _number(value, what):
     return f"{value:.12g}"
 
 
+def _reading(text, what):
+    """A number that ngspice printed, finite, or SimError."""
+    try:
+        value = float(text)
+    except ValueError:
+        raise SimError(f"{what} reads {text!r}, not a number") from None
+    if not math.isfinite(value):
+        raise SimError(f"{what} reads {text!r}")
+    return value
+
+
 class NgspiceSession:
     """A running `ngspice -p deck_path` in folder cwd; each command must finish within timeout_s seconds."""
 
@@ -242,13 +253,7 @@ class NgspiceSession:
         found = re.findall(rf"(?im)^\s*--->\s*{re.escape(name)}\s*=\s*(\S+)\s*$", self.command("listing param"))
         if len(found) != 1:
             raise SimError(f"the deck has no single global parameter {name} ({len(found)} found)")
-        try:
-            value = float(found[0])
-        except ValueError:
-            raise SimError(f"parameter {name} reads {found[0]!r}, not a number") from None
-        if not math.isfinite(value):
-            raise SimError(f"parameter {name} reads {found[0]!r}")
-        return value
+        return _reading(found[0], f"parameter {name}")
 
     def tran(self, step, stop):
         """A transient run from a clean slate.  Raises SimError on an error line, on a run that stops before
@@ -305,13 +310,7 @@ class NgspiceSession:
         found = re.findall(pattern, text, re.M)
         if len(found) != 1:
             raise SimError(f"no single value for {expr} at the end of the run; ngspice printed: {text.strip()!r}")
-        try:
-            value = float(found[0])
-        except ValueError:
-            raise SimError(f"{expr} at the end reads {found[0]!r}, not a number") from None
-        if not math.isfinite(value):
-            raise SimError(f"{expr} at the end reads {found[0]!r}")
-        return value
+        return _reading(found[0], f"{expr} at the end")
 
 
 def _summary(lines, count=4):

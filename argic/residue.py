@@ -19,6 +19,8 @@ import dataclasses
 
 import numpy as np
 
+from .vectors import checked
+
 # ---- loop constants ----------------------------------------------------------------------------
 FS = 0.25e-6
 J  = 1.0e-6
@@ -66,17 +68,7 @@ class Residue:
 # ---- record checks -----------------------------------------------------------------------------
 
 def _vector(name, x, n=None):
-    try:
-        x = np.asarray(x, dtype=float)
-    except (TypeError, ValueError):
-        raise ResidueError(f"{name} is not a numeric vector") from None
-    if x.ndim != 1 or len(x) < 2:
-        raise ResidueError(f"{name} must be a vector of at least two points")
-    if n is not None and len(x) != n:
-        raise ResidueError(f"{name} has {len(x)} points, the time vector {n}")
-    if not np.all(np.isfinite(x)):
-        raise ResidueError(f"{name} holds a value that is not a finite number")
-    return x
+    return checked(name, x, n, ResidueError)
 
 
 def hold_times(t, p2, vdd, start=0.0):

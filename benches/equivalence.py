@@ -45,11 +45,7 @@ def decisions(run_dir, name, header, netlist, extra, temp, vdd):
 
 
 def main():
-    header = mb.env("SIGNOFF_HEADER")
-    netlist = mb.env("SIGNOFF_NETLIST")
-    run_dir = Path(mb.env("SIGNOFF_DIR"))
-    temp = float(mb.env("SIGNOFF_TEMP"))
-    vdd = float(mb.env("SIGNOFF_VDD"))
+    header, netlist, run_dir, temp, vdd = mb.bench_env()
     try:
         runs = {name: decisions(run_dir, name, header, netlist, extra, temp, vdd)
                 for name, extra in SETTINGS.items()}

@@ -88,10 +88,7 @@ def closed_loop(run_dir, name, header, netlist, vvp, code, iin, temp):
 
 
 def main():
-    header = mb.env("SIGNOFF_HEADER")
-    netlist = mb.env("SIGNOFF_NETLIST")
-    run_dir = Path(mb.env("SIGNOFF_DIR"))
-    temp = float(mb.env("SIGNOFF_TEMP"))
+    header, netlist, run_dir, temp, _ = mb.bench_env()
     print(f"# core netlist: {core_source(netlist)}")
     try:
         vvp = mb.compile_decimator(run_dir)

@@ -46,6 +46,12 @@ def env(name):
     return value
 
 
+def bench_env():
+    """What signoff gives a command bench: header, netlist, run folder, temperature and supply."""
+    return (env("SIGNOFF_HEADER"), env("SIGNOFF_NETLIST"), Path(env("SIGNOFF_DIR")), float(env("SIGNOFF_TEMP")),
+            float(env("SIGNOFF_VDD")))
+
+
 def compile_decimator(run_dir):
     """Compile the decimator and its d_cosim wrapper into run_dir (each run its own copy: no cache)."""
     vvp = Path(run_dir) / "argic_dec_cosim.vvp"

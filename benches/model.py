@@ -294,12 +294,8 @@ def in_session(deck, run_dir, temp, work):
 
 
 def main():
-    header = mb.env("SIGNOFF_HEADER")
-    netlist = mb.env("SIGNOFF_NETLIST")
-    run_dir = Path(mb.env("SIGNOFF_DIR"))
+    header, netlist, run_dir, temp, vdd = mb.bench_env()
     corner = mb.env("SIGNOFF_CORNER")
-    temp = float(mb.env("SIGNOFF_TEMP"))
-    vdd = float(mb.env("SIGNOFF_VDD"))
     core = core_source(netlist)
     wall = time.monotonic()
     deck = run_dir / "model_deck.sp"

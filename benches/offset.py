@@ -57,9 +57,17 @@ def residue_run(session, run_dir, name, code, fben, iin, clocks, vdd, alters=())
     for target, value in alters:
         session.command(f"alter {target} = {value:.12g}")
     session.tran(1e-6, stop_time(clocks))
-    path = Path(run_dir) / f"{name}.dat"
+    return read_record(session, run_dir, name, code, fben, clocks, vdd)
+
+
+def write_record(session, path):
+    """The probe record of the run just made, written to path."""
     path.unlink(missing_ok=True)
     session.command(f"wrdata {path} i(vcpa) i(vcpn) v(bs) v(xdut.p2) {HALF_SINK}")
+
+
+def read_file(path, name, code, fben, clocks, vdd):
+    """The residue and, in open loop, the half-LSB sink of one written record."""
     try:
         data = np.loadtxt(path)
         t, i_plus, i_minus, bs, p2, sink = (data[:, 0], -data[:, 1], -data[:, 3], data[:, 5], data[:, 7],
@@ -75,50 +83,87 @@ def residue_run(session, run_dir, name, code, fben, iin, clocks, vdd, alters=())
         if not SINK_MIN <= half <= SINK_MAX:
             raise SimError(f"{name}: the half-LSB sink reads {half * 1e9:.4g} nA, outside "
                            f"{SINK_MIN * 1e9:g} to {SINK_MAX * 1e9:g} nA")
+    # The closed loop's rho fit is not printed: there s and y move together, so leak and DAC weight mix.
+    print(f"# {name}: code {code}, FBEN {fben}, {clocks} clocks: {reading.offset * 1e9:+.4f} nA "
+          f"(count {reading.count}, s {reading.s_first * 1e9:+.2f} -> {reading.s_last * 1e9:+.2f} nA, "
+          f"worst step off {reading.worst_step * 1e9:.2f} nA"
+          + (f", rho {reading.rho:.5f}, half-LSB sink {half * 1e9:.4f} nA)" if half is not None else ")"), flush=True)
+    return reading, half
+
+
+def read_record(session, run_dir, name, code, fben, clocks, vdd):
+    """The residue, half-LSB sink and late BS changes of the run just made (see residue_run)."""
+    path = Path(run_dir) / f"{name}.dat"
+    write_record(session, path)
+    reading, half = read_file(path, name, code, fben, clocks, vdd)
     late = 0
     if fben:
         late, times = mb.spurious_bs(session, run_dir, name, vdd)
         if late:
             print(f"# {name}: BS changed away from a decision at "
                   f"{', '.join(f'{x * 1e6:.2f}' for x in times[:8])} us")
-    # The closed loop's rho fit is not printed: there s and y move together, so leak and DAC weight mix.
-    print(f"# {name}: code {code}, FBEN {fben}, {clocks} clocks: {reading.offset * 1e9:+.4f} nA "
-          f"(count {reading.count}, s {reading.s_first * 1e9:+.2f} -> {reading.s_last * 1e9:+.2f} nA, "
-          f"worst step off {reading.worst_step * 1e9:.2f} nA"
-          + (f", rho {reading.rho:.5f}, half-LSB sink {half * 1e9:.4f} nA)" if half is not None else ")"), flush=True)
     return reading, half, late
 
 
+class RecordingTrimDevice(SpiceTrimDevice):
+    """The production trim reading, run on to stop_time so that each record also holds s[clocks], and
+    written to a file: where the corner is the trim's own 27 C and 1.8 V, its open-loop readings at code 32
+    and at the found code are the "before" and null_open runs, so they are read from it and not run again.
+    Readings far from the null leave the copies' range, so only those two are read."""
+
+    def __init__(self, session, run_dir):
+        super().__init__(session, stop_time)
+        self.run_dir, self.records = Path(run_dir), []
+
+    def read_bs(self, code, clocks):
+        bs = super().read_bs(code, clocks)
+        path = self.run_dir / f"trim{len(self.records)}.dat"
+        write_record(self.session, path)
+        self.records.append((code, clocks, path))
+        return bs
+
+    def read(self, index, vdd):
+        code, clocks, path = self.records[index]
+        return read_file(path, f"trim reading {index}", code, 0, clocks, vdd)
+
+
 def main():
-    header = mb.env("SIGNOFF_HEADER")
-    netlist = mb.env("SIGNOFF_NETLIST")
-    run_dir = Path(mb.env("SIGNOFF_DIR"))
-    corner = mb.env("SIGNOFF_CORNER")
-    temp = float(mb.env("SIGNOFF_TEMP"))
-    vdd = float(mb.env("SIGNOFF_VDD"))
+    header, netlist, run_dir, temp, vdd = mb.bench_env()
     clocks = 0
+    at_trim = abs(temp - TRIM_TEMP) < 1e-9 and abs(vdd - TRIM_VDD) < 1e-9
     try:
         with open_session(run_dir, header, netlist) as session:
             # production trim at 27 C, 1.8 V
             session.alterparam("vdd", TRIM_VDD)
             session.set_temp(TRIM_TEMP)
-            result = search(SpiceTrimDevice(session, lambda n: mb.t_decision(n)))
+            if at_trim:
+                device = RecordingTrimDevice(session, run_dir)
+                result = search(device)
+                clocks += sum(2.5 + n for n in [CLOCKS_BEFORE] * len(result.readings))
+            else:
+                result = search(SpiceTrimDevice(session, lambda n: mb.t_decision(n)))
+                clocks += sum(2 + n for n in [CLOCKS_BEFORE] * len(result.readings))
             print(f"# trim at {TRIM_TEMP:g} C, {TRIM_VDD:g} V: code {result.code}, {result.status}; "
                   f"readings (code, bs): {result.readings}", flush=True)
-            clocks += sum(2 + n for n in [16] * len(result.readings))
             signature = mb.mismatch_signature(session)
 
             # at the corner, code held
             session.set_temp(temp)
-            before, half, _ = residue_run(session, run_dir, "before", 32, 0, 0.0, CLOCKS_BEFORE, vdd)
-            after, _, late = residue_run(session, run_dir, "after", result.code, 1, 0.0, CLOCKS_AFTER, vdd)
-            clocks += 2 * 2.5 + CLOCKS_BEFORE + CLOCKS_AFTER
-            null_open = None
-            if corner == "tt":
-                found, half_found, _ = residue_run(session, run_dir, "null_open", result.code, 0, 0.0,
-                                                   CLOCKS_BEFORE, vdd)
-                null_open = found.offset + half_found
+            if at_trim:
+                # the trim's first reading (code 32) and its end check at the found code, read afresh
+                codes = [code for code, _, _ in device.records]
+                found_at = [k for k, code in enumerate(codes) if code == result.code]
+                if codes[0] != 32 or not found_at:
+                    raise SimError(f"the trim read codes {codes}: not code 32 first, or never the found "
+                                   f"code {result.code}")
+                before, half = device.read(0, vdd)
+                found, half_found = device.read(found_at[-1], vdd)
+            else:
+                before, half, _ = residue_run(session, run_dir, "before", 32, 0, 0.0, CLOCKS_BEFORE, vdd)
                 clocks += 2.5 + CLOCKS_BEFORE
+            after, _, late = residue_run(session, run_dir, "after", result.code, 1, 0.0, CLOCKS_AFTER, vdd)
+            clocks += 2.5 + CLOCKS_AFTER
+            null_open = found.offset + half_found if at_trim else None
             if mb.mismatch_signature(session) != signature:
                 raise SimError("the sample's mismatch changed within the session")
     except (SimError, TrimError, residue.ResidueError) as error:

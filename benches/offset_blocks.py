@@ -88,11 +88,8 @@ def trim_bias(session, run_dir, vdd, alters, steps=6, span=8e-9):
 
 
 def main():
-    header = Path(mb.env("SIGNOFF_HEADER"))
-    netlist = mb.env("SIGNOFF_NETLIST")
-    run_dir = Path(mb.env("SIGNOFF_DIR"))
-    temp = float(mb.env("SIGNOFF_TEMP"))
-    vdd = float(mb.env("SIGNOFF_VDD"))
+    header, netlist, run_dir, temp, vdd = mb.bench_env()
+    header = Path(header)
     text = header.read_text()
     if not re.search(r"(?m)^\.param MC_MM_SWITCH=1\s*$", text):
         print("offset_blocks: the header holds no mismatch (MC_MM_SWITCH=1): run it with samples",

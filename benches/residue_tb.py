@@ -21,11 +21,7 @@ CODE = 32
 
 
 def main():
-    header = mb.env("SIGNOFF_HEADER")
-    netlist = mb.env("SIGNOFF_NETLIST")
-    run_dir = Path(mb.env("SIGNOFF_DIR"))
-    temp = float(mb.env("SIGNOFF_TEMP"))
-    vdd = float(mb.env("SIGNOFF_VDD"))
+    header, netlist, run_dir, temp, vdd = mb.bench_env()
     try:
         with ob.open_session(run_dir, header, netlist, "residue_deck") as session:
             session.set_temp(temp)

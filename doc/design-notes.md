@@ -768,6 +768,13 @@ deck without the decimator (y is read from BS). The steps are:
 | offset after trim: closed loop at the found code, zero input | corner, FBEN high | 130.5 |
 | at tt only: open-loop residue at the found code (the trim's null) | tt, FBEN low | 18.5 |
 
+At tt the corner is the trim's own 27 C and 1.8 V, so the two open-loop runs repeat trim readings. There
+each trim reading runs on to 18.5 clocks and its probe record is written out (RecordingTrimDevice); the
+offset before trim is read from the first reading (code 32) and the open-loop null from the end check at the
+found code, and neither is run again. On the nominal macro at tt both ways gave the same figures to the last
+digit printed (before 0.1556 nA, null_open 0.1556 nA, after 0.3854 nA), and ngspice took 439 CPU-seconds
+(278.5 clocks) against 492 (311.5 clocks) for the bench before the change, the two run side by side.
+
 The half-LSB sink is the drain current of its mirror device (xdut.xtrim.xhm), saved in the same open-loop run
 and averaged, so each sample's own sink is added back. It read 1.07 to 1.79 nA at tt under mismatch (1.20 nA
 without). The bench prints offset_before_pct and offset_after_pct (magnitudes, % FS), the signed
@@ -1012,6 +1019,31 @@ unit devices), and signoff's .spiceinit. Every run ended normally with no late B
 
 Every offset after trim is within the 2 % FS of offset_after_trim. Sample 8's worst, 1.27 % FS at ss and
 1.98 V, is close to its 1.34 % FS at ss_cold (1.62 V), so supply moves it little.
+
+### 8. Comparator offset through the trim: the test copy (R5)
+
+The trim reads the sign of s after 16 open-loop clocks through the comparator, so a comparator offset V,
+referred to s, moves the trim's null by V/32 (section 4). The residue reader holds no comparator, so the
+offset bench's readings show that bias where the trim's own reading shows zero.
+
+The test copy, tests/faults/cmp_offset_64na.patch, puts 6.24 mV in series with the SP gate of the
+comparator's input pair. The figure comes from open-loop runs of the nominal macro at tt (code 32, FBEN low,
+16 clocks, inputs of -2, +2 and +6 nA; scratch script, not kept): V(SP) - V(SN) at the P1A falls against s
+read by the residue probe gave 0.0975 mV per nA of s, with its zero within 1 nA of s = 0. So 6.24 mV is
+64 nA of s, and the trim's null moves by 64 / 32 = 2 nA.
+
+The table below gives the offset bench at tt on nominal devices (`signoff sim signoff/argic.toml offset
+--corner tt --samples 0`; extracted core, other blocks schematic), on the product and on a copy with the
+patch applied.
+
+| netlist | trim code | before, nA | after, nA | after, % FS | null_open_na | null_diff_na |
+|---|---|---|---|---|---|---|
+| product | 32 | +0.1556 | +0.3854 | 0.154 | +0.1556 | +0.2299 |
+| test copy, 64 nA | 33 | +0.1547 | +2.3071 | 0.923 | +2.4026 | -0.0955 |
+
+The trim found one code higher and left +1.92 nA more offset after trim: the ~2 nA bias of R5. Project row
+offset_nominal_tt holds the nominal macro's offset after trim at tt to 0.6 % FS, the architecture's typical
+budget of trim residue (0.4) and comparator bias (0.2), and the planted fault cmp_offset_64na must fail it.
 
 ## Memory core layout
 
