@@ -126,6 +126,8 @@ CBS bs 0 10f
 
 
 def decimator_text(vvp):
+    """The decimator's lines. The compiled file is named relative to the run folder, ngspice's working folder:
+    ngspice lowercases the .model line, quotes and all, so a full path with capitals was not found."""
     bits_wc = " ".join(f"wc{b}" for b in range(16, -1, -1))
     bits_acc = " ".join(f"acc{b}" for b in range(13, -1, -1))
     awc = " ".join(f"awc{b}" for b in range(16, -1, -1))
@@ -136,7 +138,7 @@ VWS2 ws2a 0 {{ws2*vdd}}
 abrg [clk rstn bs ws2a ws1a ws0a] [dclk drstn dbs ws2 ws1 ws0] bridge_in
 .model bridge_in adc_bridge in_low={{vdd/2}} in_high={{vdd/2}}
 adec [dclk drstn dbs ws2 ws1 ws0] [wv {bits_wc} {bits_acc}] argic_dec
-.model argic_dec d_cosim simulation="ivlng" sim_args=["{vvp}"]
+.model argic_dec d_cosim simulation="ivlng" sim_args=["{Path(vvp).name}"]
 aout [wv {bits_wc}] [awv {awc}] bridge_out
 .model bridge_out dac_bridge out_low=0 out_high=1"""
 
@@ -171,6 +173,8 @@ def closed_loop_session(run_dir, name, header, netlist, vvp, params, stop, temp,
     """One closed-loop run in a fresh ngspice process (the decimator's only run in it). Returns the session
     after the run, for readings; the caller closes it. Fails unless the run was at `temp`."""
     from argic import NgspiceSession, SimError
+    if vvp is not None and Path(vvp).resolve().parent != Path(run_dir).resolve():
+        raise SimError(f"{name}: the decimator {vvp} is not in the run folder {run_dir}, where ngspice looks")
     deck = Path(run_dir) / f"{name}.sp"
     deck.write_text(deck_text(header, netlist, vvp, extra=extra, params=params))
     session = NgspiceSession(deck, cwd=run_dir, timeout_s=1800)

@@ -55,9 +55,9 @@ The first review hunted ordinary operation, limits and mode changes, and budgets
      - high
      - FBEN low parks the DAC; the offset is read in closed loop with the residue
      - offset bench (row offset_after_trim, met at every corner; offset_before_trim printed); row
-       offset_nominal_tt and the planted fault cmp_offset_64na, a test copy with 64 nA of comparator offset
-       whose offset after trim rises from 0.15 to 0.92 % FS (doc/design-notes.md, "Offset measurement and
-       results", 8)
+       trim_null_tt (benches/trim_null.py) and the planted fault cmp_offset_64na, a test copy with 64 nA of
+       comparator offset: the trim's null rises from 0.06 to 0.96 % FS and the offset after trim from 0.15
+       to 0.92 % FS (doc/design-notes.md, "Offset measurement and results", 8)
    * - R6
      - NMOS switches off at ss_cold (threshold with body effect ~1 V against 0.6 V of drive)
      - medium

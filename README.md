@@ -106,7 +106,7 @@ failed stands in signoff/pending, which holds every unmet figure and every part 
 | tests/ | pytest tests of argic/; tests/cases/ the small decks they use |
 | layout/argic_sicore.tcl, layout/plot_layout.py | the core's layout (Magic, the kit's device generators); the generator of doc/argic_sicore_layout.png |
 | signoff/argic_sicore.toml, signoff/argic_sicore.limits.toml | the drawn core's sign-off (DRC, LVS, extracted THD) and its locked limits |
-| tests/faults/ | the planted faults (patches applied to a copy by signoff): trim DAC bit 4, feedback DAC sink, core layout, decimator reset |
+| tests/faults/ | the planted faults (patches applied to a copy by signoff): trim DAC bit 4, feedback DAC sink, comparator offset of 64 nA (R5), core layout, decimator reset |
 | model/argic_model.sv, benches/model.py, benches/model_run.py, benches/linearity.py | the real-number model, its bench against the transistors, `make linearity` |
 | benches/dec_*.sh, benches/dec_*_tb.sv | the decimator's self-checking bench, reset test and stock OpenROAD flow |
 | doc/datasheet.md, doc/*.png, doc/plot_*.py | the datasheet, its plots and their generators |

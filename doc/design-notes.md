@@ -390,6 +390,13 @@ tt unless said; figures read from device currents (@m...[id]) in those scratch r
    Replaced: the offset is now read from the count and the integrator's residue over 128 clocks
    (argic/residue.py), about 300 clocks and 8 CPU-minutes a sample, and the bench is in CI. Its own failures
    and results are in doc/design-notes.md.
+6. The decimator's file in a folder with capitals: in the clean-clone CI run at 7061614, made in /tmp/ciX,
+   every loop run failed with "/tmp/cix/.../argic_dec_cosim.vvp: Unable to open input file". ngspice
+   lowercases the .model line, its quoted sim_args too, so a full path with capitals does not reach Icarus.
+   Fix: the deck names the compiled file relative to the run folder, which is ngspice's working folder, and
+   closed_loop_session fails unless the file is there. Checked by `signoff sim signoff/argic.toml loop
+   --corner tt` in a copy of the project under /tmp/runs/UpperCase: the trim and the +0.125 uA run with the
+   decimator ran through, and the run was stopped during the -0.125 uA run to free the cores for CI.
 
 Since the review-bench runs above: the four PMOS named in finding 2 (and the feedback DAC's park PMOS) are
 L=1 in the cells, and the whole sign-off run of 2026-12-23 read rho = 0.99914 at ff_hot (0.99933 tt and
@@ -1041,9 +1048,19 @@ patch applied.
 | product | 32 | +0.1556 | +0.3854 | 0.154 | +0.1556 | +0.2299 |
 | test copy, 64 nA | 33 | +0.1547 | +2.3071 | 0.923 | +2.4026 | -0.0955 |
 
-The trim found one code higher and left +1.92 nA more offset after trim: the ~2 nA bias of R5. Project row
-offset_nominal_tt holds the nominal macro's offset after trim at tt to 0.6 % FS, the architecture's typical
-budget of trim residue (0.4) and comparator bias (0.2), and the planted fault cmp_offset_64na must fail it.
+The trim found one code higher and left +1.92 nA more offset after trim: the ~2 nA bias of R5.
+
+In CI the bias is caught by benches/trim_null.py, which runs the production trim alone (27 C, 1.8 V, nominal
+devices) and reads the residue of its end check at the found code, the half-LSB sink added back: the offset
+the trim leaves, read with no comparator. Project row trim_null_tt holds it to 0.6 % FS, the architecture's
+typical budget of trim residue (0.4) and comparator bias (0.2), and the planted fault cmp_offset_64na must
+fail it. `signoff sim signoff/argic.toml trim_null --corner tt --samples 0` gave 0.1556 nA (0.062 % FS,
+code 32) on the product and 2.4026 nA (0.961 % FS, code 33) on the test copy, in 197 and 206 s.
+
+A first version held the offset bench's own offset_after_pct at tt on nominal devices to the same limit. Its
+nominal run started last, as runs start in row order, and the fault ran the whole offset bench again
+afterwards (7 minutes): the clean-clone CI run at 7061614 took 59 min 15 s. The trim alone takes half the
+time and its row stands first among the project's rows.
 
 ## Memory core layout
 
