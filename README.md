@@ -41,41 +41,44 @@ with I_FB = FS = IREF/4 and y = BS; the count ratio (ups - downs)/N is the input
 
 ## 2. Results
 
-Every figure below comes from one run: `bash .ci/run` in a fresh clone at 4e54c0d (2026-12-24, CI=true, empty
-HOME), which took 44 min 36 s on 8 cores (347 CPU-minutes). signoff/argic_sicore.toml ended SIGNOFF PASS.
-signoff/argic.toml ended SIGNOFF FAIL because the decimator's flow failed under `make -j2` (its make joined
-the outer job server). That was fixed afterwards in benches/dec_flow.sh and checked by a single-bench run
-under the same MAKEFLAGS, but the whole CI was not run again. Source: the memory core is its **extracted
-layout** in every bench; the other blocks are **schematic**; model rows compare the **model** (Icarus) with
-the transistors.
+Every figure below comes from one run: `bash .ci/run` in a fresh clone at 8cb9efb (2026-12-24, CI=true, empty
+HOME, in a folder whose path has capitals), which took 54 min 26 s on 8 cores (392 CPU-minutes) and exited 0.
+signoff/argic_sicore.toml ended SIGNOFF PASS and signoff/argic.toml SIGNOFF OPEN: every failed item stands in
+signoff/pending, and all four planted faults were caught. Source: the memory core is its **extracted layout**
+in every bench; the other blocks are **schematic**; model rows compare the **model** (Icarus) with the
+transistors.
 
 The specification's rows, in that run:
 
 | row | limit | tt | ss_cold | ff_hot | state |
 |---|---|---|---|---|---|
 | ratio_tt / ratio_corners: count ratio error after trim, +-0.125 uA, 256 clocks | <= 1.5 / 3 % FS | 0.0 (code 32) | 0.0 | 0.0 | met |
-| offset_after_trim, 10 samples a corner, 27 C code held | <= 2 % FS | max 0.96 | max 1.47 | | met (30 samples, 0.003 to 1.47) |
+| offset_after_trim, 10 samples a corner, 27 C code held | <= 2 % FS | max 0.96 | max 1.47 | max 1.41 | met (30 samples, 0.003 to 1.47) |
 | offset_before_trim (reported) | | | | | 0.25 to 4.75 over 30 samples |
 | offset_tt_stretch | <= 0.5 % FS | max 0.96 | | | missed (stretch) |
 | thd_cell | <= -50 dBc | -77.3 | -63.1 | -57.4 | met (stretch -60 missed at ff_hot) |
 | idd_tt | <= 12 uA | 7.04 | | | met |
 | model_ratio: model against transistors | <= 2 % FS | 0.0 | 0.0 | 0.0 | met |
 | dec_bench / dec_reset | 0 | 0 / 0 | | | met |
-| dec_setup / dec_hold / dec_route | >= 0 / >= 0 / 0 | failed to run in this CI run; after the fix: 24398 ns / 0.115 ns / 0 | | | single-bench run |
+| dec_setup / dec_hold / dec_route (slow and fast Liberty corners, 5 % derate) | >= 0 / >= 0 / 0 | 24398 ns / 0.115 ns / 0 | | | met |
 | thd_core (signoff/argic_sicore.toml) | <= -50 dBc | -76.9 or better | | | met, SIGNOFF PASS |
 
-The project's own rows in the same run include: model_resid_half 0.090 / 0.005 / 0.100 % FS (<= 0.2) and
-model_resid_09 0.027 / 0.093 / 0.020 (<= 0.3), met; model_zero_half 0.168 / 0.186 / 0.433 (>= 0.2) and
-model_zero_09 0.244 / 0.318 / 0.612 (>= 0.3), missed at tt (and ss_cold for the first), pending; residue_known
-0.19 nA (<= 0.3); ret_rho 0.99834 / 0.99843 / 0.99800; loop_cm_peak 0.043 / 0.032 / 0.042 uA; every
-spurious_bs row 0; dac_weight 0.008 / 0.103 / 0.090 % FS (<= 0.65); noise_256 0.030 % FS, an estimate from
-.noise; sw_ron 1060.5 kOhm at ss_cold (<= 50, pending after three attempts). `make linearity` (model, tt
-parameters): largest INL 0.104 % FS (doc/linearity.csv, doc/linearity.png).
+The project's own rows in the same run include: trim_null_tt 0.062 % FS (<= 0.6, R5; its planted fault, 64 nA
+of comparator offset, was caught); model_resid_half 0.090 / 0.005 / 0.100 % FS (<= 0.2) and model_resid_09
+0.027 / 0.093 / 0.020 (<= 0.3), met; model_zero_half 0.168 / 0.186 / 0.433 (>= 0.2) and model_zero_09 0.244 /
+0.318 / 0.612 (>= 0.3), missed at tt (and ss_cold for the first), pending; residue_known 0.19 nA (<= 0.3);
+ret_rho 0.99834 / 0.99843 / 0.99800; loop_cm_peak 0.043 / 0.032 / 0.042 uA; every spurious_bs row 0;
+dac_weight 0.008 / 0.103 / 0.090 % FS (<= 0.65); noise_256 0.030 % FS, an estimate from .noise; sw_ron 1060.5
+kOhm at ss_cold (<= 50, pending after three attempts). `make linearity` (model, tt parameters): largest INL
+0.104 % FS (doc/linearity.csv, doc/linearity.png).
 
-CI time: 44 min 36 s, against a bound of 60 and an aim of 30. The macro decks run at reltol 1e-4 with
-chgtol 5e-14, which cut a third of the CPU with the same decisions against reltol 1e-5 (doc/design-notes.md,
-"Truncation-error charge floor"); the two configurations run side by side and the model bench runs its macro
-cases in parallel processes.
+CI time: 54 min 26 s, against a bound of 60 and an aim of 30. The run is bound by CPU (392 CPU-minutes on 8
+cores; the 30 offset samples take about 230 of them). The macro decks run at reltol 1e-4 with chgtol 5e-14,
+which cut a third of the CPU with the same decisions against reltol 1e-5 (doc/design-notes.md,
+"Truncation-error charge floor"); the two configurations run side by side, the model bench runs its macro
+cases in parallel processes, and at tt the offset bench reads its open-loop figures from the trim's own runs.
+An earlier run at 4e54c0d took 44 min 36 s (347 CPU-minutes) before the R5 row and its fault, and with the
+decimator's flow failing early.
 
 ## 3. Sign-off
 

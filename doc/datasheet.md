@@ -92,13 +92,14 @@ in run C), and the source that drives IIN sees that voltage.
 
 ## 5. Electrical characteristics
 
-The runs named in the table below are these four.
+The runs named in the table below are these five.
 
 | Run | What was run |
 |---|---|
 | A | `bash .ci/run` in a fresh clone at a111d80, `signoff run` on signoff/argic_sicore.toml and signoff/argic.toml |
 | B | the same in a fresh clone at d8fccc7, with the same figures as A (per-sample offsets in doc/offset_samples.csv) |
 | D | `bash .ci/run` in a fresh clone at 4e54c0d (trim DAC bits 1 and 2 as unit devices, macro decks with chgtol 5e-14); its figures agree with A where both exist, offsets after trim 0.003 to 1.47 % FS over the 30 samples (doc/offset_samples.csv now holds this run's samples) |
+| E | `bash .ci/run` in a fresh clone at 8cb9efb (the R5 row trim_null_tt and its planted fault added; offset bench at tt reading its open-loop figures from the trim's runs); every figure it shares with D is equal, and it exited 0 |
 | C | `signoff sim signoff/argic.toml BENCH --corner C` at tt, ss_cold and ff_hot for dac_tb and noise_tb, and at tt for thd, at ca58844 (no device has changed since) |
 
 The source names what was simulated. "Extracted core" means the memory core from its extracted layout
@@ -108,10 +109,11 @@ Offsets are input-referred and absolute. The last rows compare the real-number m
 | Parameter | Conditions | Min | Typ | Max | Unit | Source | Run |
 |---|---|---|---|---|---|---|---|
 | Count ratio error after trim | +-0.125 uA, 256 clocks from reset, tt, ss_cold, ff_hot, code 32 | | 0.0 | | % FS | extracted core | A |
-| Offset after trim | 10 mismatch samples a corner, 27 C code held, tt | 0.056 | | 0.830 | % FS | extracted core | A, B |
-| Offset after trim | ss_cold | 0.072 | | 1.343 | % FS | extracted core | A, B |
-| Offset after trim | ff_hot | 0.018 | | 1.328 | % FS | extracted core | A, B |
-| Offset before trim | code 32, 30 samples over the three corners | 0.045 | | 4.81 | % FS | extracted core | A, B |
+| Offset after trim | 10 mismatch samples a corner, 27 C code held, tt | 0.151 | | 0.960 | % FS | extracted core | E |
+| Offset after trim | ss_cold | 0.142 | | 1.472 | % FS | extracted core | E |
+| Offset after trim | ff_hot | 0.003 | | 1.414 | % FS | extracted core | E |
+| Offset left by the trim | nominal devices, 27 C, 1.8 V, residue at the found code | | 0.062 | | % FS | extracted core | E |
+| Offset before trim | code 32, 30 samples over the three corners | 0.248 | | 4.75 | % FS | extracted core | E |
 | Memory-cell THD | 0.25 uA at 1.024 kHz on 1 uA, tt | | -77.3 | | dBc | extracted core | A, C |
 | Memory-cell THD | ss_cold | | -63.1 | | dBc | extracted core | A |
 | Memory-cell THD | ff_hot | | -57.4 | | dBc | extracted core | A |
@@ -124,7 +126,7 @@ Offsets are input-referred and absolute. The last rows compare the real-number m
 | Trim DAC step | tt | | 2.24 | | nA | schematic | B |
 | Trim DAC step | ss_cold / ff_hot | 1.81 | | 2.62 | nA | schematic | B |
 | Trim DAC range | code 0 to 63, tt | | 141 | | nA | schematic | B |
-| Trim DAC DNL | every step, worst corner ss_cold | | 0.002 | 0.17 | LSB | schematic | A |
+| Trim DAC DNL | every step, worst corner ss_cold | | 0.004 | 0.34 | LSB | schematic | E |
 | Half-LSB sink | FBEN low, code 32 | 0.52 | 0.54 | 0.55 | LSB | schematic | A |
 | Memory-gate switch on-resistance | node 0.5 to 1.05 V, ff_hot | | 3.70 | | kOhm | switch devices in the bench | A |
 | Memory-gate switch on-resistance | node 0.5 to 1.05 V, ss_cold | | 1060 | | kOhm | switch devices in the bench | A |
@@ -170,8 +172,10 @@ input. BS = 1 means the code is too high.
 5. Store the code on T0..T5 and set FBEN high for conversion.
 
 The half-LSB sink makes the search round to the nearest code rather than truncate. The code is held over supply
-and temperature. In runs A and B the code found at 27 C kept the offset after trim within 1.343 % FS at
-ss_cold and ff_hot.
+and temperature. In run E the code found at 27 C kept the offset after trim within 1.472 % FS at ss_cold and
+ff_hot. The comparator's own offset, referred to the state s, moves the null by 1/32 of itself, since s is read
+after 16 clocks of 2 i each: a test copy with 64 nA of comparator offset left 2.40 nA after trim where the
+product leaves 0.16 nA (doc/design-notes.md, "Offset measurement and results", 8).
 
 
 ## 7. Timing
