@@ -8,13 +8,18 @@ CONFIG := signoff/argic.toml
 
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: run test pytest signoff signoff-core blocks lock linearity offset offset-blocks equivalence layout layout-png
+.PHONY: deps run test pytest signoff signoff-core blocks lock linearity offset offset-blocks equivalence layout layout-png
+
+# ---- set-up ----
+# The Python packages that the benches and tests import; the EDA tools are the machine's.
+deps:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 
 # ---- designing ----
-run:
+run: deps layout
 	signoff sim $(CONFIG) loop --corner tt
 
-pytest:
+pytest: deps
 	$(PYTHON) -m pytest -q tests
 
 lock:
@@ -42,7 +47,7 @@ signoff-core: layout
 	@tail -n 1 build/signoff-core.log | grep -Eq '^SIGNOFF (PASS|OPEN)' || { echo "core sign-off did not end PASS or OPEN"; exit 1; }
 
 # The two configurations run side by side: the core's is short, and the macro's bounds the CI time.
-test: pytest lock layout
+test: deps pytest lock layout
 	@mkdir -p build
 	$(MAKE) --no-print-directory -j2 --output-sync=target signoff-core signoff
 

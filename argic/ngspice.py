@@ -78,6 +78,16 @@ def _reading(text, what):
 class NgspiceSession:
     """A running `ngspice -p deck_path` in folder cwd; each command must finish within timeout_s seconds."""
 
+    # ---- cost of the transient runs of this process, all sessions ----
+    _totals_lock = threading.Lock()
+    _totals = {"runs": 0, "seconds": 0.0, "points": 0}
+
+    @classmethod
+    def totals(cls):
+        """Transient runs completed in this process: {"runs", "seconds" simulated, "points" accepted}."""
+        with cls._totals_lock:
+            return dict(cls._totals)
+
     def __init__(self, deck_path, cwd=None, timeout_s=60.0, ngspice="ngspice", env=None):
         if not (isinstance(timeout_s, (int, float)) and timeout_s > 0):
             raise ValueError(f"timeout_s must be positive, not {timeout_s!r}")
@@ -264,8 +274,9 @@ class NgspiceSession:
             raise ValueError(f"tran needs 0 < step < stop, not step {step!r}, stop {stop!r}")
         self.command("destroy all")  # no vector of an earlier run survives (R10)
         output, problems = self._exchange(f"tran {step:.12g} {stop:.12g}")
-        end_text, end_errors = self._exchange("print time[length(time)-1]")
+        end_text, end_errors = self._exchange("print time[length(time)-1] length(time)")
         found = re.findall(r"^\s*time\[length\(time\)-1\]\s*=\s*(\S+)\s*$", end_text, re.M)
+        points = re.findall(r"^\s*length\(time\)\s*=\s*(\S+)\s*$", end_text, re.M)
         end = None
         if len(found) == 1 and not end_errors:
             try:
@@ -276,6 +287,8 @@ class NgspiceSession:
             problems.append("the run left no readable time vector" + (f" ({end_errors[0]})" if end_errors else ""))
         elif end < stop * (1 - _STOP_REL_TOL):
             problems.insert(0, f"the run stopped at {end:.9g} s, before its stop time {stop:.9g} s")
+        if len(points) != 1 or not _is_float(points[0]):
+            problems.append("the run's count of time points is unreadable")
         if self._temp is not None:
             temps = [float(value) for value in _TEMP.findall(output) if _is_float(value)]
             if not temps:
@@ -284,6 +297,10 @@ class NgspiceSession:
                 problems.append(f"the run was at TEMP = {temps[0]:g} C, not {self._temp:g} C as set")
         if problems:
             raise SimError(f"tran {step:.12g} {stop:.12g}: " + _summary(problems))
+        with self._totals_lock:
+            self._totals["runs"] += 1
+            self._totals["seconds"] += end
+            self._totals["points"] += int(float(points[0]))
         return output
 
     def _length(self, name):

@@ -109,6 +109,7 @@ def main():
     print(f"cm_peak_ua = {max(cm_pos, cm_neg) * 1e6:.5f}")
     print(f"trim_saturated = {1 if result.saturated else 0}")
     print(f"spurious_bs = {late_pos + late_neg}")
+    mb.cost_line()
     return 0
 
 

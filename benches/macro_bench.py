@@ -52,6 +52,17 @@ def bench_env():
             float(env("SIGNOFF_VDD")))
 
 
+def cost_line():
+    """The bench's cost, printed as a comment line for the CPU table (doc/cpu_table.py): its completed
+    transient runs, simulated clocks and time points, and the CPU time of its finished child processes."""
+    import resource
+    from argic import NgspiceSession
+    totals = NgspiceSession.totals()
+    cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"# cost: {totals['runs']} runs, {totals['seconds'] / T:.1f} simulated clocks, "
+          f"{totals['points']} time points, CPU {cpu.ru_utime + cpu.ru_stime:.1f} s", flush=True)
+
+
 def compile_decimator(run_dir):
     """Compile the decimator and its d_cosim wrapper into run_dir (each run its own copy: no cache)."""
     vvp = Path(run_dir) / "argic_dec_cosim.vvp"

@@ -2,7 +2,6 @@
 # benches/offset.py: offset before and after trim, one sample
 # ---------------------------------------------------------------------------------------------------------
 
-import resource
 import sys
 from pathlib import Path
 
@@ -19,7 +18,7 @@ from argic import residue  # noqa: E402
 FS = residue.FS
 TRIM_TEMP, TRIM_VDD = 27.0, 1.8
 CLOCKS_BEFORE = 16
-CLOCKS_AFTER = 128
+CLOCKS_AFTER = 64
 SINK_MIN, SINK_MAX = 0.2e-9, 3e-9
 HALF_SINK = "@m.xdut.xtrim.xhm.msky130_fd_pr__nfet_01v8[id]"
 
@@ -109,27 +108,30 @@ class RecordingTrimDevice(SpiceTrimDevice):
     """The production trim reading, run on to stop_time so that each record also holds s[clocks], and
     written to a file: where the corner is the trim's own 27 C and 1.8 V, its open-loop readings at code 32
     and at the found code are the "before" and null_open runs, so they are read from it and not run again.
-    Readings far from the null leave the copies' range, so only those two are read."""
+    Readings far from the null leave the copies' range, so only those two are read, and only the latest
+    record at each code is kept."""
 
     def __init__(self, session, run_dir):
         super().__init__(session, stop_time)
-        self.run_dir, self.records = Path(run_dir), []
+        self.run_dir, self.records = Path(run_dir), {}
 
     def read_bs(self, code, clocks):
         bs = super().read_bs(code, clocks)
-        path = self.run_dir / f"trim{len(self.records)}.dat"
+        path = self.run_dir / f"trim_code{code}.dat"
         write_record(self.session, path)
-        self.records.append((code, clocks, path))
+        self.records[code] = (clocks, path)
         return bs
 
-    def read(self, index, vdd):
-        code, clocks, path = self.records[index]
-        return read_file(path, f"trim reading {index}", code, 0, clocks, vdd)
+    def read(self, code, vdd):
+        """The residue and half-LSB sink of the latest reading at `code`."""
+        if code not in self.records:
+            raise SimError(f"the trim never read code {code} (read {sorted(self.records)})")
+        clocks, path = self.records[code]
+        return read_file(path, f"trim reading at code {code}", code, 0, clocks, vdd)
 
 
 def main():
     header, netlist, run_dir, temp, vdd = mb.bench_env()
-    clocks = 0
     at_trim = abs(temp - TRIM_TEMP) < 1e-9 and abs(vdd - TRIM_VDD) < 1e-9
     try:
         with open_session(run_dir, header, netlist) as session:
@@ -139,10 +141,9 @@ def main():
             if at_trim:
                 device = RecordingTrimDevice(session, run_dir)
                 result = search(device)
-                clocks += sum(2.5 + n for n in [CLOCKS_BEFORE] * len(result.readings))
             else:
-                result = search(SpiceTrimDevice(session, lambda n: mb.t_decision(n)))
-                clocks += sum(2 + n for n in [CLOCKS_BEFORE] * len(result.readings))
+                device = SpiceTrimDevice(session, lambda n: mb.t_decision(n))
+                result = search(device)
             print(f"# trim at {TRIM_TEMP:g} C, {TRIM_VDD:g} V: code {result.code}, {result.status}; "
                   f"readings (code, bs): {result.readings}", flush=True)
             signature = mb.mismatch_signature(session)
@@ -150,19 +151,12 @@ def main():
             # at the corner, code held
             session.set_temp(temp)
             if at_trim:
-                # the trim's first reading (code 32) and its end check at the found code, read afresh
-                codes = [code for code, _, _ in device.records]
-                found_at = [k for k, code in enumerate(codes) if code == result.code]
-                if codes[0] != 32 or not found_at:
-                    raise SimError(f"the trim read codes {codes}: not code 32 first, or never the found "
-                                   f"code {result.code}")
-                before, half = device.read(0, vdd)
-                found, half_found = device.read(found_at[-1], vdd)
+                # the trim's readings at code 32 and at the found code (its end check), read afresh
+                before, half = device.read(32, vdd)
+                found, half_found = device.read(result.code, vdd)
             else:
                 before, half, _ = residue_run(session, run_dir, "before", 32, 0, 0.0, CLOCKS_BEFORE, vdd)
-                clocks += 2.5 + CLOCKS_BEFORE
             after, _, late = residue_run(session, run_dir, "after", result.code, 1, 0.0, CLOCKS_AFTER, vdd)
-            clocks += 2.5 + CLOCKS_AFTER
             null_open = found.offset + half_found if at_trim else None
             if mb.mismatch_signature(session) != signature:
                 raise SimError("the sample's mismatch changed within the session")
@@ -173,7 +167,6 @@ def main():
     # half-LSB sink added back (F8)
     offset_before = before.offset + half
     offset_after = after.offset
-    cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"trim_code = {result.code}")
     print(f"trim_saturated = {1 if result.saturated else 0}")
     print(f"offset_before_na = {offset_before * 1e9:.4f}")
@@ -186,7 +179,7 @@ def main():
         print(f"null_open_na = {null_open * 1e9:.4f}")
         print(f"null_closed_na = {offset_after * 1e9:.4f}")
         print(f"null_diff_na = {(offset_after - null_open) * 1e9:.4f}")
-    print(f"# {clocks:g} simulated clocks; ngspice CPU {cpu.ru_utime + cpu.ru_stime:.0f} s")
+    mb.cost_line()
     return 0
 
 

@@ -35,6 +35,7 @@ def main():
     print(f"err_na = {abs(known.offset - zero.offset - IIN) * 1e9:.4f}")
     print(f"count_only_na = {known.count_part * 1e9:.4f}")
     print(f"spurious_bs = {late_known + late_zero}")
+    mb.cost_line()
     return 0
 
 

@@ -26,11 +26,8 @@ def main():
             result = search(device)
             print(f"# trim at {ob.TRIM_TEMP:g} C, {ob.TRIM_VDD:g} V: code {result.code}, {result.status}; "
                   f"readings (code, bs): {result.readings}", flush=True)
-            found_at = [k for k, (code, _, _) in enumerate(device.records) if code == result.code]
-            if not found_at:
-                raise SimError(f"the trim never read its found code {result.code}")
             # the end check at the found code, read afresh; the half-LSB sink added back (F8)
-            found, half = device.read(found_at[-1], ob.TRIM_VDD)
+            found, half = device.read(result.code, ob.TRIM_VDD)
     except (SimError, TrimError, residue.ResidueError) as error:
         print(f"trim null bench failed: {error}", file=sys.stderr)
         return 1
@@ -40,6 +37,7 @@ def main():
     print(f"half_sink_na = {half * 1e9:.4f}")
     print(f"trim_null_na = {null * 1e9:.4f}")
     print(f"trim_null_pct = {abs(null) / ob.FS * 100:.4f}")
+    mb.cost_line()
     return 0
 
 

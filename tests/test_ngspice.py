@@ -205,3 +205,16 @@ def test_a_scalar_expression_reads_whole(rc):
     assert rc.value_at_end("vecmax(v(out)) * 2") == pytest.approx(1.0, abs=1e-6)
     with pytest.raises(SimError):
         rc.value_at_end("vecmax(v(no_such_node))")
+
+
+def test_run_totals_count_each_finished_run_once(rc):
+    before = NgspiceSession.totals()
+    run_rc(rc)
+    one = NgspiceSession.totals()
+    assert one["runs"] == before["runs"] + 1
+    assert one["seconds"] - before["seconds"] == pytest.approx(STOP, rel=1e-9)
+    assert one["points"] - before["points"] >= STOP / STEP  # the step caps the time step
+    rc.command("stop when time > 0.5u")
+    with pytest.raises(SimError):
+        rc.tran(STEP, STOP)
+    assert NgspiceSession.totals() == one  # a run that stopped early counts nothing
