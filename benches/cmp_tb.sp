@@ -9,8 +9,6 @@ ARGIC cmp_tb: comparator decisions, kick, reset and supply current
 
 * ---- parameters --------------------------------------------------------------------------------
 .param tclk = 30.517578125u
-* summing-node common mode, high at ss_cold and low at ff_hot
-.param vcm = {vdd < 1.7 ? 1.05 : (vdd > 1.9 ? 0.45 : 0.70)}
 .param d0 = 100m
 .param d1=100m d2=-100m d3=1m d4=-1m d5=0.2m d6=-0.2m d7=0.1m
 .param d8=-0.1m d9=-0.1m d10=100m d11=-0.1m d12=-100m d13=0.1m d14=0.1m
@@ -24,6 +22,7 @@ ARGIC cmp_tb: comparator decisions, kick, reset and supply current
 
 * ---- supply and clocks -------------------------------------------------------------------------
 Vsup vdd 0 {vdd}
+VBENCH vb 0 {vdd}
 
 * clocks through 1 kOhm
 * Falling pulses start the run inside phase 1, which gives a clean operating point.
@@ -49,7 +48,8 @@ VD vdn 0 PWL(0 {d0} {0*tclk+20u} {d0} {0*tclk+20.1u} {d1}
 + {11*tclk+20u} {d11} {11*tclk+20.1u} {d12} {12*tclk+20u} {d12} {12*tclk+20.1u} {d13}
 + {13*tclk+20u} {d13} {13*tclk+20.1u} {d14} {14*tclk+20u} {d14} {14*tclk+20.1u} {d15}
 + )
-VCM cm  0  {vcm}
+* common mode: the summing-node replica, on the bench supply so the comparator's current stays apart
+ECM cm  0  vnode 0 1
 EP  inp cm vdn 0 0.5
 EN  inn cm vdn 0 -0.5
 * memory-cell impedance at each node
@@ -57,6 +57,22 @@ RNP inp np 100k
 CNP np  0  100f
 RNN inn nn 100k
 CNN nn  0  100f
+
+* ---- summing-node replica ----------------------------------------------------------------------
+* as dac_tb: argic_bias from 1.0 uA, and the core's replica cell, J and cascode into a memory diode
+IREFS irs  0    1u
+XIRD  irs  irs  vb vb sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XIRO  iref irs  vb vb sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+CIREF iref 0    50f
+XB    iref vbp  vbpc vbnc vb 0 argic_bias
+XRJ1A rj    vbp   vb  vb sky130_fd_pr__pfet_01v8 w=2 l=4  ad=0.58 as=0.58 pd=4.58  ps=4.58
+XRJ1B rj    vbp   vb  vb sky130_fd_pr__pfet_01v8 w=2 l=4  ad=0.58 as=0.58 pd=4.58  ps=4.58
+XRJ2A rj    vbp   vb  vb sky130_fd_pr__pfet_01v8 w=2 l=4  ad=0.58 as=0.58 pd=4.58  ps=4.58
+XRJ2B rj    vbp   vb  vb sky130_fd_pr__pfet_01v8 w=2 l=4  ad=0.58 as=0.58 pd=4.58  ps=4.58
+XRJC  vnode vbpc  rj  vb sky130_fd_pr__pfet_01v8 w=8 l=1  ad=2.32 as=2.32 pd=16.58 ps=16.58
+XRMC  vnode vbnc  rx  0  sky130_fd_pr__nfet_01v8 w=8 l=1  ad=2.32 as=2.32 pd=16.58 ps=16.58
+XRM1  rx    vnode 0   0  sky130_fd_pr__nfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58  ps=4.58
+XRM2  rx    vnode 0   0  sky130_fd_pr__nfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58  ps=4.58
 
 * ---- comparator and loads ----------------------------------------------------------------------
 XDUT np nn p1a p1ab p1 rstn y yb vdd 0 argic_cmp
@@ -71,7 +87,7 @@ CYB yb 0 30f
 .options reltol=1e-6 abstol=1e-15 vntol=1e-9
 
 .control
-save v(np) v(nn) v(inp) v(inn) v(vdn) v(y) v(yb) i(vsup)
+save v(np) v(nn) v(inp) v(inn) v(vdn) v(y) v(yb) v(cm) i(vsup)
 tran 0.2u 480u
 let tt = time
 let vd = vddc
@@ -160,6 +176,7 @@ let idd = -iavg*1e6
 let tdns = tdw*1e9
 let kuv = kick*1e6
 let ksuv = kicks*1e6
+meas tran vcm_v avg v(cm) from=$&tc to=$&t14
 echo "dec_ok = $&errs"
 echo "tdec_ns = $&tdns"
 echo "kick_uv = $&kuv"
