@@ -45,7 +45,7 @@ CIREFI irefi 0     50f
 XBI    irefi vbpi  vbpci vbnci vddi 0 argic_bias
 
 .options reltol=1e-4 method=gear klu rshunt=1e12
-.save v(xdut.xint.xcore.xap) v(xdut.xint.xcore.xbp) v(xdut.xint.xcore.xan) v(xdut.xint.xcore.xbn) v(xdut.vbnc) v(xdut.vbp) v(xdut.vbpc) v(iref) v(vbnci) v(vbpi) v(vbpci) v(irefi) i(VDDIS)
+.save v(xdut.xint.xcore.gap) v(xdut.xint.xcore.gbp) v(xdut.xint.xcore.gan) v(xdut.xint.xcore.gbn) v(xdut.np) v(xdut.nn) v(xdut.vbnc) v(xdut.vbp) v(xdut.vbpc) v(iref) v(vbnci) v(vbpi) v(vbpci) v(irefi) i(VDDIS)
 .tran 0.1u 300u
 
 .control
@@ -109,21 +109,29 @@ echo "settle_vbpc_us = $&settle_vbpc_us"
 echo "settle_max_us = $&settle_max_us"
 echo "settle_ideal_us = $&settle_ideal_us"
 echo "bias_idd_ua = $&bias_idd_ua"
-meas tran md_ap find v(xdut.xint.xcore.xap) at=300u
-meas tran md_bp find v(xdut.xint.xcore.xbp) at=300u
-meas tran md_an find v(xdut.xint.xcore.xan) at=300u
-meas tran md_bn find v(xdut.xint.xcore.xbn) at=300u
-let mem_drain_min_v = md_ap
-if md_bp < mem_drain_min_v
-  let mem_drain_min_v = md_bp
+* memory gates and summing nodes, nets the drawn core labels: 0 V in the false state
+meas tran mg_ap find v(xdut.xint.xcore.gap) at=300u
+meas tran mg_bp find v(xdut.xint.xcore.gbp) at=300u
+meas tran mg_an find v(xdut.xint.xcore.gan) at=300u
+meas tran mg_bn find v(xdut.xint.xcore.gbn) at=300u
+meas tran sn_p  find v(xdut.np)             at=300u
+meas tran sn_n  find v(xdut.nn)             at=300u
+let mem_gate_min_v = mg_ap
+if mg_bp < mem_gate_min_v
+  let mem_gate_min_v = mg_bp
 end
-if md_an < mem_drain_min_v
-  let mem_drain_min_v = md_an
+if mg_an < mem_gate_min_v
+  let mem_gate_min_v = mg_an
 end
-if md_bn < mem_drain_min_v
-  let mem_drain_min_v = md_bn
+if mg_bn < mem_gate_min_v
+  let mem_gate_min_v = mg_bn
 end
-echo "mem_drain_min_v = $&mem_drain_min_v"
+let node_min_v = sn_p
+if sn_n < node_min_v
+  let node_min_v = sn_n
+end
+echo "mem_gate_min_v = $&mem_gate_min_v"
+echo "node_min_v = $&node_min_v"
 
 * ---- operating point against ramp --------------------------------------------------------------
 * worst net

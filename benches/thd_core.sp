@@ -26,29 +26,33 @@ XIRO  vbn irs vb vb sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8
 CIREF vbn 0 50f
 
 * ---- bias fixture ------------------------------------------------------------------------------
-* argic_bias's branches, on the bench supply
+* argic_bias's devices, copied, on the bench supply
 * VBN: four 0.25 uA diode units, cascoded on VBNC
-XBN0  yb   vbn  0  0  sky130_fd_pr__nfet_01v8 w=2    l=8  ad=0.58   as=0.58   pd=4.58  ps=4.58
-XBN1  yb   vbn  0  0  sky130_fd_pr__nfet_01v8 w=2    l=8  ad=0.58   as=0.58   pd=4.58  ps=4.58
-XBN2  yb   vbn  0  0  sky130_fd_pr__nfet_01v8 w=2    l=8  ad=0.58   as=0.58   pd=4.58  ps=4.58
-XBN3  yb   vbn  0  0  sky130_fd_pr__nfet_01v8 w=2    l=8  ad=0.58   as=0.58   pd=4.58  ps=4.58
+XBN0  yb   vbn  0    0  sky130_fd_pr__nfet_01v8 w=2    l=8  ad=0.58   as=0.58   pd=4.58  ps=4.58
+XBN1  yb   vbn  0    0  sky130_fd_pr__nfet_01v8 w=2    l=8  ad=0.58   as=0.58   pd=4.58  ps=4.58
+XBN2  yb   vbn  0    0  sky130_fd_pr__nfet_01v8 w=2    l=8  ad=0.58   as=0.58   pd=4.58  ps=4.58
+XBN3  yb   vbn  0    0  sky130_fd_pr__nfet_01v8 w=2    l=8  ad=0.58   as=0.58   pd=4.58  ps=4.58
 * cascode: sinks' current density
-XBNC  vbn  vbnc yb 0  sky130_fd_pr__nfet_01v8 w=2    l=1  ad=0.58   as=0.58   pd=4.58  ps=4.58
+XBNC  vbn  vbnc yb   0  sky130_fd_pr__nfet_01v8 w=2    l=1  ad=0.58   as=0.58   pd=4.58  ps=4.58
 * VBP: quarter-J diode, J's length
-XBS1  vbp  vbn  0  0  sky130_fd_pr__nfet_01v8 w=2    l=8  ad=0.58   as=0.58   pd=4.58  ps=4.58
-XBPB  pb   vbp  vb vb sky130_fd_pr__pfet_01v8 w=2    l=4  ad=0.58   as=0.58   pd=4.58  ps=4.58
-XBPBC vbp  vbpc pb vb sky130_fd_pr__pfet_01v8 w=2    l=1  ad=0.58   as=0.58   pd=4.58  ps=4.58
+XBS1  vbp  vbn  0    0  sky130_fd_pr__nfet_01v8 w=2    l=8  ad=0.58   as=0.58   pd=4.58  ps=4.58
+XBPB  pb   vbp  vb   vb sky130_fd_pr__pfet_01v8 w=2    l=4  ad=0.58   as=0.58   pd=4.58  ps=4.58
+XBPBC vbp  vbpc pb   vb sky130_fd_pr__pfet_01v8 w=2    l=1  ad=0.58   as=0.58   pd=4.58  ps=4.58
 * VBPC: weak PMOS diode, Vdsat below
-XBS2  vbpc vbn  0  0  sky130_fd_pr__nfet_01v8 w=2    l=8  ad=0.58   as=0.58   pd=4.58  ps=4.58
-XBPC  vbpc vbpc vb vb sky130_fd_pr__pfet_01v8 w=0.5  l=10 ad=0.145  as=0.145  pd=1.58  ps=1.58
-* VBNC: quarter-J into weak NMOS diode
-XBP3  vbnc vbp  vb vb sky130_fd_pr__pfet_01v8 w=2    l=4  ad=0.58   as=0.58   pd=4.58  ps=4.58
-XBNCD vbnc vbnc 0  0  sky130_fd_pr__nfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+XBS2  vbpc vbn  0    0  sky130_fd_pr__nfet_01v8 w=2    l=8  ad=0.58   as=0.58   pd=4.58  ps=4.58
+XBPC  vbpc vbpc vb   vb sky130_fd_pr__pfet_01v8 w=0.5  l=10 ad=0.145  as=0.145  pd=1.58  ps=1.58
+* VBNC: quarter-J into weak NMOS diode, two L=10 in series (the L=20 bin has Pclm < 0 at ss)
+XBP3  vbnc vbp  vb   vb sky130_fd_pr__pfet_01v8 w=2    l=4  ad=0.58   as=0.58   pd=4.58  ps=4.58
+XBND1 vbnc vbnc nd   0  sky130_fd_pr__nfet_01v8 w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+XBND2 nd   vbnc 0    0  sky130_fd_pr__nfet_01v8 w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
 * decoupling: 0.8 pF against clock kicks
-XBCN  0    vbn  0  0  sky130_fd_pr__nfet_01v8 w=10   l=10 ad=2.9    as=2.9    pd=20.58 ps=20.58
-XBCNC 0    vbnc 0  0  sky130_fd_pr__nfet_01v8 w=10   l=10 ad=2.9    as=2.9    pd=20.58 ps=20.58
-XBCP  vb   vbp  vb vb sky130_fd_pr__pfet_01v8 w=10   l=10 ad=2.9    as=2.9    pd=20.58 ps=20.58
-XBCPC vb   vbpc vb vb sky130_fd_pr__pfet_01v8 w=10   l=10 ad=2.9    as=2.9    pd=20.58 ps=20.58
+XBCN  0    vbn  0    0  sky130_fd_pr__nfet_01v8 w=10   l=10 ad=2.9    as=2.9    pd=20.58 ps=20.58
+XBCNC 0    vbnc 0    0  sky130_fd_pr__nfet_01v8 w=10   l=10 ad=2.9    as=2.9    pd=20.58 ps=20.58
+XBCP  vb   vbp  vb   vb sky130_fd_pr__pfet_01v8 w=10   l=10 ad=2.9    as=2.9    pd=20.58 ps=20.58
+XBCPC vb   vbpc vb   vb sky130_fd_pr__pfet_01v8 w=10   l=10 ad=2.9    as=2.9    pd=20.58 ps=20.58
+* start-up: pin diode into VBNC, and pin clamp near the supply
+XBSU  vbn  vbn  vbnc 0  sky130_fd_pr__nfet_01v8 w=0.42 l=4  ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+XBCL  vbn  vb   vb   vb sky130_fd_pr__pfet_01v8 w=0.42 l=4  ad=0.1218 as=0.1218 pd=1.42  ps=1.42
 
 * ---- clocks ------------------------------------------------------------------------------------
 * argic_clkgen's tt edges, through 1 kOhm
