@@ -96,9 +96,10 @@ VRBP  dbp  0 0.3
 VRAN  dan  0 0.3
 VRBN  dbn  0 0.3
 
+* step cap 20 ns: at ss_cold the 15 us error as at 10 ns, overshoot 1.00 % against 0.93 %
 .options klu method=gear reltol=1e-5 abstol=1e-14
 .save i(VRAP) i(VRBP) i(VRAN) i(VRBN) v(np) v(nn)
-.tran 10n {tend}
+.tran 20n {tend}
 
 .control
 run
