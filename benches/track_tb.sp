@@ -115,9 +115,11 @@ let sn = ia_n + ib_n
 
 * ---- one step ----------------------------------------------------------------------------------
 * the level before the step and the final value: the last 1 us of each hold
+* settle: last time off by 0.1 % before the final window; 59 us means not settled in the hold
 let err_max = 0
 let over_max = 0
 let step_min = 1
+let settle_max = 0
 let k = 0
 while k lt 4
   if k lt 2
@@ -133,6 +135,7 @@ while k lt 4
   let w0 = (time gt t0a) * (time lt ts)
   let wf = (time gt tfa) * (time lt tfb)
   let wh = (time gt ts) * (time lt tfb)
+  let wm = (time gt ts) * (time lt tfa)
   * NP side, then NN side
   let s0 = mean(w0*sp)/mean(w0)
   let sf = mean(wf*sp)/mean(wf)
@@ -145,6 +148,9 @@ while k lt 4
     let o_np = 100*(sf - vecmin(wh*sp + (1 - wh)*sf))/abs(stp)
   end
   let st_np = stp
+  let esp = wm*abs(sp - sf)/abs(stp)
+  meas tran tsx when esp=0.001 cross=last
+  let ts_np = (tsx - tsv)*1e6
   let s0 = mean(w0*sn)/mean(w0)
   let sf = mean(wf*sn)/mean(wf)
   meas tran srd find sn at=$&trd
@@ -156,10 +162,19 @@ while k lt 4
     let o_nn = 100*(sf - vecmin(wh*sn + (1 - wh)*sf))/abs(stp)
   end
   let st_nn = stp
+  let esn = wm*abs(sn - sf)/abs(stp)
+  meas tran tsx when esn=0.001 cross=last
+  let ts_nn = (tsx - tsv)*1e6
   let tus = tsv*1e6
   let snp = st_np*1e6
   let snn = st_nn*1e6
-  echo "step at $&tus us: np $&snp uA err $&e_np % over $&o_np %, nn $&snn uA err $&e_nn % over $&o_nn %"
+  echo "step at $&tus us: np $&snp uA err $&e_np % over $&o_np % settle $&ts_np us, nn $&snn uA err $&e_nn % over $&o_nn % settle $&ts_nn us"
+  if ts_np gt settle_max
+    let settle_max = ts_np
+  end
+  if ts_nn gt settle_max
+    let settle_max = ts_nn
+  end
   if e_np gt err_max
     let err_max = e_np
   end
@@ -189,7 +204,9 @@ if track_step_min_ua lt 0.2
   let track_err15_pct = 100
 end
 let track_over_pct = over_max
+let settle_max_us = settle_max
 echo "track_step_min_ua = $&track_step_min_ua"
+echo "settle_max_us = $&settle_max_us"
 echo "track_over_pct = $&track_over_pct"
 echo "track_err15_pct = $&track_err15_pct"
 wrdata track.dat ia_p ib_p ia_n ib_n v(np) v(nn)
