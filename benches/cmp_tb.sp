@@ -21,8 +21,8 @@ ARGIC cmp_tb: comparator decisions, kick, reset and supply current
 .csparam tadvc = {tadv}
 
 * ---- supply and clocks -------------------------------------------------------------------------
-Vsup vdd 0 {vdd}
-VBENCH vb 0 {vdd}
+Vsup   vdd 0 {vdd}
+VBENCH vb  0 {vdd}
 
 * clocks through 1 kOhm
 * Falling pulses start the run inside phase 1, which gives a clean operating point.
@@ -60,19 +60,19 @@ CNN nn  0  100f
 
 * ---- summing-node replica ----------------------------------------------------------------------
 * as dac_tb: argic_bias from 1.0 uA, and the core's replica cell, J and cascode into a memory diode
-IREFS irs  0    1u
-XIRD  irs  irs  vb vb sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XIRO  iref irs  vb vb sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
-CIREF iref 0    50f
-XB    iref vbp  vbpc vbnc vb 0 argic_bias
-XRJ1A rj    vbp   vb  vb sky130_fd_pr__pfet_01v8 w=2 l=4  ad=0.58 as=0.58 pd=4.58  ps=4.58
-XRJ1B rj    vbp   vb  vb sky130_fd_pr__pfet_01v8 w=2 l=4  ad=0.58 as=0.58 pd=4.58  ps=4.58
-XRJ2A rj    vbp   vb  vb sky130_fd_pr__pfet_01v8 w=2 l=4  ad=0.58 as=0.58 pd=4.58  ps=4.58
-XRJ2B rj    vbp   vb  vb sky130_fd_pr__pfet_01v8 w=2 l=4  ad=0.58 as=0.58 pd=4.58  ps=4.58
-XRJC  vnode vbpc  rj  vb sky130_fd_pr__pfet_01v8 w=8 l=1  ad=2.32 as=2.32 pd=16.58 ps=16.58
-XRMC  vnode vbnc  rx  0  sky130_fd_pr__nfet_01v8 w=8 l=1  ad=2.32 as=2.32 pd=16.58 ps=16.58
-XRM1  rx    vnode 0   0  sky130_fd_pr__nfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58  ps=4.58
-XRM2  rx    vnode 0   0  sky130_fd_pr__nfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58  ps=4.58
+IREFS irs   0     1u
+XIRD  irs   irs   vb vb sky130_fd_pr__pfet_01v8 w=4 l=8  ad=1.16 as=1.16 pd=8.58  ps=8.58
+XIRO  iref  irs   vb vb sky130_fd_pr__pfet_01v8 w=4 l=8  ad=1.16 as=1.16 pd=8.58  ps=8.58
+CIREF iref  0     50f
+XB    iref  vbp   vbpc vbnc vb 0 argic_bias
+XRJ1A rj    vbp   vb vb sky130_fd_pr__pfet_01v8 w=2 l=4  ad=0.58 as=0.58 pd=4.58  ps=4.58
+XRJ1B rj    vbp   vb vb sky130_fd_pr__pfet_01v8 w=2 l=4  ad=0.58 as=0.58 pd=4.58  ps=4.58
+XRJ2A rj    vbp   vb vb sky130_fd_pr__pfet_01v8 w=2 l=4  ad=0.58 as=0.58 pd=4.58  ps=4.58
+XRJ2B rj    vbp   vb vb sky130_fd_pr__pfet_01v8 w=2 l=4  ad=0.58 as=0.58 pd=4.58  ps=4.58
+XRJC  vnode vbpc  rj vb sky130_fd_pr__pfet_01v8 w=8 l=1  ad=2.32 as=2.32 pd=16.58 ps=16.58
+XRMC  vnode vbnc  rx 0  sky130_fd_pr__nfet_01v8 w=8 l=1  ad=2.32 as=2.32 pd=16.58 ps=16.58
+XRM1  rx    vnode 0  0  sky130_fd_pr__nfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58  ps=4.58
+XRM2  rx    vnode 0  0  sky130_fd_pr__nfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58  ps=4.58
 
 * ---- comparator and loads ----------------------------------------------------------------------
 XDUT np nn p1a p1ab p1 rstn y yb vdd 0 argic_cmp
