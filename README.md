@@ -80,21 +80,29 @@ cases in parallel processes, and at tt the offset bench reads its open-loop figu
 An earlier run at 4e54c0d took 44 min 36 s (347 CPU-minutes) before the R5 row and its fault, and with the
 decimator's flow failing early.
 
-## 3. Sign-off
+## 3. Getting started and sign-off
 
-`signoff` is a tool this project needs: CI runs `signoff run` whole on each configuration in signoff/
-(signoff/argic_sicore.toml and signoff/argic.toml, side by side) and prints signoff/pending. Only a last line of **SIGNOFF PASS** is signed off; SIGNOFF OPEN means that everything that
-failed stands in signoff/pending, which holds every unmet figure and every part not built yet.
+Two commands, from a fresh clone on a machine with the EDA tools listed below (ngspice 45 with d_cosim and
+Icarus, Magic, netgen, KLayout, Yosys, OpenROAD with OpenROAD-flow-scripts at FLOW_HOME, sky130A at PDK_ROOT):
 
-- `make test`: what .ci/run calls (after installing numpy and pytest): the Python tests, `signoff lock`, the
-  core's layout, then both sign-offs, each of which must end PASS or OPEN.
+| command | what it does |
+|---|---|
+| `make run` | installs the Python packages the benches import (requirements.txt), builds the core's layout, then runs the main job: the production trim on the transistor-level macro at 27 C and 1.8 V, then 256 clocks from reset at +0.125 uA and at -0.125 uA at tt; prints trim_code, ratio_pos, ratio_neg, ratio_err_pct and cm_peak_ua |
+| `make test` | the test command, which .ci/run calls: the same set-up, the Python tests, `signoff lock`, the core's layout, then both sign-offs side by side, each of which must end PASS or OPEN |
+
+`signoff` is a tool this project needs: `make test` runs `signoff run` whole on each configuration in signoff/
+(signoff/argic_sicore.toml and signoff/argic.toml) and prints signoff/pending. Only a last line of **SIGNOFF
+PASS** is signed off; SIGNOFF OPEN means that everything that failed stands in signoff/pending, which holds every
+unmet figure and every part not built yet. .ci/run installs the Debian packages it uses, runs `make test` and
+prints its own CPU-minutes (user and system time, children included) against the bound of 220.
+
+Other targets:
+
 - `make layout`, `make signoff-core`: the core's layout and its own sign-off.
-- `make run`: the macro at typical: the production trim on the transistor-level macro at 27 C, 1.8 V, then
-  256 clocks from reset at +0.125 uA and at -0.125 uA; prints trim_code, ratio_pos, ratio_neg,
-  ratio_err_pct and cm_peak_ua.
 - `make blocks`, `make offset` (the offset bench, 10 samples at each corner, also in CI), `make offset-blocks`
   (the offset before trim split by block, not in CI), `make equivalence` (reltol 1e-4 against 1e-5, not in
   CI), `make linearity` (the model over 33 levels x 65536 clocks, not in CI), `make pytest`.
+- `python3 doc/cpu_table.py build/signoff/argic --ci-cpu-s N`: the CPU table by bench from a sign-off run.
 
 ## 4. Files
 
