@@ -220,3 +220,170 @@ One reader reran the first landing's decks with mismatch at every corner, then r
        model"
      - the model bench's rows (model_resid_half, model_resid_09) at ff_hot
 
+
+6. Review of the stage-2 plan (G1 to G5)
+----------------------------------------
+
+One reader reviewed the stage-2 plan by reading, with a numpy model of the chopped loop on the real cell
+connections. Rows that name a part of the plan (architecture.md, "Stage 2") are open until that part is built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - G1
+     - cross switches in the B cells' outputs carry the cell current through transmission gates: 112 to
+       1060 kOhm at ss_cold against 0.07 V of cascode headroom, so the holding cell leaves saturation and rho
+       and the ratio fail at ss_cold
+     - high
+     - swap by switched cascodes, a memory and a J cascode toward each node; no switch in the current path
+     - open, closed by S3 (chopped integrator): CHOP low and high at ss_cold, +-0.9 FS, every cascode's Vds
+       margin and rho printed; every stage-1 row with CHOP low
+   * - G2
+     - chop_offset at code 32 without trim out of reach with the trim DAC steered by c: its code-32 output,
+       up to 10.5 nA, would integrate against 1.25 nA allowed
+     - high
+     - with CHOP high the trim DAC feeds NP in both phases (part of E)
+     - open, closed by S3 (chopped integrator): chop_offset over 10 samples at every corner; a known-answer
+       run, 10 nA into NBP in phase 2 only
+   * - G3
+     - 180 CPU-minutes not reachable by the means first named; the after-trim window's reading error
+       mis-scaled
+     - medium
+     - the cost of a clock first, window 64, bound 220 and aim 180, a CPU table by bench
+     - .ci/run prints its own CPU-minutes against 220; the README's CPU table by bench; F1's equivalence run
+       (`make equivalence`) for the new clock generator and settings; the offset bench's after-trim window at
+       64 clocks, with residue_known checked at 64
+   * - G4
+     - a bootstrapped memory-gate switch fails in reset (boost capacitors never charged with CLK stopped) and
+       puts node + VDD, up to 3 V, on a diffusion
+     - high
+     - a PMOS half whose well follows the node only while tracking: static, no net above VDD
+     - open, closed by S2 (memory-gate switch): sw_ron at ss_cold and ff_hot; a VDD ramp with RSTN low and
+       CLK stopped, then release, s[0] within +-3 nA at every corner
+   * - G5
+     - the drawn top would never be simulated: only leaves carry layout keys, so the clock routes and their
+       coupling to the summing nodes reach no figure
+     - medium
+     - argic_top's own configuration with a layout key; planted faults change a size or a connection
+     - open, closed by S4 (whole macro drawn): the loop row on the whole extracted macro at every corner;
+       each layout fault caught
+
+7. Circuit review of the landed macro (H1 to H6)
+------------------------------------------------
+
+One reader reviewed the leaf netlists and benches, with short runs of dac_tb and trim_tb over the kit's
+mismatch and of track_tb's measure lines. Rows that name S1b stay open until the blocks exact over mismatch
+are built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - H1
+     - the loop's gain is one DAC unit copying the IREF diode: -2.2 to +4.2 % against IREF/4 over 12 samples
+       at tt, against 0.15 %, and no row has samples
+     - high
+     - a weight exact over mismatch: dynamic element matching of the DAC's mirror
+     - open, closed by S1b (exact over mismatch): rows dac_weight_tt and dac_weight with samples at each
+       corner, the figure over a whole rotation; gain_mc
+   * - H2
+     - the trim DAC's zero and its 31/32 carry hold on nominal devices only: trim_dnl over 0.5 LSB at the
+       carry in 3 of 12 samples
+     - medium
+     - sign-magnitude trim DAC: code 32 is no current, the large carry at +-16 LSB
+     - open, closed by S1b (exact over mismatch): trim_dnl and trim_zero with samples at each corner
+   * - H3
+     - the comparator's offset biases the trim about four times its budget (offset/32 after 16 clocks;
+       40 to 70 nA sigma estimated against 15 nA)
+     - medium
+     - a comparator whose offset as node current is within 15 nA at 3 sigma
+     - open, closed by S1b (exact over mismatch): cmp_offset_na over samples at each corner's node voltage;
+       null_diff_na judged at tt over its samples
+   * - H4
+     - track_settle cannot fail: the error is masked to zero at 35 us, so the last crossing is always found
+       at the mask edge (a cell with tau = 20 us read 15.002 us)
+     - low
+     - hold the step about 60 us, final value at its end, error read exactly 15 us after the step
+     - benches/track_tb.sp reads the error exactly 15 us after the step in % of the step, the final value at
+       the end of a 60 us hold; the planted layout fault sicore_slow_track (tests/faults/sicore_slow_track.patch
+       on layout/argic_sicore.tcl, build "make layout") fails track_settle at ss_cold
+   * - H5
+     - cmp_tb judges common modes that the macro never reaches (1.05 V and 0.45 V against the nodes' 0.69 to
+       0.77 V)
+     - low
+     - vcm from a replica cell at each corner, as dac_tb
+     - cmp_tb takes vcm from a replica cell at each corner: rows cmp_decisions and cmp_settle at the real
+       node voltages
+   * - H6
+     - startup_tb reads nets the layout does not label; thd_core's bias fixture uses a W=0.42 L=20 diode in
+       the kit bin with Pclm < 0 at ss
+     - low
+     - probe only labelled nets; the fixture uses the bias's own diode
+     - startup_tb probes only labelled nets; thd_core's bias fixture uses argic_bias's own diode
+
+8. Review of the two-core and mismatch work (J1 to J6)
+------------------------------------------------------
+
+One reader reviewed the work for the two-core sign-off and for mismatch against the leaf netlists, the
+configuration and signoff's rules, with short runs of cmp_tb and trim_tb.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - J1
+     - a DAC rotation stepped every clock does not average: about 1 % FS of offset at zero input with an
+       even number of units, about 1.5 % gain error where the bitstream shares the rotation's period
+     - high
+     - one pointer for up decisions and one for down
+     - open, closed by S1b (exact over mismatch): gain_mc over 10 samples at tt; a loop run at an input
+       whose bitstream shares the rotation's period
+   * - J2
+     - the model-moving circuit fault stops working once the DAC rotates: a unit 15 % weak moves the mean by
+       0.12 %, inside dac_weight_tt
+     - low
+     - re-aim the fault at a slip that every rotation state shares; the rotation-stop fault a second one
+     - open, closed by S1b (exact over mismatch): the DAC faults re-aimed, both failing dac_weight, the first
+       moving the model's DAC weight on nominal devices
+   * - J3
+     - a row with samples and no corners key is judged at tt alone, so dac_weight would lose ss_cold and
+       ff_hot
+     - medium
+     - every sampled row wanted at every corner names corners = ["tt", "ss_cold", "ff_hot"]
+     - open, closed by S1b (exact over mismatch): signoff's table lists dac_weight, trim_dnl and trim_zero
+       with samples at three corners
+   * - J4
+     - loop and model cannot become one bench (the locked rows name both); track_settle's planted slip in
+       the schematic could not reach a bench
+     - medium
+     - keep two benches and cut the cost of a clock; plant the slow cell in layout/argic_sicore.tcl
+     - loop and model stay two benches (the locked rows name both); the README's CPU table; the planted
+       layout fault sicore_slow_track fails track_settle at ss_cold, as for H4
+   * - J5
+     - the mismatch work adds 40 to 55 % of devices to every macro deck, which the CPU budget did not count
+     - medium
+     - the rotation's logic with the fewest switching devices, stepped in a gap; points and CPU-s a clock
+       measured with the new circuits before samples are added
+     - open, closed by S1b (exact over mismatch): the CPU table before and after
+   * - J6
+     - the loop's gain over mismatch is judged by no row: -4.1 to +0.6 % in 9 samples at tt, -5.1 nA at
+       +0.125 uA, 2.1 % FS against ratio_tt's 1.5 %
+     - high
+     - H1's fix, judged on the loop
+     - open, closed by S1b (exact over mismatch): row gain_mc over 10 samples at tt
