@@ -57,7 +57,7 @@ The first review hunted ordinary operation, limits and mode changes, and budgets
      - offset bench (row offset_after_trim, met at every corner; offset_before_trim printed); row
        trim_null_tt (benches/trim_null.py) and the planted fault cmp_offset_64na, a test copy with 64 nA of
        comparator offset: the trim's null rises from 0.06 to 0.96 % FS and the offset after trim from 0.15
-       to 0.92 % FS (doc/design-notes.md, "Offset measurement and results", 8)
+       to 0.92 % FS (doc/design-notes.md, "Offset measurement and results", 9.6)
    * - R6
      - NMOS switches off at ss_cold (threshold with body effect ~1 V against 0.6 V of drive)
      - medium
@@ -69,7 +69,7 @@ The first review hunted ordinary operation, limits and mode changes, and budgets
      - offset before trim within +-6 nA at 27 C; drift split into temperature and supply
      - offset bench at every corner with the 27 C code (rows offset_before_trim, offset_after_trim); samples
        8 and 9 rerun at the four crossings with their 27 C codes, 0.52 to 1.27 % FS after trim
-       (doc/design-notes.md, "Offset measurement and results", 7)
+       (doc/design-notes.md, "Offset measurement and results", 9.5)
    * - R8
      - retention rho ~0.985 from the charge step and gm ro
      - high
@@ -149,7 +149,7 @@ One reader reran the first landing's decks with mismatch at every corner, then r
      - offset before trim 3.5 times its budget; trim at 27 C only
      - high
      - code held at every corner in CI; the offset split by block where the row misses
-     - offset_after_trim met at ss_cold and ff_hot with the 27 C code (worst 1.34 % FS); the by-block table in
+     - offset_after_trim met at ss_cold and ff_hot with the 27 C code (worst 1.34 % FS); the by-block split in
        doc/design-notes.md (the trim DAC dominates the offset before trim)
    * - F5
      - memory-gate switch nearly off at ss_cold
@@ -175,9 +175,10 @@ One reader reran the first landing's decks with mismatch at every corner, then r
      - model_ratio cannot tell a real model from an empty one
      - high
      - residue-corrected ratios at +-0.125 uA and +-0.9 FS; a test with every parameter at zero
-     - model bench rows model_resid_half, model_resid_09, model_zero_half, model_zero_09 at every corner; the
-       ideal model is told apart at ff_hot only, and the fitted model misses at ff_hot (signoff/pending);
-       tests/test_model.py
+     - model bench rows model_resid_half, model_resid_09 (met at every corner), model_zero_half, model_zero_09;
+       the ideal model is told apart at ff_hot, and at ss_cold near full scale; at tt, and at ss_cold at half
+       scale, the transistors lie within the reading errors of the ideal loop, and both zero rows stand out of
+       reach after three attempts (doc/design-notes.md, "Real-number model", 13.4); tests/test_model.py
    * - F10
      - a circuit fault in the drawn core reaches only LVS
      - medium
@@ -210,7 +211,7 @@ One reader reran the first landing's decks with mismatch at every corner, then r
      - medium
      - those devices as separate unit devices (W=1 L=8, W=2 L=4), the form the layout draws
      - a scan of every device geometry of cells/ and the extraction with the model check on, five processes,
-       -40 and 85 C (doc/design-notes.md, "Corners", 4.3); trim_tb rows; `make signoff-core` (LVS)
+       -40 and 85 C (doc/design-notes.md, "Corners", 6.2); trim_tb rows; `make signoff-core` (LVS)
    * - N3
      - the feedback DAC, parked with its output at VDD (FBEN low), leaks about 11 nA through its off switches
        into each summing node at ff_hot: the open-loop drift that the trim and the model read holds a leak

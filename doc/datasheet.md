@@ -175,7 +175,7 @@ The half-LSB sink makes the search round to the nearest code rather than truncat
 and temperature. In run E the code found at 27 C kept the offset after trim within 1.472 % FS at ss_cold and
 ff_hot. The comparator's own offset, referred to the state s, moves the null by 1/32 of itself, since s is read
 after 16 clocks of 2 i each: a test copy with 64 nA of comparator offset left 2.40 nA after trim where the
-product leaves 0.16 nA (doc/design-notes.md, "Offset measurement and results", 8).
+product leaves 0.16 nA (doc/design-notes.md, "Offset measurement and results", 9.6).
 
 
 ## 7. Timing
