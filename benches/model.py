@@ -423,6 +423,7 @@ def main():
     print(f"spurious_bs = {late}")
     print(f"# {clocks:g} simulated macro clocks in {len(signatures)} processes, at most {PROCESSES} at once; "
           f"ngspice CPU {cpu.ru_utime + cpu.ru_stime:.0f} s; wall {time.monotonic() - wall:.0f} s")
+    mb.cost_line()
     return 0
 
 
