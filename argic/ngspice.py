@@ -138,6 +138,11 @@ class NgspiceSession:
             self._lines.put(None)
 
     @property
+    def pid(self):
+        """The ngspice process's id (for its CPU time), or None once closed."""
+        return None if self._process is None else self._process.pid
+
+    @property
     def alive(self):
         return self._process is not None and self._process.poll() is None
 
