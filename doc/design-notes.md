@@ -7,7 +7,8 @@ was not kept. Figures are from the schematic unless a note names the extracted c
 ## 1. Comparator (argic_cmp)
 
 cmp_tb (`signoff sim signoff/argic.toml cmp_tb --corner C`) makes 14 decisions down to +-0.1 mV, all right at
-tt, ss_cold and ff_hot, in 7.07, 8.26 and 73.3 ns.
+tt, ss_cold and ff_hot, in 6.35, 9.61 and 5.11 ns, at the common mode of the core's replica cell (0.723, 0.765
+and 0.686 V).
 
 1. A plain StrongARM held its sample on the input-pair gates alone, which gave up the pair's inversion charge:
    SP and SN fell from 0.70 to 0.47 V (tt) and no decision came. Fix: 120 fF of PMOS accumulation capacitance on
@@ -19,6 +20,10 @@ tt, ss_cold and ff_hot, in 7.07, 8.26 and 73.3 ns.
 4. Minimum-length 1 um PMOS in the logic leaked about 50 nA each at ff_hot. Fix: PMOS 0.84/0.3 and 0.42/0.3.
 5. At reltol 1e-3 decisions of 1 mV and below came out wrong or hung: the solver's node tolerance is of the
    order of the latch's differential. cmp_tb runs at 1e-6 (1e-5 gives the same decisions).
+6. cmp_tb judged common modes that the macro never reaches (H5): 1.05 V below 1.7 V and 0.45 V above 1.9 V,
+   against summing nodes at 0.77 V (ss_cold) and 0.69 V (ff_hot); the 73 ns settling at ff_hot came from the
+   0.45 V case. Fix: vcm from argic_bias and the core's replica cell on the bench supply, as in dac_tb. Run:
+   cmp_tb at the three corners, figures above, no wrong decision.
 
 ## 2. Clock generator (argic_clkgen)
 
@@ -33,6 +38,20 @@ of 11.38, 14.34 and 10.24 ns and supply currents of 0.038, 0.031 and 0.068 uA at
 5. Release at a CLK rise at ff_hot with CLK stopped: partly ckb at 0.38 V as the master set (fix: a Schmitt
    input), mostly ngspice jumping latches at edges under a 1 us step cap, which a 10 ps cap does not. Fix in the
    bench: breakpoints every 0.5 ns for 100 ns after each CLK edge (0.1 ns agrees within 0.03 ns).
+6. Edges of a few ns to cut the cost of a clock (tried, not taken). The macro deck spent 288 time points and
+   2092 Newton iterations a clock at tt (equivalence bench, original cell, scratch configuration): each CLK
+   edge set off three bursts of 0.05 to 0.1 ns steps at about 4.6, 16 and 31 ns, the 11 ns RC lines' curved
+   ramps took 50 to 80 steps each, and the L=0.18 Schmitt trigger's regeneration took 23 % of the iterations.
+   A cell with 5 ns lines, late-phase stages at L=1 to 1.2 and the Schmitt at L=0.5 (scratch branch) met every
+   clk_* row (gaps 7.79 / 11.49 / 6.03 ns, advances 6.98 / 8.91 / 5.91 ns at tt / ss_cold / ff_hot) and cut the
+   Newton iterations a clock by 22 % at tt and 14 % at ff_hot, CPU by 11 to 21 % (0.85 against 1.08 s a clock
+   at tt; equivalence bench, runs eq_base2 and eq_w1 of the scratch branch). It was not taken: at ff_hot the
+   equivalence run against reltol 1e-5 had 4 decisions differ (two cancelling pairs, at 180 and 221), with the
+   two runs' held samples drifting apart by about 3.5 uV a clock, where the original cell keeps a constant
+   250 uV. With P1A and P2A at 1.5 ns edges retention fell to rho 0.99696 at tt (ret_tb, limit 0.9975), so the
+   advanced phases' drivers must stay fast. Ideal smooth phase sources bound the saving at 46 to 56 % of the
+   iterations (scratch, 24 clocks); solver options (itl4 30, maxord 3, vntol 1e-5, abstol 1e-11, newtrunc)
+   changed nothing, trtol 10 saved 9 % of points, a smooth tanh CLK source cost 39 % more iterations.
 
 ## 3. Memory core and bias (argic_sicore, argic_bias)
 
@@ -94,6 +113,22 @@ operating point was the working state in every case (`signoff sim signoff/argic.
 bench was also run at six crossings of process, supply, temperature and passives (tt run decks with the
 includes, .temp and vdd switched, /tmp/w_cross); every block met its rows there except as in 6.3.
 
+track_tb could not fail (H4): its error was masked to zero at 35 us and the final value was averaged inside the
+same window, so the last 0.1 % crossing was always at the mask edge, and a cell with tau = 20 us read 15.002 us.
+Fix: every cell of the core takes a step of each sign from the feedback DAC's own IREF/4, with the summing nodes
+loaded by argic_steer, argic_cmp and argic_fbdac; each level is held 60 us, the final value is the last 1 us,
+and the error is read exactly 15 us after the step in % of the step (row track_settle, at most 0.1 %). The
+product reads 0.0184, 0.0048 and 0.0292 % at tt, ss_cold and ff_hot; the planted layout fault
+sicore_slow_track (A+'s PMOS switch half on P1A, its dummy on P1AB) reads 2.49 % at ss_cold, where that half is
+barely on in the hold phase (`signoff run build/track_fault.toml --only faults`, a copy holding track_tb, its
+rows and the fault). LVS of the core also catches that slip.
+
+startup_tb probed the memory drains xap to xbn, which the layout does not label (H6). Fix: it probes the
+labelled gates and NP, NN; its judged rows were unchanged at the three corners. thd_core's bias fixture used a
+W=0.42 L=20 diode from the kit bin with Pclm < 0 (H6), which held VBNC 13 to 16 mV low. Fix: the fixture copies
+argic_bias's devices; VBNC now equals argic_bias's own and THD reads -77.5, -63.0 and -57.7 dBc (was -76.9,
+-63.1 and -57.6; `signoff sim signoff/argic_sicore.toml thd --corner C`).
+
 ### 6.1 False bias state (F6, fixed)
 
 The VBNC diode was one W=0.42 L=20 NMOS, at the long end of its kit bin, where Pclm is negative at ss. It carried
@@ -144,9 +179,12 @@ decisions differ at tt (extracted core), ss_cold and ff_hot, the one being the f
 
 ### 8.1 Cost of a simulated clock
 
-A clock costs 1.89, 1.90 and 1.97 CPU-seconds at tt, ss_cold and ff_hot with the extracted core (CI run at
-a111d80), about 200 of its 470 time points in the 30 ns after each CLK edge. Device bypass saved a third but
-was not taken: against reltol 1e-5 it made 26, 34 and 58 decisions differ.
+Every macro bench prints its cost (completed runs, simulated clocks, time points, CPU of its child processes),
+and doc/cpu_table.py sums those lines into the README's CPU table. On the equivalence bench the original cell
+takes 288, 286 and 282 time points and about 2100 Newton iterations a clock at tt, ss_cold and ff_hot, 1.08,
+0.94 and 1.03 CPU-s with the machine partly loaded; eight runs at once on the 8-core machine cost 28 % more CPU
+each than one alone (scratch, 20 clocks of the offset deck). Device bypass saved a third but was not taken:
+against reltol 1e-5 it made 26, 34 and 58 decisions differ. Faster clock-generator edges: 2, item 6.
 
 ### 8.2 Truncation-error charge floor (chgtol)
 
@@ -172,7 +210,9 @@ The two at tt are one marginal pair in every setting: decision 166 is sampled at
 Over N clocks the loop sums to offset = (2 FS sum(y[0..N-1]) + s[N] - s[0]) / 2N, s = a+ - a- read through bench
 copies on the A gates (argic/residue.py). benches/offset.py runs the production trim at 27 C and 1.8 V, the
 open-loop residue at code 32 (before trim) and the closed loop at the found code (after trim). residue_tb reads
-+5 nA within 0.1225 nA (row residue_known, `signoff sim signoff/argic.toml residue_tb --corner tt`).
++5 nA within 0.1225 nA over 128 clocks (row residue_known, `signoff sim signoff/argic.toml residue_tb --corner
+tt`). The window after trim is 64 clocks since the CPU work: residue_tb then read 0.2165 nA (known 5.1947, zero
+0.4112 nA, limit 0.3), and the nominal offset bench at tt 0.4112 nA after trim against 0.3854 at 128 clocks.
 
 1. `reset` drops every `alter` (5 mV set, 0 read back). Fix: residue_run() resets first and then alters.
 2. Two nominal runs read 0.96 and 0.37 nA (an earlier core, rho 0.987): the loop cycled between s = 0 and -2 FS,
