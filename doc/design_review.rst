@@ -257,9 +257,11 @@ connections. Rows that name a part of the plan (architecture.md, "Stage 2") are 
        mis-scaled
      - medium
      - the cost of a clock first, window 64, bound 220 and aim 180, a CPU table by bench
-     - .ci/run prints its own CPU-minutes against 220; the README's CPU table by bench; F1's equivalence run
-       (`make equivalence`) for the new clock generator and settings; the offset bench's after-trim window at
-       64 clocks, with residue_known checked at 64
+     - .ci/run prints its own CPU-minutes against 220; the README's CPU table by bench (doc/cpu_table.py);
+       the offset bench's after-trim window at 64 clocks, with residue_known checked at 64 (0.2165 nA). Open:
+       a clock generator with few-ns edges cut the iterations a clock by 14 to 22 % but failed F1's
+       equivalence run at ff_hot (4 decisions differ), so it was not taken (doc/design-notes.md, 2, item 6);
+       the CPU figure stays in signoff/pending (ci-cpu) while it is above 220
    * - G4
      - a bootstrapped memory-gate switch fails in reset (boost capacitors never charged with CLK stopped) and
        puts node + VDD, up to 3 V, on a diffusion
