@@ -142,9 +142,9 @@ One reader reran the first landing's decks with mismatch at every corner, then r
    * - F3
      - the binding offset row was never judged
      - high
-     - offset from the count plus the integrator's residue, 128 clocks, in CI with 10 samples a corner
+     - offset from the count plus the integrator's residue, 64 clocks, in CI with 10 samples a corner
      - offset bench in signoff/argic.toml, 10 samples a corner, every CI run; tests/test_residue.py; row
-       residue_known (+5 nA read within 0.19 nA at tt)
+       residue_known (+5 nA read within 0.22 nA at tt over 64 clocks, clean-clone CI at 496ecde)
    * - F4
      - offset before trim 3.5 times its budget; trim at 27 C only
      - high
@@ -169,8 +169,9 @@ One reader reran the first landing's decks with mismatch at every corner, then r
    * - F8
      - CI budget summed low
      - medium
-     - 16-clock open-loop before-trim residue, 128-clock after window, faults at short benches
-     - CI time in the README (57 min 50 s on 8 cores)
+     - 16-clock open-loop before-trim residue, 64-clock after window, faults at short benches
+     - CI time and the CPU table by bench in the README, 2.1 (45 min 15 s and 263.5 CPU-minutes on 8 cores,
+       clean-clone CI at 496ecde)
    * - F9
      - model_ratio cannot tell a real model from an empty one
      - high
@@ -258,7 +259,8 @@ connections. Rows that name a part of the plan (architecture.md, "Stage 2") are 
      - medium
      - the cost of a clock first, window 64, bound 220 and aim 180, a CPU table by bench
      - .ci/run prints its own CPU-minutes against 220; the README's CPU table by bench (doc/cpu_table.py);
-       the offset bench's after-trim window at 64 clocks, with residue_known checked at 64 (0.2165 nA). Open:
+       the offset bench's after-trim window at 64 clocks, with residue_known checked at 64 (0.2165 nA); the
+       clean-clone CI at 496ecde took 263.5 CPU-minutes (392 at 8cb9efb). Open:
        a clock generator with few-ns edges cut the iterations a clock by 14 to 22 % but failed F1's
        equivalence run at ff_hot (4 decisions differ), so it was not taken (doc/design-notes.md, 2, item 6);
        the CPU figure stays in signoff/pending (ci-cpu) while it is above 220

@@ -41,10 +41,12 @@ with I_FB = FS = IREF/4 and y = BS; the count ratio (ups - downs)/N is the input
 
 ## 2. Results
 
-Every figure below comes from one run: `bash .ci/run` in a fresh clone at 8cb9efb (2026-12-24, CI=true, empty
-HOME, in a folder whose path has capitals), which took 54 min 26 s on 8 cores (392 CPU-minutes) and exited 0.
+Every figure below comes from one run: `bash .ci/run` in a fresh clone at 496ecde (2026-12-25, CI=true, empty
+HOME), which took 45 min 15 s on 8 cores and 263.5 CPU-minutes, and exited 0. In part of its last 20 minutes
+the machine also ran other simulations (block decks and a decimator flow), so its CPU figure is, if anything,
+high.
 signoff/argic_sicore.toml ended SIGNOFF PASS and signoff/argic.toml SIGNOFF OPEN: every failed item stands in
-signoff/pending, and all four planted faults were caught. Source: the memory core is its **extracted layout**
+signoff/pending, and all six planted faults were caught. Source: the memory core is its **extracted layout**
 in every bench; the other blocks are **schematic**; model rows compare the **model** (Icarus) with the
 transistors.
 
@@ -53,32 +55,59 @@ The specification's rows, in that run:
 | row | limit | tt | ss_cold | ff_hot | state |
 |---|---|---|---|---|---|
 | ratio_tt / ratio_corners: count ratio error after trim, +-0.125 uA, 256 clocks | <= 1.5 / 3 % FS | 0.0 (code 32) | 0.0 | 0.0 | met |
-| offset_after_trim, 10 samples a corner, 27 C code held | <= 2 % FS | max 0.96 | max 1.47 | max 1.41 | met (30 samples, 0.003 to 1.47) |
+| offset_after_trim, 10 samples a corner, 27 C code held | <= 2 % FS | max 0.98 | max 1.47 | max 1.49 | met (30 samples, 0.001 to 1.49) |
 | offset_before_trim (reported) | | | | | 0.25 to 4.75 over 30 samples |
-| offset_tt_stretch | <= 0.5 % FS | max 0.96 | | | missed (stretch) |
+| offset_tt_stretch | <= 0.5 % FS | max 0.98 | | | missed (stretch) |
 | thd_cell | <= -50 dBc | -77.3 | -63.1 | -57.4 | met (stretch -60 missed at ff_hot) |
 | idd_tt | <= 12 uA | 7.04 | | | met |
 | model_ratio: model against transistors | <= 2 % FS | 0.0 | 0.0 | 0.0 | met |
 | dec_bench / dec_reset | 0 | 0 / 0 | | | met |
 | dec_setup / dec_hold / dec_route (slow and fast Liberty corners, 5 % derate) | >= 0 / >= 0 / 0 | 24398 ns / 0.115 ns / 0 | | | met |
-| thd_core (signoff/argic_sicore.toml) | <= -50 dBc | -76.9 or better | | | met, SIGNOFF PASS |
+| thd_core (signoff/argic_sicore.toml) | <= -50 dBc | -77.5 | -63.0 | -57.7 | met, SIGNOFF PASS |
+
+Against the run at 8cb9efb, the offset after trim moved by -0.19 to +0.19 nA a sample (at most 0.076 % FS), and
+nothing else in this table moved: every trim code and every offset before trim is the same, and the closed-loop
+residue window after trim is now 64 clocks instead of 128 (doc/design-notes.md, 9.1), within the 0.2 nA that
+the residue read's error was expected to stay under there. The per-sample figures are in doc/offset_samples.csv.
 
 The project's own rows in the same run include: trim_null_tt 0.062 % FS (<= 0.6, R5; its planted fault, 64 nA
 of comparator offset, was caught); model_resid_half 0.090 / 0.005 / 0.100 % FS (<= 0.2) and model_resid_09
 0.027 / 0.093 / 0.020 (<= 0.3), met; model_zero_half 0.168 / 0.186 / 0.433 (>= 0.2) and model_zero_09 0.244 /
-0.318 / 0.612 (>= 0.3), missed at tt (and ss_cold for the first), pending; residue_known 0.19 nA (<= 0.3);
+0.318 / 0.612 (>= 0.3), missed at tt (and ss_cold for the first), and out of reach after three recorded
+attempts (doc/design-notes.md, 13.4; printed as unmet and pending); residue_known 0.22 nA (<= 0.3, 64 clocks);
 ret_rho 0.99834 / 0.99843 / 0.99800; loop_cm_peak 0.043 / 0.032 / 0.042 uA; every spurious_bs row 0;
-dac_weight 0.008 / 0.103 / 0.090 % FS (<= 0.65); noise_256 0.030 % FS, an estimate from .noise; sw_ron 1060.5
-kOhm at ss_cold (<= 50, pending after three attempts). `make linearity` (model, tt parameters): largest INL
-0.104 % FS (doc/linearity.csv, doc/linearity.png).
+dac_weight 0.008 / 0.103 / 0.090 % FS (<= 0.65); track_settle 0.018 / 0.005 / 0.029 % of the step 15 us after
+it (<= 0.1; its planted slow cell in the layout was caught); cmp_settle 6.3 / 9.6 / 5.1 ns at the summing
+nodes' replica common mode; noise_256 0.030 % FS, an estimate from .noise; sw_ron 1060.5 kOhm at ss_cold (<= 50,
+pending after three attempts). `make linearity` (model, tt parameters): largest INL 0.104 % FS
+(doc/linearity.csv, doc/linearity.png).
 
-CI time: 54 min 26 s, against a bound of 60 and an aim of 30. The run is bound by CPU (392 CPU-minutes on 8
-cores; the 30 offset samples take about 230 of them). The macro decks run at reltol 1e-4 with chgtol 5e-14,
-which cut a third of the CPU with the same decisions against reltol 1e-5 (doc/design-notes.md,
-"Truncation-error charge floor"); the two configurations run side by side, the model bench runs its macro
-cases in parallel processes, and at tt the offset bench reads its open-loop figures from the trim's own runs.
-An earlier run at 4e54c0d took 44 min 36 s (347 CPU-minutes) before the R5 row and its fault, and with the
-decimator's flow failing early.
+### 2.1 CI time
+
+CI's bound is 220 CPU-minutes (aim 180), so that a run lands within 120 minutes on a two-core machine. This
+run took 263.5 CPU-minutes, over the bound: the figure stands in signoff/pending (ci-cpu) with the three means
+tried, and CI does not fail on it. The table below gives the cost of each macro bench in that run, from the
+"# cost:" line that each prints (`python3 doc/cpu_table.py build/signoff/argic --ci-cpu-s 15809`); the rest
+is the block decks, layout, DRC, LVS, extraction, the decimator's flow, the faults' other reruns, the tests
+and the installs.
+
+| bench | runs | clocks a run | time points a clock | CPU-s a clock | CPU-s | CPU-minutes |
+|---|---|---|---|---|---|---|
+| offset | 30 | 225 | 267 | 1.05 | 7070 | 117.8 |
+| model | 3 | 694 | 326 | 1.61 | 3348 | 55.8 |
+| loop | 3 | 664 | 276 | 1.25 | 2487 | 41.5 |
+| trim_null | 1 | 148 | 261 | 1.55 | 230 | 3.8 |
+| residue_tb | 1 | 133 | 284 | 1.69 | 226 | 3.8 |
+| faults/cmp_offset_64na: trim_null | 1 | 148 | 262 | 1.07 | 158 | 2.6 |
+| macro benches listed | | | | | 13519 | 225.3 |
+| the rest | | | | | 2290 | 38.2 |
+| whole CI | | | | | 15809 | 263.5 |
+
+The offset bench's sample is the trim's eight readings of 18.5 clocks (148), 64 clocks closed loop after trim,
+and at ss_cold and ff_hot the 16-clock open-loop reading before trim with its lead-in; at tt the bench reads
+the figures before trim from the trim's own runs. The macro decks run at reltol 1e-4 with gear, KLU and
+chgtol 5e-14, with the same decisions as reltol 1e-5 (doc/design-notes.md, 8). An earlier run at 8cb9efb took
+392 CPU-minutes with a window of 128 clocks after trim.
 
 ## 3. Getting started and sign-off
 
@@ -117,7 +146,7 @@ Other targets:
 | tests/ | pytest tests of argic/; tests/cases/ the small decks they use |
 | layout/argic_sicore.tcl, layout/plot_layout.py | the core's layout (Magic, the kit's device generators); the generator of doc/argic_sicore_layout.png |
 | signoff/argic_sicore.toml, signoff/argic_sicore.limits.toml | the drawn core's sign-off (DRC, LVS, extracted THD) and its locked limits |
-| tests/faults/ | the planted faults (patches applied to a copy by signoff): trim DAC bit 4, feedback DAC sink, comparator offset of 64 nA (R5), core layout, decimator reset |
+| tests/faults/ | the planted faults (patches applied to a copy by signoff): trim DAC bit 4, feedback DAC sink, comparator offset of 64 nA (R5), core layout (a memory unit on a neighbour's gate; a memory-gate switch half on the wrong phase line, H4), decimator reset |
 | model/argic_model.sv, benches/model.py, benches/model_run.py, benches/linearity.py | the real-number model, its bench against the transistors, `make linearity` |
 | benches/dec_*.sh, benches/dec_*_tb.sv | the decimator's self-checking bench, reset test and stock OpenROAD flow |
 | doc/datasheet.md, doc/*.png, doc/plot_*.py | the datasheet, its plots and their generators |

@@ -92,7 +92,7 @@ in run C), and the source that drives IIN sees that voltage.
 
 ## 5. Electrical characteristics
 
-The runs named in the table below are these five.
+The runs named in the table below are these six.
 
 | Run | What was run |
 |---|---|
@@ -100,6 +100,7 @@ The runs named in the table below are these five.
 | B | the same in a fresh clone at d8fccc7, with the same figures as A (per-sample offsets in doc/offset_samples.csv) |
 | D | `bash .ci/run` in a fresh clone at 4e54c0d (trim DAC bits 1 and 2 as unit devices, macro decks with chgtol 5e-14); its figures agree with A where both exist, offsets after trim 0.003 to 1.47 % FS over the 30 samples (doc/offset_samples.csv now holds this run's samples) |
 | E | `bash .ci/run` in a fresh clone at 8cb9efb (the R5 row trim_null_tt and its planted fault added; offset bench at tt reading its open-loop figures from the trim's runs); every figure it shares with D is equal, and it exited 0 |
+| F | `bash .ci/run` in a fresh clone at 496ecde (2026-12-25; the offset bench's window after trim at 64 clocks, track_tb read 15 us after the step, cmp_tb at the replica's common mode); every trim code and offset before trim equals E's, the offsets after trim moved by -0.19 to +0.19 nA (doc/offset_samples.csv now holds this run's samples) |
 | C | `signoff sim signoff/argic.toml BENCH --corner C` at tt, ss_cold and ff_hot for dac_tb and noise_tb, and at tt for thd, at ca58844 (no device has changed since) |
 
 The source names what was simulated. "Extracted core" means the memory core from its extracted layout
@@ -109,11 +110,11 @@ Offsets are input-referred and absolute. The last rows compare the real-number m
 | Parameter | Conditions | Min | Typ | Max | Unit | Source | Run |
 |---|---|---|---|---|---|---|---|
 | Count ratio error after trim | +-0.125 uA, 256 clocks from reset, tt, ss_cold, ff_hot, code 32 | | 0.0 | | % FS | extracted core | A |
-| Offset after trim | 10 mismatch samples a corner, 27 C code held, tt | 0.151 | | 0.960 | % FS | extracted core | E |
-| Offset after trim | ss_cold | 0.142 | | 1.472 | % FS | extracted core | E |
-| Offset after trim | ff_hot | 0.003 | | 1.414 | % FS | extracted core | E |
-| Offset left by the trim | nominal devices, 27 C, 1.8 V, residue at the found code | | 0.062 | | % FS | extracted core | E |
-| Offset before trim | code 32, 30 samples over the three corners | 0.248 | | 4.75 | % FS | extracted core | E |
+| Offset after trim | 10 mismatch samples a corner, 27 C code held, tt | 0.162 | | 0.983 | % FS | extracted core | F |
+| Offset after trim | ss_cold | 0.154 | | 1.467 | % FS | extracted core | F |
+| Offset after trim | ff_hot | 0.001 | | 1.489 | % FS | extracted core | F |
+| Offset left by the trim | nominal devices, 27 C, 1.8 V, residue at the found code | | 0.062 | | % FS | extracted core | E, F |
+| Offset before trim | code 32, 30 samples over the three corners | 0.248 | | 4.75 | % FS | extracted core | E, F |
 | Memory-cell THD | 0.25 uA at 1.024 kHz on 1 uA, tt | | -77.3 | | dBc | extracted core | A, C |
 | Memory-cell THD | ss_cold | | -63.1 | | dBc | extracted core | A |
 | Memory-cell THD | ff_hot | | -57.4 | | dBc | extracted core | A |
@@ -131,6 +132,7 @@ Offsets are input-referred and absolute. The last rows compare the real-number m
 | Memory-gate switch on-resistance | node 0.5 to 1.05 V, ff_hot | | 3.70 | | kOhm | switch devices in the bench | A |
 | Memory-gate switch on-resistance | node 0.5 to 1.05 V, ss_cold | | 1060 | | kOhm | switch devices in the bench | A |
 | Memory-cell tracking settling | 0.25 uA step to 0.1 %, worst corner ff_hot | | 1.75 | 1.89 | us | extracted core | A |
+| Memory-cell tracking error 15 us after a 0.25 uA step | against the end of a 60 us hold, every cell, both signs, summing nodes loaded as in the macro; tt / ss_cold / ff_hot | | 0.018 / 0.005 / 0.029 | 0.1 | % of step | extracted core | F |
 | Bias start-up | bias nets within 1 % after a 10 us supply ramp, 10 samples, macro as load | | 10.75 | 10.81 | us | extracted core | A |
 | Model count ratio against transistors | +-0.125 uA, same code, every corner | | 0.0 | | % FS | model against extracted core | D |
 | Model residue-corrected ratio against transistors | +-0.125 uA / +-0.9 FS, worst corner | | 0.100 / 0.093 | | % FS | model against extracted core | D |
@@ -147,7 +149,7 @@ generator doc/plot_thd.py with its input doc/thd_samples_tt.csv).
 
 ![Memory-cell THD spectrum at tt](thd_spectrum.png)
 
-The offset of each mismatch sample before and after trim is plotted in doc/offset_trim.png (run D, generator
+The offset of each mismatch sample before and after trim is plotted in doc/offset_trim.png (run F, generator
 doc/plot_offset.py with its input doc/offset_samples.csv). The dashed lines are the 2 % FS limit after trim.
 
 ![Offset before and after trim](offset_trim.png)
@@ -172,7 +174,7 @@ input. BS = 1 means the code is too high.
 5. Store the code on T0..T5 and set FBEN high for conversion.
 
 The half-LSB sink makes the search round to the nearest code rather than truncate. The code is held over supply
-and temperature. In run E the code found at 27 C kept the offset after trim within 1.472 % FS at ss_cold and
+and temperature. In run F the code found at 27 C kept the offset after trim within 1.489 % FS at ss_cold and
 ff_hot. The comparator's own offset, referred to the state s, moves the null by 1/32 of itself, since s is read
 after 16 clocks of 2 i each: a test copy with 64 nA of comparator offset left 2.40 nA after trim where the
 product leaves 0.16 nA (doc/design-notes.md, "Offset measurement and results", 9.6).
@@ -183,17 +185,18 @@ product leaves 0.16 nA (doc/design-notes.md, "Offset measurement and results", 9
 The clock generator makes two non-overlapping phases from CLK. Phase 1 (P1) starts after the CLK rise and
 phase 2 (P2) after the CLK fall. The advanced phases P1A and P2A fall before P1 and P2, so each memory gate
 opens before the steering moves. The comparator samples NP and NN while P1A is high and decides when P1
-falls. BS settles 7 to 73 ns after P1 falls. At ff_hot that is after the 12 ns gap has ended, so the
-feedback DAC takes the new decision about 60 ns into phase 2, long before the B cells sample.
+falls. At the summing nodes' own common mode (0.723, 0.765 and 0.686 V at tt, ss_cold and ff_hot, from a
+replica cell) cmp_tb reads BS settled 5.1 to 9.6 ns after P1 falls, over inputs down to +-0.1 mV, inside the
+12 to 26 ns gap; a smaller input takes longer, and the B cells sample only at the end of phase 2.
 
-The following table gives the clock generator's and comparator's timing in run A.
+The following table gives the clock generator's timing and the comparator's settling in run F.
 
 | Parameter | tt | ss_cold | ff_hot | Limit | Unit |
 |---|---|---|---|---|---|
 | Gap P1 fall to P2 rise | 16.2 | 25.7 | 12.4 | 5 to 50 | ns |
 | Gap P2 fall to P1 rise | 16.2 | 25.6 | 12.4 | 5 to 50 | ns |
 | P1A fall ahead of P1 fall | 11.4 | 14.3 | 10.2 | at least 3 | ns |
-| BS settled after P1 falls | 7.1 | 8.3 | 73.3 | at most 1000 | ns |
+| BS settled after P1 falls, replica common mode | 6.3 | 9.6 | 5.1 | at most 1000 | ns |
 
 RSTN low resets the clock generator, the comparator and the DAC at once. All four cells then track on their
 own J sources, and the input and trim currents reach both summing nodes. The internal reset RSTI is released
@@ -209,9 +212,10 @@ in common centroid (A+ B- B+ A- / A- B+ B- A+) with dummies at both ends. Rows 1
 on VSS and rows 9 to 13 in one n-well ringed on VDD. Shield tracks on VSS run beside every memory-gate and
 summing-node track.
 
-The core's own sign-off (signoff/argic_sicore.toml, run A) ends SIGNOFF PASS. DRC is clean in the kit's
+The core's own sign-off (signoff/argic_sicore.toml, run F) ends SIGNOFF PASS. DRC is clean in the kit's
 KLayout deck and in Magic's full rules, LVS matches 81 devices, and the core-only THD on the extracted core is
--76.9, -63.1 and -57.6 dBc at tt, ss_cold and ff_hot. Only the memory core is drawn.
+-77.5, -63.0 and -57.7 dBc at tt, ss_cold and ff_hot (its bias fixture copies argic_bias's own devices since
+run F). Only the memory core is drawn.
 
 The plot below is doc/argic_sicore_layout.png, generated by layout/plot_layout.py (`make layout-png`).
 
