@@ -1,6 +1,6 @@
-ARGIC trim DAC bench: transfer, DNL at every carry, the half-LSB sink (R4)
+ARGIC trim DAC bench: transfer, DNL at every carry, exact zero, the half-LSB sink (R4, H2)
 * ------------------------------------------------------------------------------------------------
-* trim_tb.sp   trim DAC transfer, DNL and half-LSB sink
+* trim_tb.sp   trim DAC transfer, DNL, zero and half-LSB sink
 * ------------------------------------------------------------------------------------------------
 * OUT is held at 0.72 V, the summing-node voltage it sees through IIN. Bench-only behavioural sources
 * turn a swept code voltage into the six bit levels.
@@ -38,11 +38,14 @@ let izero = ihigh[32]
 let trim_lsb_na = lsb * 1e9
 let trim_range_na = (ihigh[63] - ihigh[0]) * 1e9
 let trim_zero_na = izero * 1e9
+* code-32 current against the LSB, sign-magnitude zero
+let zero = abs(izero) / lsb
 echo "trim_lsb_na = $&trim_lsb_na"
 echo "trim_range_na = $&trim_range_na"
 echo "trim_zero_na = $&trim_zero_na"
 echo "trim_dnl_max_lsb = $&dnl"
 echo "trim_dnl_carry_lsb = $&carry"
+echo "trim_zero_lsb = $&zero"
 set lsbv = $&lsb
 set izv = $&izero
 * half-LSB sink at code 32, FBEN low

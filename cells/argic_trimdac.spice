@@ -1,105 +1,101 @@
 * ------------------------------------------------------------------------------------------------
-* argic_trimdac.spice   six-bit offset-trim current DAC
+* argic_trimdac.spice   six-bit sign-magnitude offset-trim current DAC
 * ------------------------------------------------------------------------------------------------
-* A copy of the reference sink takes I_R = 32 I_LSB from OUT always, so code 32 gives zero by
-* construction. The half-LSB cell is a sink while FBEN is low, so the sign search rounds. A source would
-* leave -3/2 to -1/2 LSB.
-* The units are W=1 L=8 PMOS fingers throughout, because the kit's binned models give a single W=8
-* device 2.7 times the current of four W=2 fingers.
-* Junction areas: ad=as=0.29*W, pd=ps=2*(W+0.29); fingered devices count their shared strips.
+* Pins are offset binary (value = code - 32). T5 = 1 sources T4..T0 into OUT; T5 = 0 sinks
+* (31 - T4..T0) + 1 from OUT, the extra unit on the sink bus. Code 32 steers nothing to OUT.
+* Units are NMOS sinks (AVt 3.4 mV um against the PMOS's 5.9): the sink side is direct, the
+* source side one 1:1 PMOS mirror, whose gain error scales only the positive half.
+* Bit k takes the source bus SB when Tk = 1, else the sink bus KB. SB feeds the mirror while T5
+* is high, else VDD; KB feeds OUT while T5 is low, else VDD.
+* Every weighted device is m copies of one unit instance (m and mult alike), so the ratios hold
+* at every corner: nf-written devices differ from single ones by the kit's width terms.
+* The half-LSB cell is a sink while FBEN is low, so the sign search rounds (R4).
+* Junction areas: ad=as=0.29*W, pd=ps=2*(W+0.29) per instance.
 .subckt argic_trimdac T0 T1 T2 T3 T4 T5 FBEN OUT VBN VBNC VDD VSS
 
 * ---- reference ---------------------------------------------------------------------------------
-* W/L 1/3 of a bias unit, I_R = 72 nA (I_LSB 2.24 nA at tt)
-XREF  r0 VBN  VSS VSS sky130_fd_pr__nfet_01v8 w=0.5  l=6 ad=0.145  as=0.145  pd=1.58 ps=1.58
+* W/L 1/3 of a bias unit, I_R = 72 nA
+XREF  r0  VBN  VSS VSS sky130_fd_pr__nfet_01v8 w=0.5  l=6  ad=0.145  as=0.145  pd=1.58 ps=1.58
 * cascode on VBNC
-XREFC pg VBNC r0  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* diode of 32 unit fingers
-XPD   pg pg   VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=8 nf=32 ad=4.64 as=4.93 pd=41.28 ps=43.86
+XREFC pg  VBNC r0  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* diode of 32 PMOS units, 2.24 nA each
+XPD   pg  pg   VDD VDD sky130_fd_pr__pfet_01v8 w=1    l=8  ad=0.29   as=0.29   pd=2.58 ps=2.58 m=32 mult=32
+* 8 units: I_R/4 into the NMOS diode
+XPC   ng  pg   VDD VDD sky130_fd_pr__pfet_01v8 w=1    l=8  ad=0.29   as=0.29   pd=2.58 ps=2.58 m=8  mult=8
+* NMOS diode of 8 units, I_LSB each
+XND   ng  ng   VSS VSS sky130_fd_pr__nfet_01v8 w=2    l=8  ad=0.58   as=0.58   pd=4.58 ps=4.58 m=8  mult=8
 
-* ---- constant sink -----------------------------------------------------------------------------
-* copy of the reference, always on
-XK  k0  VBN  VSS VSS sky130_fd_pr__nfet_01v8 w=0.5  l=6 ad=0.145  as=0.145  pd=1.58 ps=1.58
-XKC OUT VBNC k0  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* ---- magnitude units ---------------------------------------------------------------------------
+* W=2 L=8 units: sigma 2.5 % each, 0.14 LSB at the 16 carry
+XU0   b0  ng   VSS VSS sky130_fd_pr__nfet_01v8 w=2    l=8  ad=0.58   as=0.58   pd=4.58 ps=4.58
+XU1   b1  ng   VSS VSS sky130_fd_pr__nfet_01v8 w=2    l=8  ad=0.58   as=0.58   pd=4.58 ps=4.58 m=2  mult=2
+XU2   b2  ng   VSS VSS sky130_fd_pr__nfet_01v8 w=2    l=8  ad=0.58   as=0.58   pd=4.58 ps=4.58 m=4  mult=4
+XU3   b3  ng   VSS VSS sky130_fd_pr__nfet_01v8 w=2    l=8  ad=0.58   as=0.58   pd=4.58 ps=4.58 m=8  mult=8
+XU4   b4  ng   VSS VSS sky130_fd_pr__nfet_01v8 w=2    l=8  ad=0.58   as=0.58   pd=4.58 ps=4.58 m=16 mult=16
+* extra unit, sink bus only: -32 at code 0
+XUX   kb  ng   VSS VSS sky130_fd_pr__nfet_01v8 w=2    l=8  ad=0.58   as=0.58   pd=4.58 ps=4.58
 
-* ---- bit 0 -------------------------------------------------------------------------------------
-* 1 unit finger
-XB0  b0  pg  VDD VDD sky130_fd_pr__pfet_01v8 w=1    l=8    ad=0.29   as=0.29   pd=2.58 ps=2.58
-* steering, L=0.3 for less leakage into OUT at ff_hot
-XS0N b0  T0  OUT VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.3  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XS0P b0  tb0 OUT VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.3  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* dump to VSS, L=1 for leakage
-XD0  b0  tb0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1    ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* inverter
-XI0P tb0 T0  VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XI0N tb0 T0  VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* ---- bit steering ------------------------------------------------------------------------------
+* NMOS throughout: PMOS Vt is near 0.9 V, the mirror node sits there; L=1 for leakage at ff_hot
+XS0S  b0  T0   sb  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1    ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XS0K  b0  tb0  kb  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1    ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XS1S  b1  T1   sb  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1    ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XS1K  b1  tb1  kb  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1    ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XS2S  b2  T2   sb  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1    ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XS2K  b2  tb2  kb  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1    ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XS3S  b3  T3   sb  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1    ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XS3K  b3  tb3  kb  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1    ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XS4S  b4  T4   sb  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1    ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XS4K  b4  tb4  kb  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1    ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* ---- bit 1 -------------------------------------------------------------------------------------
-* 2 unit devices: as nf=2 or nf=4, W=1 falls in a bin with Pclm < 0
-XB1A b1  pg  VDD VDD sky130_fd_pr__pfet_01v8 w=1    l=8    ad=0.29   as=0.29   pd=2.58 ps=2.58
-XB1B b1  pg  VDD VDD sky130_fd_pr__pfet_01v8 w=1    l=8    ad=0.29   as=0.29   pd=2.58 ps=2.58
-XS1N b1  T1  OUT VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.3  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XS1P b1  tb1 OUT VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.3  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XD1  b1  tb1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1    ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XI1P tb1 T1  VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XI1N tb1 T1  VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* ---- bit inverters -----------------------------------------------------------------------------
+XI0P  tb0 T0   VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XI0N  tb0 T0   VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XI1P  tb1 T1   VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XI1N  tb1 T1   VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XI2P  tb2 T2   VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XI2N  tb2 T2   VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XI3P  tb3 T3   VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XI3N  tb3 T3   VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XI4P  tb4 T4   VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XI4N  tb4 T4   VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XI5P  tb5 T5   VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XI5N  tb5 T5   VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* ---- bit 2 -------------------------------------------------------------------------------------
-* 4 unit devices
-XB2A b2  pg  VDD VDD sky130_fd_pr__pfet_01v8 w=1    l=8    ad=0.29   as=0.29   pd=2.58 ps=2.58
-XB2B b2  pg  VDD VDD sky130_fd_pr__pfet_01v8 w=1    l=8    ad=0.29   as=0.29   pd=2.58 ps=2.58
-XB2C b2  pg  VDD VDD sky130_fd_pr__pfet_01v8 w=1    l=8    ad=0.29   as=0.29   pd=2.58 ps=2.58
-XB2D b2  pg  VDD VDD sky130_fd_pr__pfet_01v8 w=1    l=8    ad=0.29   as=0.29   pd=2.58 ps=2.58
-XS2N b2  T2  OUT VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.3  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XS2P b2  tb2 OUT VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.3  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XD2  b2  tb2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1    ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XI2P tb2 T2  VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XI2N tb2 T2  VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* ---- sign steering -----------------------------------------------------------------------------
+* NMOS, every off gate under its source: no subthreshold leak
+* SB to the mirror while T5 is high
+XSBM  sb  T5   pi  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1    ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* SB dumped to VDD while T5 is low
+XSBD  sb  tb5  VDD VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1    ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* KB to OUT while T5 is low
+XKBO  kb  tb5  OUT VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1    ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* KB dumped to VDD while T5 is high
+XKBD  kb  T5   VDD VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1    ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* ---- bit 3 -------------------------------------------------------------------------------------
-* 8 unit fingers
-XB3  b3  pg  VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=8 nf=8 ad=1.16 as=1.45 pd=10.32 ps=12.9
-XS3N b3  T3  OUT VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.3  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XS3P b3  tb3 OUT VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.3  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XD3  b3  tb3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1    ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XI3P tb3 T3  VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XI3N tb3 T3  VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-
-* ---- bit 4 -------------------------------------------------------------------------------------
-* 16 unit fingers
-XB4  b4  pg  VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=8 nf=16 ad=2.32 as=2.61 pd=20.64 ps=23.22
-XS4N b4  T4  OUT VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.3  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XS4P b4  tb4 OUT VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.3  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XD4  b4  tb4 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1    ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XI4P tb4 T4  VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XI4N tb4 T4  VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-
-* ---- bit 5 -------------------------------------------------------------------------------------
-* 32 unit fingers
-XB5  b5  pg  VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=8 nf=32 ad=4.64 as=4.93 pd=41.28 ps=43.86
-XS5N b5  T5  OUT VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.3  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XS5P b5  tb5 OUT VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.3  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XD5  b5  tb5 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1    ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XI5P tb5 T5  VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XI5N tb5 T5  VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* ---- source mirror -----------------------------------------------------------------------------
+* 1:1, W=4 L=16: gain sigma 2.8 %, a scale of the positive half only
+XMD   pi  pi   VDD VDD sky130_fd_pr__pfet_01v8 w=4    l=16 ad=1.16   as=1.16   pd=8.58 ps=8.58
+XMO   OUT pi   VDD VDD sky130_fd_pr__pfet_01v8 w=4    l=16 ad=1.16   as=1.16   pd=8.58 ps=8.58
 
 * ---- half-LSB sink -----------------------------------------------------------------------------
-* a unit finger at twice the length, I_LSB/2
-XH   h   pg   VDD VDD sky130_fd_pr__pfet_01v8 w=1    l=16   ad=0.29   as=0.29   pd=2.58 ps=2.58
+* a PMOS unit at twice the length, I_LSB/2
+XH    h   pg   VDD VDD sky130_fd_pr__pfet_01v8 w=1    l=16   ad=0.29   as=0.29   pd=2.58 ps=2.58
 * NMOS mirror
-XHD  h   h    VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4    ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XHM  hm  h    VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4    ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XHD   h   h    VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4    ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XHM   hm  h    VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4    ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * to OUT while FBEN is low
-XHSN hm  fbb  OUT VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.3  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XHSP hm  FBEN OUT VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.3  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XHSN  hm  fbb  OUT VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.3  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XHSP  hm  FBEN OUT VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.3  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * park on VDD, L=1: at L=0.15 its 1.8 nA leak turned the sink into a source at ff_hot
-XHK  hm  fbb  VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1    ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XHK   hm  fbb  VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1    ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * FBEN inverter
-XFP  fbb FBEN VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XFN  fbb FBEN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XFP   fbb FBEN VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XFN   fbb FBEN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * ---- wire loads --------------------------------------------------------------------------------
-* OUT runs to IIN, pg spans the bit array
-CWO OUT VSS 10f
-CWG pg  VDD 10f
+* OUT runs to IIN, pg and ng span the arrays
+CWO   OUT VSS 10f
+CWG   pg  VDD 10f
+CWN   ng  VSS 10f
 .ends argic_trimdac
