@@ -23,17 +23,17 @@ XPD   pg  pg   VDD VDD sky130_fd_pr__pfet_01v8 w=1    l=8  ad=0.29   as=0.29   p
 * 8 units: I_R/4 into the NMOS diode
 XPC   ng  pg   VDD VDD sky130_fd_pr__pfet_01v8 w=1    l=8  ad=0.29   as=0.29   pd=2.58 ps=2.58 m=8  mult=8
 * NMOS diode of 8 units, I_LSB each
-XND   ng  ng   VSS VSS sky130_fd_pr__nfet_01v8 w=2    l=8  ad=0.58   as=0.58   pd=4.58 ps=4.58 m=8  mult=8
+XND   ng  ng   VSS VSS sky130_fd_pr__nfet_01v8 w=2    l=16 ad=0.58   as=0.58   pd=4.58 ps=4.58 m=8  mult=8
 
 * ---- magnitude units ---------------------------------------------------------------------------
-* W=2 L=8 units: sigma 2.5 % each, 0.14 LSB at the 16 carry
-XU0   b0  ng   VSS VSS sky130_fd_pr__nfet_01v8 w=2    l=8  ad=0.58   as=0.58   pd=4.58 ps=4.58
-XU1   b1  ng   VSS VSS sky130_fd_pr__nfet_01v8 w=2    l=8  ad=0.58   as=0.58   pd=4.58 ps=4.58 m=2  mult=2
-XU2   b2  ng   VSS VSS sky130_fd_pr__nfet_01v8 w=2    l=8  ad=0.58   as=0.58   pd=4.58 ps=4.58 m=4  mult=4
-XU3   b3  ng   VSS VSS sky130_fd_pr__nfet_01v8 w=2    l=8  ad=0.58   as=0.58   pd=4.58 ps=4.58 m=8  mult=8
-XU4   b4  ng   VSS VSS sky130_fd_pr__nfet_01v8 w=2    l=8  ad=0.58   as=0.58   pd=4.58 ps=4.58 m=16 mult=16
+* W=2 L=16 units, as the memory NMOS: sigma 2.3 % each at ss_cold, 0.13 LSB at the 16 carry
+XU0   b0  ng   VSS VSS sky130_fd_pr__nfet_01v8 w=2    l=16 ad=0.58   as=0.58   pd=4.58 ps=4.58
+XU1   b1  ng   VSS VSS sky130_fd_pr__nfet_01v8 w=2    l=16 ad=0.58   as=0.58   pd=4.58 ps=4.58 m=2  mult=2
+XU2   b2  ng   VSS VSS sky130_fd_pr__nfet_01v8 w=2    l=16 ad=0.58   as=0.58   pd=4.58 ps=4.58 m=4  mult=4
+XU3   b3  ng   VSS VSS sky130_fd_pr__nfet_01v8 w=2    l=16 ad=0.58   as=0.58   pd=4.58 ps=4.58 m=8  mult=8
+XU4   b4  ng   VSS VSS sky130_fd_pr__nfet_01v8 w=2    l=16 ad=0.58   as=0.58   pd=4.58 ps=4.58 m=16 mult=16
 * extra unit, sink bus only: -32 at code 0
-XUX   kb  ng   VSS VSS sky130_fd_pr__nfet_01v8 w=2    l=8  ad=0.58   as=0.58   pd=4.58 ps=4.58
+XUX   kb  ng   VSS VSS sky130_fd_pr__nfet_01v8 w=2    l=16 ad=0.58   as=0.58   pd=4.58 ps=4.58
 
 * ---- bit steering ------------------------------------------------------------------------------
 * NMOS throughout: PMOS Vt is near 0.9 V, the mirror node sits there; L=1 for leakage at ff_hot
@@ -82,9 +82,9 @@ XMO   OUT pi   VDD VDD sky130_fd_pr__pfet_01v8 w=4    l=16 ad=1.16   as=1.16   p
 * ---- half-LSB sink -----------------------------------------------------------------------------
 * a PMOS unit at twice the length, I_LSB/2
 XH    h   pg   VDD VDD sky130_fd_pr__pfet_01v8 w=1    l=16   ad=0.29   as=0.29   pd=2.58 ps=2.58
-* NMOS mirror
-XHD   h   h    VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4    ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XHM   hm  h    VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4    ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* NMOS mirror, W=2 L=8: at W=0.42 L=4 its 15 % sigma at ss_cold reached 0.76 LSB
+XHD   h   h    VSS VSS sky130_fd_pr__nfet_01v8 w=2    l=8    ad=0.58   as=0.58   pd=4.58 ps=4.58
+XHM   hm  h    VSS VSS sky130_fd_pr__nfet_01v8 w=2    l=8    ad=0.58   as=0.58   pd=4.58 ps=4.58
 * to OUT while FBEN is low
 XHSN  hm  fbb  OUT VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.3  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XHSP  hm  FBEN OUT VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.3  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
