@@ -29,6 +29,8 @@ VO    out  0  0.72
 .control
 dc VCODE 0 63 1
 let ihigh = i(VO)
+* transfer for doc/plot_trim.py
+wrdata trim_transfer.txt ihigh
 let lsb = (ihigh[63] - ihigh[0]) / 63
 * DNL over the 63 steps
 let steps = abs((ihigh[1,63] - ihigh[0,62]) / lsb - 1)
