@@ -103,6 +103,17 @@ At the node's own 0.76 and 0.80 V the switch is 112 and 294 kOhm, and the cell s
    --corner C` reads I_FB against IREF/4 at -0.008, -0.103 and +0.090 % at tt, ss_cold and ff_hot.
 3. The planted fault fbdac_sink_fingers gives the DAC's W=2 L=8 sink two fingers, which fall in another kit bin:
    dac_weight reads 0.848, 0.834 and 0.868, missed at every corner, and the model's DAC weight moves with it.
+4. Sign-magnitude trim DAC (H2), first cut: PMOS switches took the source bus to the 1:1 PMOS mirror, whose
+   node sits near 0.92 V (PMOS Vt about 0.9 V at a few nA); the body-biased switches starved it, and codes 33
+   to 63 all read about 2 nA (trim_dnl 1.36 LSB, `signoff sim signoff/argic.toml trim_tb --corner tt`). Fix:
+   NMOS switches throughout, every off gate under its source: DNL 0.020 LSB, code 32 at 0.004 LSB.
+5. The trim DAC's inverters at L=0.15 leaked 37 nA each through the PMOS at ff_hot with the input high: 542 nA
+   from the block's supply at code 63 (scratch trim_tb deck, the block on its own supply). Fix: PMOS L=0.3,
+   281 nA at ff_hot and 92 to 238 nA at tt over the codes.
+6. W=2 L=8 NMOS units read a 30-sample DNL of 0.377 LSB at ss_cold, and the W=0.42 L=4 half-LSB mirror 0.762
+   LSB (`trim_tb --samples 30`). Fix: units W=2 L=16, mirror W=2 L=8: 0.259 LSB and 0.46 to 0.58 LSB. A
+   scratch deck without signoff's .spiceinit (ngbehavior=hsa) read the earlier nf-written cell at 6.4 LSB
+   DNL; the m-written units read alike with or without it.
 
 ## 6. Corners: bias start-up, tracking step, crossings
 
