@@ -36,6 +36,8 @@ let lsb = (ihigh[63] - ihigh[0]) / 63
 let steps = abs((ihigh[1,63] - ihigh[0,62]) / lsb - 1)
 let dnl = vecmax(steps)
 let carry = steps[31]
+* the magnitude's 16 carries, codes 15/16 and 47/48
+let c16 = max(steps[15], steps[47])
 let izero = ihigh[32]
 let trim_lsb_na = lsb * 1e9
 let trim_range_na = (ihigh[63] - ihigh[0]) * 1e9
@@ -47,6 +49,7 @@ echo "trim_range_na = $&trim_range_na"
 echo "trim_zero_na = $&trim_zero_na"
 echo "trim_dnl_max_lsb = $&dnl"
 echo "trim_dnl_carry_lsb = $&carry"
+echo "trim_dnl_c16_lsb = $&c16"
 echo "trim_zero_lsb = $&zero"
 set lsbv = $&lsb
 set izv = $&izero
