@@ -25,7 +25,8 @@ VRST rsts 0    pwl(0 0 {1.5*tclk+2u} 0 {1.5*tclk+2.005u} {vdd})
 RRST rsts rstn 1k
 
 * ---- bias, clocks, integrator ------------------------------------------------------------------
-XB  iref vbp  vbpc vbnc vdd 0    argic_bias
+* rotation held at R2R1R0 = 111 (unit 2), its DAC unit drawn from the bench supply
+XB  iref vbp  vbpc vbnc vb   vdd vdd vdd 0 0 0 vdd 0    argic_bias
 XCK clk  rstn p1   p1b  p1a p1ab p2  p2b p2a  p2ab rsti vdd 0    argic_clkgen
 * integrator, VBN on the IREF net
 XI  iin  np   nn   p1   p1b p2   p2b p1a p1ab p2a  p2ab vbp vbpc iref vbnc vdd 0 argic_integ

@@ -64,7 +64,8 @@ IREFS irs   0     1u
 XIRD  irs   irs   vb vb sky130_fd_pr__pfet_01v8 w=4 l=8  ad=1.16 as=1.16 pd=8.58  ps=8.58
 XIRO  iref  irs   vb vb sky130_fd_pr__pfet_01v8 w=4 l=8  ad=1.16 as=1.16 pd=8.58  ps=8.58
 CIREF iref  0     50f
-XB    iref  vbp   vbpc vbnc vb 0 argic_bias
+* rotation held at R2R1R0 = 111 (unit 2), its DAC unit drawn from the bench supply
+XB    iref  vbp   vbpc vbnc vb   vb vb vb 0 0 0 vb 0 argic_bias
 XRJ1A rj    vbp   vb vb sky130_fd_pr__pfet_01v8 w=2 l=4  ad=0.58 as=0.58 pd=4.58  ps=4.58
 XRJ1B rj    vbp   vb vb sky130_fd_pr__pfet_01v8 w=2 l=4  ad=0.58 as=0.58 pd=4.58  ps=4.58
 XRJ2A rj    vbp   vb vb sky130_fd_pr__pfet_01v8 w=2 l=4  ad=0.58 as=0.58 pd=4.58  ps=4.58

@@ -163,7 +163,7 @@ reads it back in each, and the bench fails unless they agree."""
 
 # Devices of blocks that stay schematic: the extracted core's devices are renumbered.
 SIGNATURE_DEVICES = [("xdut.xbias.xmn0", "nfet"), ("xdut.xbias.xmpb", "pfet"), ("xdut.xbias.xms1", "nfet"),
-                     ("xdut.xtrim.xref", "nfet"), ("xdut.xdac.xms", "nfet")]
+                     ("xdut.xtrim.xref", "nfet"), ("xdut.xbias.xmn4", "nfet")]
 
 
 def mismatch_signature(session):

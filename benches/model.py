@@ -86,7 +86,8 @@ VCLK clks 0 pulse(0 {{vdd}} {{tclk/2}} 5n 5n {{tclk/2-5n}} {{tclk}})
 RCLK clks clk 1k
 VRST rsts 0 pwl(0 0 {mb.T_RSTN:.12g} 0 {mb.T_RSTN + 5e-9:.12g} {{vdd}})
 RRST rsts rstn 1k
-XB iref vbp vbpc vbnc vdd 0 argic_bias
+* rotation held at R2R1R0 = 111 (unit 2), its DAC unit drawn from the bench supply
+XB iref vbp vbpc vbnc vb vdd vdd vdd 0 0 0 vdd 0 argic_bias
 XCK clk rstn p1 p1b p1a p1ab p2 p2b p2a p2ab rsti vdd 0 argic_clkgen
 XC nap nbp nan nbn p1a p1ab p2a p2ab p2 p2b vbp vbpc iref vbnc vdd 0 argic_sicore
 * input: into NAP on phase 1, into a 0.7 V dump on phase 2; A- gets the same inverted (common mode quiet)
@@ -152,6 +153,10 @@ def cell_parameters(run_dir, header, netlist, temp):
 
 # ---- feedback DAC: weight against FS ----
 
+# The rotation's five states (R0, R1, R2), one for each unit of the bias's diode (argic_dem's Johnson count).
+DAC_STATES = ((0, 0, 0), (1, 0, 0), (1, 1, 0), (0, 1, 1), (0, 0, 1))
+
+
 def dac_deck(header, netlist):
     return f"""* ARGIC model bench: feedback DAC sink current with its bias (written by benches/model.py)
 .include {header}
@@ -164,7 +169,14 @@ XIRD irs irs vb vb sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.
 XIRO irefm irs vb vb sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 VIREF irefm iref 0
 CIREF iref 0 50f
-XB iref vbp vbpc vbnc vdd 0 argic_bias
+* rotation state from sources, stepped by the bench
+VR0 r0 0 0
+VR1 r1 0 0
+VR2 r2 0 0
+VR0B r0b 0 {{vdd}}
+VR1B r1b 0 {{vdd}}
+VR2B r2b 0 {{vdd}}
+XB iref vbp vbpc vbnc dacd r0 r1 r2 r0b r1b r2b vdd 0 argic_bias
 * y = 1, phase 1: the DAC sinks from NP
 VY y 0 {{vdd}}
 VYB yb 0 0
@@ -176,35 +188,45 @@ VP2 p2 0 0
 VP2B p2b 0 {{vdd}}
 VNP np 0 {DAC_NODE}
 VNN nn 0 {DAC_NODE}
-XD y yb fben rstn p1 p1b p2 p2b np nn iref vbnc vdd 0 argic_fbdac
+XD y yb fben rstn p1 p1b p2 p2b np nn dacd vbnc vdd 0 argic_fbdac
 .options reltol=1e-6 abstol=1e-15
 .end
 """
 
 
 def dac_parameters(run_dir, header, netlist):
-    """{node voltage: DAC current (A)} and the IREF pin current (A), by operating points at the corner."""
+    """{node voltage: DAC current (A)} and the IREF pin current (A), by operating points at the corner.  Each
+    current is the mean over the rotation's five states, as the loop sees it, each state's DAC current scaled
+    to the mean IREF pin current by its own pin reading."""
     deck = run_dir / "dac.sp"
     deck.write_text(dac_deck(header, netlist))
-    currents = {}
-    iref = None
+    vdd = float(mb.env("SIGNOFF_VDD"))
+    per_state = {vnode: [] for vnode in DAC_NODES}
+    irefs = []
     with NgspiceSession(deck, cwd=run_dir, timeout_s=600) as session:
-        for vnode in DAC_NODES:
-            session.command(f"alter VNP dc={vnode:.6g}\nalter VNN dc={vnode:.6g}")
-            session.command("destroy all")
-            session.command("op")
-            i_np = session.value_at_end("i(VNP)")
-            i_nn = session.value_at_end("i(VNN)")
-            if abs(i_nn) > 1e-3 * abs(i_np):
-                raise SimError(f"dac: NN carries {i_nn * 1e9:.4g} nA while the DAC is steered to NP")
-            currents[vnode] = -i_np    # the sink draws current out of VNP's + terminal
-            if vnode == DAC_NODE:
-                iref = session.value_at_end("i(VIREF)")
+        for state in DAC_STATES:
+            session.command("\n".join(f"alter VR{k} dc={bit * vdd:.6g}\nalter VR{k}B dc={(1 - bit) * vdd:.6g}"
+                                      for k, bit in enumerate(state)))
+            for vnode in DAC_NODES:
+                session.command(f"alter VNP dc={vnode:.6g}\nalter VNN dc={vnode:.6g}")
+                session.command("destroy all")
+                session.command("op")
+                i_np = session.value_at_end("i(VNP)")
+                i_nn = session.value_at_end("i(VNN)")
+                iref_state = session.value_at_end("i(VIREF)")
+                if abs(i_nn) > 1e-3 * abs(i_np):
+                    raise SimError(f"dac: NN carries {i_nn * 1e9:.4g} nA while the DAC is steered to NP")
+                if not 0.5e-6 < iref_state < 1.5e-6:
+                    raise SimError(f"dac: the IREF pin reads {iref_state!r} A in state {state}")
+                # the sink draws current out of VNP's + terminal
+                per_state[vnode].append((-i_np, iref_state))
+                if vnode == DAC_NODE:
+                    irefs.append(iref_state)
+    iref = float(np.mean(irefs))
+    currents = {vnode: float(np.mean([i * iref / pin for i, pin in rows])) for vnode, rows in per_state.items()}
     for vnode, current in currents.items():
         if not 0.5 * FS < current < 1.5 * FS:
             raise SimError(f"dac: the sink reads {current * 1e9:.4g} nA at {vnode} V: not a sink of about FS")
-    if iref is None or not 0.5e-6 < iref < 1.5e-6:
-        raise SimError(f"dac: the IREF pin reads {iref!r} A")
     return currents, iref
 
 

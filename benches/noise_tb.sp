@@ -23,7 +23,8 @@ IREFS irs  0    1u
 XIRD  irs  irs vb vb sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XIRO  iref irs vb vb sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 CIREF iref 0    50f
-XB    iref vbp0 vbpc0 vbnc0 vdd 0 argic_bias
+* rotation held at R2R1R0 = 111 (unit 2), its DAC unit drawn from the bench supply
+XB    iref vbp0 vbpc0 vbnc0 vb   vdd vdd vdd 0 0 0 vdd 0 argic_bias
 
 * ---- noiseless bias low-pass -------------------------------------------------------------------
 RFP  vbp0  vbp  1G noisy=0

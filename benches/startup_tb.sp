@@ -42,7 +42,8 @@ CBS  bs  0    10f
 IREFI  vb    irefi dc    1u    pwl(0 0 10u 1u)
 RIREFI vb    irefi 1G
 CIREFI irefi 0     50f
-XBI    irefi vbpi  vbpci vbnci vddi 0 argic_bias
+* rotation held at R2R1R0 = 111 (unit 2), its DAC unit drawn from the bench supply, outside bias_idd
+XBI    irefi vbpi  vbpci vbnci vb   vddi vddi vddi 0 0 0 vddi 0 argic_bias
 
 .options reltol=1e-4 method=gear klu rshunt=1e12
 .save v(xdut.xint.xcore.gap) v(xdut.xint.xcore.gbp) v(xdut.xint.xcore.gan) v(xdut.xint.xcore.gbn) v(xdut.np) v(xdut.nn) v(xdut.vbnc) v(xdut.vbp) v(xdut.vbpc) v(iref) v(vbnci) v(vbpi) v(vbpci) v(irefi) i(VDDIS)

@@ -21,7 +21,8 @@ VCLK clks 0    pulse(0 {vdd} {tclk/2} 5n 5n {tclk/2-5n} {tclk})
 RCLK clks clk  1k
 VRST rsts 0    pwl(0 0 {1.5*tclk+2u} 0 {1.5*tclk+2.005u} {vdd})
 RRST rsts rstn 1k
-XB   iref vbp  vbpc vbnc vdd 0    argic_bias
+* rotation held at R2R1R0 = 111 (unit 2), its DAC unit drawn from the bench supply
+XB   iref vbp  vbpc vbnc vb   vdd vdd vdd 0 0 0 vdd 0    argic_bias
 XCK  clk  rstn p1   p1b  p1a p1ab p2  p2b  p2a p2ab rsti vdd  0    argic_clkgen
 XC   nap  nbp  nan  nbn  p1a p1ab p2a p2ab p2  p2b  vbp  vbpc iref vbnc vdd 0 argic_sicore
 

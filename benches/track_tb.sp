@@ -61,11 +61,12 @@ VYB   yyb 0 pwl(0 0 {ya} 0 {ya+te} {vdd} {yb} {vdd} {yb+te} 0 {yc} 0 {yc+te} {vd
 
 * ---- macro around the summing nodes ------------------------------------------------------------
 * NP = NAP = NBP and NN = NAN = NBN, as argic_integ joins them
-XB    iref vbp  vbpc vbnc vdd 0    argic_bias
+* rotation held at R2R1R0 = 111 (unit 2), the DAC on that unit
+XB    iref vbp  vbpc vbnc dacd vdd vdd vdd 0 0 0 vdd 0    argic_bias
 XC    np   np   nn   nn   p1a p1ab p2a p2ab p2 p2b vbp vbpc iref vbnc vdd 0 argic_sicore
 XS    iin  np   nn   p1   p1b p2  p2b vdd 0 argic_steer
 XK    np   nn   p1a  p1ab p1  rstn kq  kqb vdd 0 argic_cmp
-XD    yy   yyb  fben rstn p1  p1b p2  p2b np nn iref vbnc vdd 0 argic_fbdac
+XD    yy   yyb  fben rstn p1  p1b p2  p2b np nn dacd vbnc vdd 0 argic_fbdac
 * comparator outputs: the DAC's Y and YB come from the bench, so the steps are known
 CKQ   kq   0    20f
 CKQB  kqb  0    20f

@@ -13,7 +13,8 @@ IREFS irs  0   1u
 XIRD  irs  irs vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XIRO  iref irs vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 CIREF iref 0   50f
-XB    iref vbp vbpc vbnc vdd 0 argic_bias
+* rotation held at R2R1R0 = 111 (unit 2), its DAC unit drawn from the supply
+XB    iref vbp vbpc vbnc vdd  vdd vdd vdd 0 0 0 vdd 0 argic_bias
 
 * ---- code and trim DAC -------------------------------------------------------------------------
 VCODE code 0  0

@@ -3,14 +3,13 @@
 * ------------------------------------------------------------------------------------------------
 * y = 1 sinks from NP on phase 1 and from NN on phase 2, and y = 0 the other way round. The sink is
 * steered make-before-break like the input, so Y, which changes just after P1 falls, switches in a gap.
+* The sink is the bias's diode unit that argic_dem takes in turn, at DACD below this cascode.
 * Junction areas: ad=as=0.29*W, pd=ps=2*(W+0.29).
-.subckt argic_fbdac Y YB FBEN RSTN P1 P1B P2 P2B NP NN VBN VBNC VDD VSS
+.subckt argic_fbdac Y YB FBEN RSTN P1 P1B P2 P2B NP NN DACD VBNC VDD VSS
 
-* ---- sink --------------------------------------------------------------------------------------
-* one unit of the bias's IREF diode, so I_FB = IREF/4 by replication
-XMS  d0 VBN  VSS VSS sky130_fd_pr__nfet_01v8 w=2   l=8 ad=0.58  as=0.58  pd=4.58 ps=4.58
-* cascode at the diode units' density
-XMSC d  VBNC d0  VSS sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* ---- sink cascode ------------------------------------------------------------------------------
+* on the rotated unit at DACD, at the diode cascode's density
+XMSC d  VBNC DACD VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * wire load estimate
 CWD  d VSS 10f
 
