@@ -69,7 +69,7 @@ linearity: layout
 equivalence:
 	@mkdir -p build
 	cp $(CONFIG) build/equivalence.toml
-	printf '\n[[bench]]\nname = "equivalence"\ncommand = "python3 benches/equivalence.py"\ncell = ["argic_bias", "argic_sicore", "argic_steer", "argic_cmp", "argic_fbdac", "argic_trimdac", "argic_clkgen"]\nminutes = 180\n' >> build/equivalence.toml
+	printf '\n[[bench]]\nname = "equivalence"\ncommand = "python3 benches/equivalence.py"\ncell = ["argic_bias", "argic_sicore", "argic_steer", "argic_cmp", "argic_fbdac", "argic_dem", "argic_trimdac", "argic_clkgen"]\nminutes = 180\n' >> build/equivalence.toml
 	for c in tt ss_cold ff_hot; do signoff sim build/equivalence.toml equivalence --corner $$c || exit 1; done
 
 offset:
@@ -79,6 +79,6 @@ offset:
 offset-blocks:
 	@mkdir -p build
 	cp $(CONFIG) build/offset_blocks.toml
-	printf '\n[[bench]]\nname = "offset_blocks"\ncommand = "python3 benches/offset_blocks.py"\ncell = ["argic_bias", "argic_sicore", "argic_steer", "argic_cmp", "argic_fbdac", "argic_trimdac", "argic_clkgen"]\nminutes = 60\n' >> build/offset_blocks.toml
+	printf '\n[[bench]]\nname = "offset_blocks"\ncommand = "python3 benches/offset_blocks.py"\ncell = ["argic_bias", "argic_sicore", "argic_steer", "argic_cmp", "argic_fbdac", "argic_dem", "argic_trimdac", "argic_clkgen"]\nminutes = 60\n' >> build/offset_blocks.toml
 	printf '\n[[spec]]\nname = "offset_blocks_sum"\nfigure = "offset_blocks.sum_of_blocks_na"\nstretch = true\nunit = "nA"\ncorners = ["tt"]\nreason = "a design study of the offset before trim"\nsamples = 10\nabout = "Offset before trim, sum of the blocks parts"\n' >> build/offset_blocks.toml
 	signoff sim build/offset_blocks.toml offset_blocks --corner tt --samples 10 -j 3

@@ -21,6 +21,11 @@ CLOCKS_BEFORE = 16
 CLOCKS_AFTER = 64
 SINK_MIN, SINK_MAX = 0.2e-9, 3e-9
 HALF_SINK = "@m.xdut.xtrim.xhm.msky130_fd_pr__nfet_01v8[id]"
+# gain window (gain_mc): one closed-loop window after trim at this input, at tt only
+GAIN_IIN = 0.125e-6
+GAIN_CORNER = "tt"
+IREF_PIN = "@m.xiro.msky130_fd_pr__pfet_01v8[id]"
+PIN_MIN, PIN_MAX = 0.8e-6, 1.2e-6
 
 # Bench-only copies of the memory NMOS (two units W=2 L=16, as the memory device) whose gates follow the
 # A+ and A- memory gates; drains held at 0.3 V, near the memory drain.
@@ -33,7 +38,7 @@ XCPA1 dcpa gcpa 0 0 sky130_fd_pr__nfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=
 XCPA2 dcpa gcpa 0 0 sky130_fd_pr__nfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XCPN1 dcpn gcpn 0 0 sky130_fd_pr__nfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XCPN2 dcpn gcpn 0 0 sky130_fd_pr__nfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
-.save v(bs) v(xdut.p1) v(xdut.p2) v(xdut.p1a) i(vcpa) i(vcpn) {HALF_SINK}"""
+.save v(bs) v(xdut.p1) v(xdut.p2) v(xdut.p1a) i(vcpa) i(vcpn) {HALF_SINK} {IREF_PIN}"""
 
 
 def stop_time(clocks):
@@ -104,6 +109,24 @@ def read_record(session, run_dir, name, code, fben, clocks, vdd):
     return reading, half, late
 
 
+def pin_current(session, run_dir, name):
+    """The IREF pin's own current (A), the bench reference's drain current averaged after reset."""
+    path = Path(run_dir) / f"{name}_pin.dat"
+    path.unlink(missing_ok=True)
+    session.command(f"wrdata {path} {IREF_PIN}")
+    try:
+        data = np.loadtxt(path)
+        t, pin = data[:, 0], np.abs(data[:, 1])
+    except (OSError, ValueError, IndexError) as error:
+        raise SimError(f"{name}: can't read the IREF pin back: {error}") from None
+    late = t > mb.T_RSTN
+    current = float(np.trapezoid(pin[late], t[late]) / (t[late][-1] - t[late][0]))
+    if not PIN_MIN <= current <= PIN_MAX:
+        raise SimError(f"{name}: the IREF pin reads {current * 1e6:.4g} uA, outside {PIN_MIN * 1e6:g} to "
+                       f"{PIN_MAX * 1e6:g} uA")
+    return current
+
+
 class RecordingTrimDevice(SpiceTrimDevice):
     """The production trim reading, run on to stop_time so that each record also holds s[clocks], and
     written to a file: where the corner is the trim's own 27 C and 1.8 V, its open-loop readings at code 32
@@ -157,6 +180,13 @@ def main():
             else:
                 before, half, _ = residue_run(session, run_dir, "before", 32, 0, 0.0, CLOCKS_BEFORE, vdd)
             after, _, late = residue_run(session, run_dir, "after", result.code, 1, 0.0, CLOCKS_AFTER, vdd)
+            gain = None
+            if mb.env("SIGNOFF_CORNER") == GAIN_CORNER:
+                # the loop's gain against the IREF pin: the same window at GAIN_IIN less the zero-input one
+                gain, _, late_gain = residue_run(session, run_dir, "gain", result.code, 1, GAIN_IIN, CLOCKS_AFTER,
+                                                 vdd)
+                late += late_gain
+                pin = pin_current(session, run_dir, "gain")
             null_open = found.offset + half_found if at_trim else None
             if mb.mismatch_signature(session) != signature:
                 raise SimError("the sample's mismatch changed within the session")
@@ -175,6 +205,12 @@ def main():
     print(f"offset_after_pct = {abs(offset_after) / FS * 100:.4f}")
     print(f"half_sink_na = {half * 1e9:.4f}")
     print(f"spurious_bs = {late}")
+    if gain is not None:
+        # reading / i = (FS / I_FB); against the pin, the ideal I_FB is pin / 4
+        gain_err = (gain.offset - after.offset) / GAIN_IIN * pin / (4 * FS) - 1
+        print(f"gain_reading_na = {gain.offset * 1e9:.4f}")
+        print(f"iref_pin_ua = {pin * 1e6:.5f}")
+        print(f"gain_err_pct = {gain_err * 100:.4f}")
     if null_open is not None:
         print(f"null_open_na = {null_open * 1e9:.4f}")
         print(f"null_closed_na = {offset_after * 1e9:.4f}")
