@@ -28,6 +28,7 @@ BLOCKS = [
     ("steer", r"m\.xdut\.xint\.xsteer\."),
     ("cmp", r"m\.xdut\.xcmp\."),
     ("fbdac", r"m\.xdut\.xdac\."),
+    ("dem", r"m\.xdut\.xdem\."),
     ("trimdac", r"m\.xdut\.xtrim\."),
     ("bench", r"m\.x(ird|iro|cp)\w*\."),
 ]
