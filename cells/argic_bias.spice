@@ -24,7 +24,7 @@ XMNC3 IREF VBNC yb VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 p
 * Below the cascodes, where a drop of millivolts barely moves an L=8 unit. State R2R1R0 in a five-step
 * Johnson count: 000 unit 0, 001 unit 1, 011 unit 2 (also 111), 110 unit 3, 100 unit 4.
 * Diode path: either literal's complement (parallel); DAC path: both literals (series).
-* L=0.5 for leakage at ff_hot, 2 kOhm at ss_cold
+* L=0.5 for leakage at ff_hot; 7.4 kOhm, 1.8 mV a switch at ss_cold
 * unit 0: R0B.R2B
 XD0A dn0  R0   yb   VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XD0B dn0  R2   yb   VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
