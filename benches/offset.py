@@ -24,6 +24,8 @@ HALF_SINK = "@m.xdut.xtrim.xhm.msky130_fd_pr__nfet_01v8[id]"
 # gain window (gain_mc): one closed-loop window after trim at this input, at tt only
 GAIN_IIN = 0.125e-6
 GAIN_CORNER = "tt"
+# copies carry up to J + FS + |i| there, plus the sample's J mismatch
+GAIN_COPY_RANGE = (0.4 * residue.J, 1.6 * residue.J)
 IREF_PIN = "@m.xiro.msky130_fd_pr__pfet_01v8[id]"
 PIN_MIN, PIN_MAX = 0.8e-6, 1.2e-6
 
@@ -52,16 +54,16 @@ def open_session(run_dir, header, netlist, name="offset_deck"):
     return NgspiceSession(deck, cwd=run_dir, timeout_s=1800)
 
 
-def residue_run(session, run_dir, name, code, fben, iin, clocks, vdd, alters=()):
+def residue_run(session, run_dir, name, code, fben, iin, clocks, vdd, alters=(), copy_range=None):
     """One run from reset; returns (Residue, half-LSB sink in A or None, late BS changes).  alters:
-    (device parameter, value) pairs set after the reset, which clears them."""
+    (device parameter, value) pairs set after the reset, which clears them; copy_range as residue.read."""
     for key, value in dict(mb.code_params(code), fben=fben, iin=iin, vdd=vdd).items():
         session.alterparam(key, value)
     session.reset()
     for target, value in alters:
         session.command(f"alter {target} = {value:.12g}")
     session.tran(1e-6, stop_time(clocks))
-    return read_record(session, run_dir, name, code, fben, clocks, vdd)
+    return read_record(session, run_dir, name, code, fben, clocks, vdd, copy_range)
 
 
 def write_record(session, path):
@@ -70,7 +72,7 @@ def write_record(session, path):
     session.command(f"wrdata {path} i(vcpa) i(vcpn) v(bs) v(xdut.p2) {HALF_SINK}")
 
 
-def read_file(path, name, code, fben, clocks, vdd):
+def read_file(path, name, code, fben, clocks, vdd, copy_range=None):
     """The residue and, in open loop, the half-LSB sink of one written record."""
     try:
         data = np.loadtxt(path)
@@ -80,7 +82,8 @@ def read_file(path, name, code, fben, clocks, vdd):
         raise SimError(f"{name}: can't read the record back: {error}") from None
     if t[-1] < stop_time(clocks) * (1 - 1e-9):
         raise SimError(f"{name}: the record ends at {t[-1]:.6g} s, before {stop_time(clocks):.6g} s")
-    reading = residue.read(t, i_plus, i_minus, bs, p2, vdd, clocks, closed=bool(fben), start=mb.T_RSTN)
+    reading = residue.read(t, i_plus, i_minus, bs, p2, vdd, clocks, closed=bool(fben), start=mb.T_RSTN,
+                           copy_range=copy_range)
     half = None
     if not fben:
         half = float(np.mean(sink[t > mb.T_RSTN]))
@@ -95,11 +98,11 @@ def read_file(path, name, code, fben, clocks, vdd):
     return reading, half
 
 
-def read_record(session, run_dir, name, code, fben, clocks, vdd):
+def read_record(session, run_dir, name, code, fben, clocks, vdd, copy_range=None):
     """The residue, half-LSB sink and late BS changes of the run just made (see residue_run)."""
     path = Path(run_dir) / f"{name}.dat"
     write_record(session, path)
-    reading, half = read_file(path, name, code, fben, clocks, vdd)
+    reading, half = read_file(path, name, code, fben, clocks, vdd, copy_range)
     late = 0
     if fben:
         late, times = mb.spurious_bs(session, run_dir, name, vdd)
@@ -184,7 +187,7 @@ def main():
             if mb.env("SIGNOFF_CORNER") == GAIN_CORNER:
                 # the loop's gain against the IREF pin: the same window at GAIN_IIN less the zero-input one
                 gain, _, late_gain = residue_run(session, run_dir, "gain", result.code, 1, GAIN_IIN, CLOCKS_AFTER,
-                                                 vdd)
+                                                 vdd, copy_range=GAIN_COPY_RANGE)
                 late += late_gain
                 pin = pin_current(session, run_dir, "gain")
             null_open = found.offset + half_found if at_trim else None
