@@ -154,4 +154,27 @@ XR1BP R1B  R1   VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.3  ad=0.2436 as=0.243
 XR1BN R1B  R1   VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XR2BP R2B  R2   VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.3  ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XR2BN R2B  R2   VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* ---- storage capacitance ---------------------------------------------------------------------
+* ~35 fF of NMOS gate on each latch node: at reltol 1e-4 without them single solver steps flipped
+* latches at rest (offset bench, tt sample 9: U read 010); gate area, no standing current
+XCM0   VSS m0   VSS VSS sky130_fd_pr__nfet_01v8 w=2    l=2    ad=0.58   as=0.58   pd=4.58  ps=4.58
+XCM1   VSS m1   VSS VSS sky130_fd_pr__nfet_01v8 w=2    l=2    ad=0.58   as=0.58   pd=4.58  ps=4.58
+XCM2   VSS m2   VSS VSS sky130_fd_pr__nfet_01v8 w=2    l=2    ad=0.58   as=0.58   pd=4.58  ps=4.58
+XCMO0  VSS mo0  VSS VSS sky130_fd_pr__nfet_01v8 w=2    l=2    ad=0.58   as=0.58   pd=4.58  ps=4.58
+XCMO1  VSS mo1  VSS VSS sky130_fd_pr__nfet_01v8 w=2    l=2    ad=0.58   as=0.58   pd=4.58  ps=4.58
+XCMO2  VSS mo2  VSS VSS sky130_fd_pr__nfet_01v8 w=2    l=2    ad=0.58   as=0.58   pd=4.58  ps=4.58
+XCU0   VSS u0   VSS VSS sky130_fd_pr__nfet_01v8 w=2    l=2    ad=0.58   as=0.58   pd=4.58  ps=4.58
+XCU1   VSS u1   VSS VSS sky130_fd_pr__nfet_01v8 w=2    l=2    ad=0.58   as=0.58   pd=4.58  ps=4.58
+XCU2   VSS u2   VSS VSS sky130_fd_pr__nfet_01v8 w=2    l=2    ad=0.58   as=0.58   pd=4.58  ps=4.58
+XCUQ0  VSS uq0  VSS VSS sky130_fd_pr__nfet_01v8 w=2    l=2    ad=0.58   as=0.58   pd=4.58  ps=4.58
+XCUQ1  VSS uq1  VSS VSS sky130_fd_pr__nfet_01v8 w=2    l=2    ad=0.58   as=0.58   pd=4.58  ps=4.58
+XCUQ2  VSS uq2  VSS VSS sky130_fd_pr__nfet_01v8 w=2    l=2    ad=0.58   as=0.58   pd=4.58  ps=4.58
+XCD0   VSS d0   VSS VSS sky130_fd_pr__nfet_01v8 w=2    l=2    ad=0.58   as=0.58   pd=4.58  ps=4.58
+XCD1   VSS d1   VSS VSS sky130_fd_pr__nfet_01v8 w=2    l=2    ad=0.58   as=0.58   pd=4.58  ps=4.58
+XCD2   VSS d2   VSS VSS sky130_fd_pr__nfet_01v8 w=2    l=2    ad=0.58   as=0.58   pd=4.58  ps=4.58
+XCDQ0  VSS dq0  VSS VSS sky130_fd_pr__nfet_01v8 w=2    l=2    ad=0.58   as=0.58   pd=4.58  ps=4.58
+XCDQ1  VSS dq1  VSS VSS sky130_fd_pr__nfet_01v8 w=2    l=2    ad=0.58   as=0.58   pd=4.58  ps=4.58
+XCDQ2  VSS dq2  VSS VSS sky130_fd_pr__nfet_01v8 w=2    l=2    ad=0.58   as=0.58   pd=4.58  ps=4.58
+
 .ends argic_dem
