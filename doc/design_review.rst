@@ -184,8 +184,9 @@ One reader reran the first landing's decks with mismatch at every corner, then r
      - a circuit fault in the drawn core reaches only LVS
      - medium
      - circuit faults in blocks that stay schematic; the core's fault in the layout script
-     - [[fault]] trimdac_bit4_fingers (row trim_dnl) and fbdac_sink_fingers (row dac_weight of dac_tb, the
-       model's DAC weight); the layout fault in signoff/argic_sicore.toml
+     - [[fault]] trimdac_bit4_fingers (row trim_dnl), fbdac_cascode_gate (row dac_weight of dac_tb, the
+       model's DAC weight) and fbdac_rotation_stop (dac_weight over samples); the layout fault in
+       signoff/argic_sicore.toml
 
 5. Findings since
 -----------------
@@ -283,8 +284,7 @@ connections. Rows that name a part of the plan (architecture.md, "Stage 2") are 
 ------------------------------------------------
 
 One reader reviewed the leaf netlists and benches, with short runs of dac_tb and trim_tb over the kit's
-mismatch and of track_tb's measure lines. Rows that name S1b stay open until the blocks exact over mismatch
-are built.
+mismatch and of track_tb's measure lines. H1 and H2 are built; H3's comparator is pending (cmp_offset_na).
 
 .. list-table::
    :header-rows: 1
@@ -299,22 +299,26 @@ are built.
      - the loop's gain is one DAC unit copying the IREF diode: -2.2 to +4.2 % against IREF/4 over 12 samples
        at tt, against 0.15 %, and no row has samples
      - high
-     - a weight exact over mismatch: dynamic element matching of the DAC's mirror
-     - open, closed by S1b (exact over mismatch): rows dac_weight_tt and dac_weight with samples at each
-       corner, the figure over a whole rotation; gain_mc
+     - a weight exact over mismatch: dynamic element matching of the DAC's mirror (argic_dem, five units of
+       the IREF diode)
+     - dac_tb over a whole rotation, rows dac_weight_tt and dac_weight with 10 samples at tt, ss_cold and
+       ff_hot (the worst single unit printed); row gain_mc from the offset bench's gain window at +0.125 uA,
+       10 samples at tt (doc/design-notes.md, 5)
    * - H2
      - the trim DAC's zero and its 31/32 carry hold on nominal devices only: trim_dnl over 0.5 LSB at the
        carry in 3 of 12 samples
      - medium
      - sign-magnitude trim DAC: code 32 is no current, the large carry at +-16 LSB
-     - open, closed by S1b (exact over mismatch): trim_dnl and trim_zero with samples at each corner
+     - trim_tb, rows trim_dnl and trim_zero with 10 samples at tt, ss_cold and ff_hot; the planted fault
+       trimdac_bit4_fingers fails trim_dnl
    * - H3
      - the comparator's offset biases the trim about four times its budget (offset/32 after 16 clocks;
        40 to 70 nA sigma estimated against 15 nA)
      - medium
      - a comparator whose offset as node current is within 15 nA at 3 sigma
-     - open, closed by S1b (exact over mismatch): cmp_offset_na over samples at each corner's node voltage;
-       null_diff_na judged at tt over its samples
+     - cmp_tb's offset search at the replica's node voltage, row cmp_offset_na (3 sigma, 10 samples, three
+       corners): missed on the StrongARM and pending, with six attempts on branch cmp (doc/design-notes.md, 1
+       item 7); row null_diff_na over the offset bench's 10 samples at tt
    * - H4
      - track_settle cannot fail: the error is masked to zero at 35 us, so the last crossing is always found
        at the mask edge (a cell with tau = 20 us read 15.002 us)
@@ -357,22 +361,23 @@ configuration and signoff's rules, with short runs of cmp_tb and trim_tb.
        even number of units, about 1.5 % gain error where the bitstream shares the rotation's period
      - high
      - one pointer for up decisions and one for down
-     - open, closed by S1b (exact over mismatch): gain_mc over 10 samples at tt; a loop run at an input
-       whose bitstream shares the rotation's period
+     - row gain_mc over 10 samples at tt; offset_after_trim at zero input. Each pointer steps only on its own
+       decisions, so every unit serves once in five of them whatever the bitstream's period; a sampled loop
+       run at 0.15 uA (period 5) is not built and stands in signoff/pending
    * - J2
      - the model-moving circuit fault stops working once the DAC rotates: a unit 15 % weak moves the mean by
        0.12 %, inside dac_weight_tt
      - low
      - re-aim the fault at a slip that every rotation state shares; the rotation-stop fault a second one
-     - open, closed by S1b (exact over mismatch): the DAC faults re-aimed, both failing dac_weight, the first
-       moving the model's DAC weight on nominal devices
+     - planted faults fbdac_cascode_gate (cascode gate on VDD, +2.12 % at tt on nominal devices, the model's
+       DAC deck +2.23 %) and fbdac_rotation_stop (7 of 10 samples outside), both failing dac_weight
    * - J3
      - a row with samples and no corners key is judged at tt alone, so dac_weight would lose ss_cold and
        ff_hot
      - medium
      - every sampled row wanted at every corner names corners = ["tt", "ss_cold", "ff_hot"]
-     - open, closed by S1b (exact over mismatch): signoff's table lists dac_weight, trim_dnl and trim_zero
-       with samples at three corners
+     - signoff/argic.toml: dac_weight, trim_dnl, trim_zero and cmp_offset_na name samples = 10 and the three
+       corners; signoff's table lists them at each
    * - J4
      - loop and model cannot become one bench (the locked rows name both); track_settle's planted slip in
        the schematic could not reach a bench
@@ -385,10 +390,12 @@ configuration and signoff's rules, with short runs of cmp_tb and trim_tb.
      - medium
      - the rotation's logic with the fewest switching devices, stepped in a gap; points and CPU-s a clock
        measured with the new circuits before samples are added
-     - open, closed by S1b (exact over mismatch): the CPU table before and after
+     - the loop bench's "# cost:" line with the new circuits and the README's CPU table; CI above 220
+       CPU-minutes stands in signoff/pending (ci-cpu)
    * - J6
      - the loop's gain over mismatch is judged by no row: -4.1 to +0.6 % in 9 samples at tt, -5.1 nA at
        +0.125 uA, 2.1 % FS against ratio_tt's 1.5 %
      - high
      - H1's fix, judged on the loop
-     - open, closed by S1b (exact over mismatch): row gain_mc over 10 samples at tt
+     - row gain_mc: the offset bench's 64-clock gain window at +0.125 uA after trim against the IREF pin's
+       own current, 10 samples at tt

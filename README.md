@@ -32,8 +32,9 @@ and the datasheet (doc/datasheet.md) are built. What is open is in signoff/pendi
                  |                    +-------------------------------------+         +-----------+  |
            +-----+-------+                                                                           |
            | argic_fbdac |<-- Y (FBEN = 1); parked on VDD while FBEN = 0 or RSTI = 0 ----------------+
-           | 0.25 uA     |
-           +-------------+      BS, CLK, RSTN --> rtl/argic_dec.sv: acc, win_count, win_valid
+           | 0.25 uA     |<-- DACD: argic_bias's unit chosen by argic_dem (up and down pointers,   |
+           +-------------+    R0..R2, stepped by Y) ----------------------------------------------+
+                                BS, CLK, RSTN --> rtl/argic_dec.sv: acc, win_count, win_valid
 ```
 
 Per clock the differential state s = a+ - a- moves as s[n+1] = rho s[n] + 2 (i_in + i_trim) - 2 I_FB y[n],
@@ -137,7 +138,7 @@ Other targets:
 
 | path | what |
 |---|---|
-| cells/argic_bias.spice, argic_sicore.spice, argic_steer.spice, argic_cmp.spice, argic_fbdac.spice, argic_trimdac.spice, argic_clkgen.spice | the leaf blocks, hand-written SPICE on sky130_fd_pr nfet_01v8 / pfet_01v8, each device's size explained beside it |
+| cells/argic_bias.spice, argic_sicore.spice, argic_steer.spice, argic_cmp.spice, argic_fbdac.spice, argic_dem.spice, argic_trimdac.spice, argic_clkgen.spice | the leaf blocks, hand-written SPICE on sky130_fd_pr nfet_01v8 / pfet_01v8, each device's size explained beside it |
 | cells/argic_integ.spice, cells/argic_top.spice | the levels above (leaves only) |
 | rtl/argic_dec.sv | the decimator (synthesisable SystemVerilog) |
 | argic/ | product Python: THD extraction (thd), production trim search over a device interface (trim), ngspice session and trim device (ngspice) |
@@ -146,10 +147,10 @@ Other targets:
 | tests/ | pytest tests of argic/; tests/cases/ the small decks they use |
 | layout/argic_sicore.tcl, layout/plot_layout.py | the core's layout (Magic, the kit's device generators); the generator of doc/argic_sicore_layout.png |
 | signoff/argic_sicore.toml, signoff/argic_sicore.limits.toml | the drawn core's sign-off (DRC, LVS, extracted THD) and its locked limits |
-| tests/faults/ | the planted faults (patches applied to a copy by signoff): trim DAC bit 4, feedback DAC sink, comparator offset of 64 nA (R5), core layout (a memory unit on a neighbour's gate; a memory-gate switch half on the wrong phase line, H4), decimator reset |
+| tests/faults/ | the planted faults (patches applied to a copy by signoff): trim DAC bit 4, feedback DAC cascode gate on VDD, a stopped DAC rotation, comparator offset of 64 nA (R5), core layout (a memory unit on a neighbour's gate; a memory-gate switch half on the wrong phase line, H4), decimator reset |
 | model/argic_model.sv, benches/model.py, benches/model_run.py, benches/linearity.py | the real-number model, its bench against the transistors, `make linearity` |
 | benches/dec_*.sh, benches/dec_*_tb.sv | the decimator's self-checking bench, reset test and stock OpenROAD flow |
-| doc/datasheet.md, doc/*.png, doc/plot_*.py | the datasheet, its plots and their generators |
+| doc/datasheet.md, doc/*.png, doc/*.csv, doc/plot_*.py | the datasheet, its plots (offset, THD, linearity, DAC rotation, trim DAC transfer and DNL, layout), their data and their generators |
 | doc/design-notes.md, doc/design_review.rst | design failures (cause and fix); the review table |
 
 ## 5. Port and sizing changes against the architecture
@@ -161,12 +162,20 @@ No change to the architecture was made. Block-level changes:
 - argic_bias: its VBNC diode is two W=0.42 L=10 in series (the L=20 model bin misbehaves at ss), with a
   start-up diode and a pin clamp, so that it leaves its zero-current state by construction (F6).
 
-- argic_bias: `IREF VBP VBPC VBNC VDD VSS`. VBN is the IREF pin itself (the gate of the cascoded IREF
-  diode), so the macro's VBN net is IREF.
+- argic_bias: `IREF VBP VBPC VBNC DACD R0 R1 R2 R0B R1B R2B VDD VSS`. VBN is the IREF pin itself (the gate
+  of the cascoded IREF diode), so the macro's VBN net is IREF. The diode is five W=2 L=8 units: four form the
+  diode and the fifth, chosen by R0..R2, sinks for the feedback DAC at DACD.
+- argic_fbdac: `Y YB FBEN RSTN P1 P1B P2 P2B NP NN DACD VBNC VDD VSS`: its sink is the bias's rotated unit
+  below its own W=2 L=2 cascode, so DACD replaces VBN.
+- argic_dem (new): `Y RSTN P1A P1AB P2A P2AB R0 R1 R2 R0B R1B R2B VDD VSS`, the rotation pointers: two
+  five-step Johnson counters, one stepped after up decisions and one after down, R the one that Y selects.
 - argic_steer: `IIN NP NN P1 P1B P2 P2B VDD VSS`: no RSTN; reset reaches it as P1 = P2 = 0 (the clock
   generator holds both low in reset), which sends the input to both nodes.
 - argic_trimdac: `T0..T5 FBEN OUT VBN VBNC VDD VSS`: no VBP, VBPC (the bit sources have their own diode);
   VBNC added for its cascoded sinks. Its half-LSB cell is a sink while FBEN is low (second review, case 1).
+  It is sign-magnitude inside: T5 steers a five-bit magnitude of NMOS units to source (through a 1:1 PMOS
+  mirror) or sink, with one more unit on while T5 is low, so code 32 gives no current and the pins stay
+  offset binary.
 - argic_cmp's RSTN and argic_fbdac's RSTN are fed RSTI, the clock generator's reset released in a gap.
 
 ## 6. Design review

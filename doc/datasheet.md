@@ -44,8 +44,9 @@ The figure below shows the blocks and the nets between them.
                  |                    +-------------------------------------+         +-----------+  |
            +-----+-------+                                                                           |
            | argic_fbdac |<-- Y (FBEN = 1); parked on VDD while FBEN = 0 or RSTI = 0 ----------------+
-           | 0.25 uA     |
-           +-------------+      BS, CLK, RSTN --> rtl/argic_dec.sv: acc, win_count, win_valid
+           | 0.25 uA     |<-- DACD: argic_bias's unit chosen by argic_dem (up and down pointers,   |
+           +-------------+    R0..R2, stepped by Y) ----------------------------------------------+
+                                BS, CLK, RSTN --> rtl/argic_dec.sv: acc, win_count, win_valid
 ```
 
 The A cells track on phase 1 and the B cells on phase 2. The input, trim and DAC currents are steered into

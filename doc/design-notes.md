@@ -24,6 +24,16 @@ and 0.686 V).
    against summing nodes at 0.77 V (ss_cold) and 0.69 V (ff_hot); the 73 ns settling at ff_hot came from the
    0.45 V case. Fix: vcm from argic_bias and the core's replica cell on the bench supply, as in dac_tb. Run:
    cmp_tb at the three corners, figures above, no wrong decision.
+7. H3: the StrongARM's offset, as summing-node current at the replica's node voltage, reads sigma 42.9 nA over 10
+   samples at tt (3sigma -134.6 to +122.8 nA against +-15; cmp_tb at e293ed1); the trim's null moves by 1/32 of
+   it. Attempts on branch cmp, each `cmp_tb --corner tt --samples 10`, 3sigma: an auto-zeroed preamplifier
+   ahead of the StrongARM (8592b28) -34.7 to +38.8 nA; offset storage on MIM couplers at its output (2767840)
+   -52.3 to +42.4; common-mode diodes of 128 um^2 a side (2fc1df1) -69.3 to +62.0; a sampled-load
+   preamplifier, gain about 10 (8caeb0f) -16.4 to +13.5; that with pair and loads at L=2 and its diodes at L=16
+   (2e8d785) -9.6 to +10.1 at tt, -10.1 to +8.1 at ff_hot, -21.5 to +29.1 at ss_cold. Not taken: in the macro
+   deck at reltol 1e-4 its regenerated latch flipped late in phase 2, as the input short opened (loop bench at
+   tt: BS changed away from a decision at 8 or more instants at +0.125 uA; offset sample 2 lost a DAC step), which reltol
+   1e-5 does not do (scratch decks). The StrongARM stays, and cmp_offset_na stays pending.
 
 ## 2. Clock generator (argic_clkgen)
 
@@ -38,20 +48,12 @@ of 11.38, 14.34 and 10.24 ns and supply currents of 0.038, 0.031 and 0.068 uA at
 5. Release at a CLK rise at ff_hot with CLK stopped: partly ckb at 0.38 V as the master set (fix: a Schmitt
    input), mostly ngspice jumping latches at edges under a 1 us step cap, which a 10 ps cap does not. Fix in the
    bench: breakpoints every 0.5 ns for 100 ns after each CLK edge (0.1 ns agrees within 0.03 ns).
-6. Edges of a few ns to cut the cost of a clock (tried, not taken). The macro deck spent 288 time points and
-   2092 Newton iterations a clock at tt (equivalence bench, original cell, scratch configuration): each CLK
-   edge set off three bursts of 0.05 to 0.1 ns steps at about 4.6, 16 and 31 ns, the 11 ns RC lines' curved
-   ramps took 50 to 80 steps each, and the L=0.18 Schmitt trigger's regeneration took 23 % of the iterations.
-   A cell with 5 ns lines, late-phase stages at L=1 to 1.2 and the Schmitt at L=0.5 (scratch branch) met every
-   clk_* row (gaps 7.79 / 11.49 / 6.03 ns, advances 6.98 / 8.91 / 5.91 ns at tt / ss_cold / ff_hot) and cut the
-   Newton iterations a clock by 22 % at tt and 14 % at ff_hot, CPU by 11 to 21 % (0.85 against 1.08 s a clock
-   at tt; equivalence bench, runs eq_base2 and eq_w1 of the scratch branch). It was not taken: at ff_hot the
-   equivalence run against reltol 1e-5 had 4 decisions differ (two cancelling pairs, at 180 and 221), with the
-   two runs' held samples drifting apart by about 3.5 uV a clock, where the original cell keeps a constant
-   250 uV. With P1A and P2A at 1.5 ns edges retention fell to rho 0.99696 at tt (ret_tb, limit 0.9975), so the
-   advanced phases' drivers must stay fast. Ideal smooth phase sources bound the saving at 46 to 56 % of the
-   iterations (scratch, 24 clocks); solver options (itl4 30, maxord 3, vntol 1e-5, abstol 1e-11, newtrunc)
-   changed nothing, trtol 10 saved 9 % of points, a smooth tanh CLK source cost 39 % more iterations.
+6. Edges of a few ns to cut the cost of a clock (tried, not taken). Each CLK edge of the original cell set off
+   bursts of 0.05 to 0.1 ns steps, and its L=0.18 Schmitt trigger took 23 % of the Newton iterations. A cell
+   with 5 ns lines, late-phase stages at L=1 to 1.2 and the Schmitt at L=0.5 (scratch branch) met every clk_*
+   row and cut CPU by 11 to 21 % (equivalence bench, runs eq_base2 and eq_w1), but at ff_hot 4 decisions
+   differed from reltol 1e-5, the held samples drifting apart by 3.5 uV a clock. With P1A and P2A at 1.5 ns
+   edges rho fell to 0.99696 at tt (ret_tb, limit 0.9975). Solver options saved at most 9 % (trtol 10).
 
 ## 3. Memory core and bias (argic_sicore, argic_bias)
 
@@ -84,12 +86,10 @@ NMOS half (body on VSS) has a threshold near 1 V at a 0.9 V node and the PMOS ha
 between 0.8 and 1.0 V neither half conducts with 1.62 V of drive.
 
 1. W=1 halves, bodies on the rails (as built): 1060 kOhm at 0.90 V (sw_tb, signoff run of 2026-12-23).
-2. Wider halves, bodies on the rails (scratch sweeps in /tmp/w_sw, sw_tb's method): NMOS W=2 with PMOS W=8 gave
-   288 kOhm at 0.85 V, W=4 with W=16 gave 147 kOhm at 0.90 V; 50 kOhm needs about 30 times the PMOS width.
+2. Wider halves, bodies on the rails (scratch sweeps, sw_tb's method): W=4 with W=16 gave 147 kOhm at 0.90 V.
 3. Bodies on the summing node, W=2 halves: 34.6 kOhm at ss_cold and 0.98 kOhm at ff_hot (sw_tb), met, but
-   ret_tb at ff_hot read rho 0.9836 against 0.9975: the gate's diffusion sits at zero bias to its body and at
-   85 C conducts with the signal (NMOS body alone on the node 0.9924, PMOS alone 0.9918, both on the rails
-   0.9987; `signoff sim ... ret_tb --corner ff_hot` in /tmp/w_ret_*). The bodies went back to the rails (N1).
+   ret_tb at ff_hot read rho 0.9836 against 0.9975: the gate's diffusion then conducts with the signal at
+   85 C (`signoff sim ... ret_tb --corner ff_hot`). The bodies went back to the rails (N1).
 
 At the node's own 0.76 and 0.80 V the switch is 112 and 294 kOhm, and the cell settles to 0.1 % within 1.8 us
 (track_tb). Open: a PMOS well that follows the node while tracking (stage 2, S2); sw_ron stays pending.
@@ -98,22 +98,35 @@ At the node's own 0.76 and 0.80 V the switch is 112 and 294 kOhm, and the cell s
 
 1. The trim DAC's half-LSB cell at ff_hot: its L=0.15 park PMOS leaked about 1.8 nA into the 1 nA mirror, and
    trim_tb read trim_half_sink_lsb -0.17. Fix: park PMOS and bit dumps at L = 1; +0.554 (ff_hot), +0.537 (tt).
-2. dac_tb (F10, rows dac_weight_tt and dac_weight) failed at first with "no such variable": `reset` drops the
-   first operating point's vectors, now kept in control variables. `signoff sim signoff/argic.toml dac_tb
-   --corner C` reads I_FB against IREF/4 at -0.008, -0.103 and +0.090 % at tt, ss_cold and ff_hot.
-3. The planted fault fbdac_sink_fingers gives the DAC's W=2 L=8 sink two fingers, which fall in another kit bin:
-   dac_weight reads 0.848, 0.834 and 0.868, missed at every corner, and the model's DAC weight moves with it.
-4. Sign-magnitude trim DAC (H2), first cut: PMOS switches took the source bus to the 1:1 PMOS mirror, whose
+2. dac_tb (F10) failed at first with "no such variable": `reset` drops the first operating point's vectors, now
+   kept in control variables.
+3. H1, J1: one DAC sink copying the IREF diode read -2.23 to +4.06 % of IREF/4 over 10 samples at tt (5ffa735).
+   Fix: argic_dem takes the DAC's unit in turn among five W=2 L=8 units of the IREF diode (the other four are
+   the diode), with one Johnson pointer for up decisions and one for down, so each unit serves equally often
+   in each direction, and the alternating bitstream at zero input meets an odd count. dac_tb reads the mean
+   over a rotation: at most 0.029, 0.038 and 0.024 % over 10 samples at tt, ss_cold and ff_hot (`signoff sim
+   signoff/argic.toml dac_tb --corner C --samples 10` at af0bd58, doc/dac_rotation.png), single units to 2.1 %.
+4. The pointers' static latches with a weak L=4 feedback held the master against its input at ss_cold. Fix:
+   feedback clocked off while a latch is open.
+5. With the pointers in the macro the offset bench failed in 9 of 10 samples at tt and the loop bench read a
+   ratio error of 4.69 % FS and cm_peak 0.48 uA (runs at 886b63e): at reltol 1e-4 single solver steps flipped
+   the pointers' latches at rest. Sample 9's U pointer read 010, which decodes two DAC units, and its A+ copy
+   fell to 0.168 uA. Its deck at reltol 1e-5 kept every state valid over 260 us, at 1e-4 without chgtol 23
+   invalid states remained (scratch decks). Fix: about 35 fF of gate on each latch node; no invalid state.
+6. J2: the planted faults are a cascode gate on VDD, which every rotation state shares (dac_tb +2.12 % at tt,
+   the model's DAC deck +2.23 %), and a stopped rotation (0.15 to 3.42 % over 10 samples at tt, 7 outside).
+7. The gain window (gain_mc) at +0.125 uA stopped on "the A+ copy reads 1.529 uA": there |s| reaches 2 FS + 2 i.
+   Fix: that window accepts copies of 0.4 to 1.6 J, as the model bench near full scale (13.3, item 1).
+8. Sign-magnitude trim DAC (H2), first cut: PMOS switches took the source bus to the 1:1 PMOS mirror, whose
    node sits near 0.92 V (PMOS Vt about 0.9 V at a few nA); the body-biased switches starved it, and codes 33
    to 63 all read about 2 nA (trim_dnl 1.36 LSB, `signoff sim signoff/argic.toml trim_tb --corner tt`). Fix:
    NMOS switches throughout, every off gate under its source: DNL 0.020 LSB, code 32 at 0.004 LSB.
-5. The trim DAC's inverters at L=0.15 leaked 37 nA each through the PMOS at ff_hot with the input high: 542 nA
+9. The trim DAC's inverters at L=0.15 leaked 37 nA each through the PMOS at ff_hot with the input high: 542 nA
    from the block's supply at code 63 (scratch trim_tb deck, the block on its own supply). Fix: PMOS L=0.3,
    281 nA at ff_hot and 92 to 238 nA at tt over the codes.
-6. W=2 L=8 NMOS units read a 30-sample DNL of 0.377 LSB at ss_cold, and the W=0.42 L=4 half-LSB mirror 0.762
+10. W=2 L=8 NMOS units read a 30-sample DNL of 0.377 LSB at ss_cold, and the W=0.42 L=4 half-LSB mirror 0.762
    LSB (`trim_tb --samples 30`). Fix: units W=2 L=16, mirror W=2 L=8: 0.259 LSB and 0.46 to 0.58 LSB. A
-   scratch deck without signoff's .spiceinit (ngbehavior=hsa) read the earlier nf-written cell at 6.4 LSB
-   DNL; the m-written units read alike with or without it.
+   deck without signoff's .spiceinit (ngbehavior=hsa) read nf-written units at 6.4 LSB DNL; m-written alike.
 
 ## 6. Corners: bias start-up, tracking step, crossings
 
@@ -230,8 +243,8 @@ tt`). The window after trim is 64 clocks since the CPU work: residue_tb then rea
    and the leak adds (1 - rho) |mean s| / 2. No fix: the error is at most (1 - rho) x 125 nA, 0.2 nA at rho 0.9985.
 3. A closed-loop leak fit read rho 0.92 to 0.99 where the open loop read 0.9985, since s follows y there and
    leak and DAC weight look alike. Fix: the leak is fitted in open loop only.
-4. ff_hot sample 6 stopped in the reader ("step 0 of s is -0.0 nA"): a 7 ns runt of P2 at the release was taken
-   as a window. Fix: windows shorter than half the median are skipped; read again, +1.2322 nA.
+4. ff_hot sample 6 stopped in the reader: a 7 ns runt of P2 at the release was taken as a window. Fix: windows
+   shorter than half the median are skipped.
 5. ss_cold sample 5 trimmed to code 0 and read -63.85 nA after trim: at 27 C it sat in the bias's zero-current
    state (VBNC 0.039 V, copies at 17.24 uA, scratch session), and BS alone can't tell a dead macro from a large
    offset. Fixed with the bias (6.1).
