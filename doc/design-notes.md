@@ -59,10 +59,8 @@ of 11.38, 14.34 and 10.24 ns and supply currents of 0.038, 0.031 and 0.068 uA at
 
 ### 3.1 Memory core units
 
-The memory NMOS, its gate capacitor and the J PMOS are each two units a cell, for a common-centroid layout. Two
-W=1 L=8 units would fall in another model bin of nfet_01v8 and carry 15 % less current than one W=2 L=8 (scratch
-.op at tt, Vgs 0.62 V: 221 against 261 nA), so the memory device is two W=2 L=16 units in parallel (within 2 to
-3 % of W=2 L=8 from Vgs 0.55 to 0.80 V). The bench copies on the A gates match them.
+The memory NMOS, its gate capacitor and the J PMOS are two units a cell (common centroid). Two W=1 L=8 units fall
+in another kit bin (15 % less current, scratch .op), so the memory device is two W=2 L=16 units in parallel.
 
 ### 3.2 Design failures
 
@@ -116,17 +114,16 @@ At the node's own 0.76 and 0.80 V the switch is 112 and 294 kOhm, and the cell s
 6. J2: the planted faults are a cascode gate on VDD, which every rotation state shares (dac_tb +2.12 % at tt,
    the model's DAC deck +2.23 %), and a stopped rotation (0.15 to 3.42 % over 10 samples at tt, 7 outside).
 7. The gain window (gain_mc) at +0.125 uA stopped on "the A+ copy reads 1.529 uA": there |s| reaches 2 FS + 2 i.
-   Fix: that window accepts copies of 0.4 to 1.6 J, as the model bench near full scale (13.3, item 1).
+   Fix: copies of 0.4 to 1.6 J accepted there (13.3, 1); gain_err_pct -0.47 to +0.02 % over 10 samples at tt.
 8. Sign-magnitude trim DAC (H2), first cut: PMOS switches took the source bus to the 1:1 PMOS mirror, whose
    node sits near 0.92 V (PMOS Vt about 0.9 V at a few nA); the body-biased switches starved it, and codes 33
    to 63 all read about 2 nA (trim_dnl 1.36 LSB, `signoff sim signoff/argic.toml trim_tb --corner tt`). Fix:
    NMOS switches throughout, every off gate under its source: DNL 0.020 LSB, code 32 at 0.004 LSB.
-9. The trim DAC's inverters at L=0.15 leaked 37 nA each through the PMOS at ff_hot with the input high: 542 nA
-   from the block's supply at code 63 (scratch trim_tb deck, the block on its own supply). Fix: PMOS L=0.3,
-   281 nA at ff_hot and 92 to 238 nA at tt over the codes.
+9. The trim DAC's inverters at L=0.15 leaked 37 nA each through the PMOS at ff_hot: 542 nA at code 63 (scratch
+   trim_tb deck). Fix: PMOS L=0.3, 281 nA at ff_hot and 92 to 238 nA at tt over the codes.
 10. W=2 L=8 NMOS units read a 30-sample DNL of 0.377 LSB at ss_cold, and the W=0.42 L=4 half-LSB mirror 0.762
-   LSB (`trim_tb --samples 30`). Fix: units W=2 L=16, mirror W=2 L=8: 0.259 LSB and 0.46 to 0.58 LSB. A
-   deck without signoff's .spiceinit (ngbehavior=hsa) read nf-written units at 6.4 LSB DNL; m-written alike.
+    LSB (`trim_tb --samples 30`). Fix: units W=2 L=16, mirror W=2 L=8: 0.259 LSB and 0.46 to 0.58 LSB; over 10
+    samples a corner trim_dnl 0.130 / 0.170 / 0.122 LSB and trim_zero 0.004 / 0.004 / 0.008 LSB (07a2818).
 
 ## 6. Corners: bias start-up, tracking step, crossings
 
@@ -203,12 +200,10 @@ decisions differ at tt (extracted core), ss_cold and ff_hot, the one being the f
 
 ### 8.1 Cost of a simulated clock
 
-Every macro bench prints its cost (completed runs, simulated clocks, time points, CPU of its child processes),
-and doc/cpu_table.py sums those lines into the README's CPU table. On the equivalence bench the original cell
-takes 288, 286 and 282 time points and about 2100 Newton iterations a clock at tt, ss_cold and ff_hot, 1.08,
-0.94 and 1.03 CPU-s with the machine partly loaded; eight runs at once on the 8-core machine cost 28 % more CPU
-each than one alone (scratch, 20 clocks of the offset deck). Device bypass saved a third but was not taken:
-against reltol 1e-5 it made 26, 34 and 58 decisions differ. Faster clock-generator edges: 2, item 6.
+Every macro bench prints its cost (runs, clocks, time points, CPU of its child processes); doc/cpu_table.py sums
+them into the README's CPU table. The original cell takes about 285 time points and 2100 Newton iterations a
+clock (equivalence bench); eight runs at once cost 28 % more CPU each than one alone. Device bypass saved a
+third but made 26 to 58 decisions differ from reltol 1e-5, so was not taken. Faster edges: 2, item 6.
 
 ### 8.2 Truncation-error charge floor (chgtol)
 
@@ -264,7 +259,8 @@ _ff10; schematic core) gave the figures below, after trim with the 27 C code.
 ### 9.3 Open- and closed-loop nulls (R2)
 
 At tt the open-loop residue at the found code and the closed-loop offset agree within 0.26 nA in all ten
-samples (null_diff_na -0.2594 to +0.1253), so R2's 1 nA holds. In samples 1, 3, 9 and 10 the search read BS
+samples (null_diff_na -0.2594 to +0.1253), so R2's 1 nA holds; with the rotated DAC and the sign-magnitude trim
+DAC, -0.389 to +0.440 nA in the samples of `offset --corner tt --samples 10` at 67cda4a (row null_diff_na). In samples 1, 3, 9 and 10 the search read BS
 against the sign the residue predicts: a comparator offset V, referred to s, moves the null by V/32, and sample
 10 needs |V| > 82 nA, sample 3 more than 53 nA, against the budget's 15 nA.
 
