@@ -15,11 +15,14 @@ Each clock the differential integrator state s moves as
 
     s[n+1] = rho s[n] + 2 (i_in + i_trim) - 2 I_FB y[n]
 
-with I_FB = IREF/4 = FS and y = BS. A six-bit trim DAC adds (code - 32) x 2.2 nA to the input and nulls the
-offset in production, at zero input, 27 C and 1.8 V.
+with I_FB = IREF/4 = FS and y = BS. I_FB comes from one of five equal units of the IREF diode, taken in turn
+by two rotation pointers, one stepped after up decisions and one after down, so the units' mismatch averages
+out over a rotation (dynamic element matching). A six-bit trim DAC, sign-magnitude inside, adds (code - 32) x
+2.2 nA to the input and nulls the offset in production, at zero input, 27 C and 1.8 V; code 32 gives none.
 
 The memory core argic_sicore is drawn in Magic and every figure of the macro below uses its extracted layout.
-The bias, clock generator, input steering, comparator and the two DACs are simulated from their schematics.
+The bias, clock generator, input steering, comparator, rotation pointers and the two DACs are simulated from
+their schematics.
 
 
 ## 2. Block diagram
@@ -93,7 +96,7 @@ in run C), and the source that drives IIN sees that voltage.
 
 ## 5. Electrical characteristics
 
-The runs named in the table below are these six.
+The runs named in the table below are these seven.
 
 | Run | What was run |
 |---|---|
@@ -102,7 +105,8 @@ The runs named in the table below are these six.
 | D | `bash .ci/run` in a fresh clone at 4e54c0d (trim DAC bits 1 and 2 as unit devices, macro decks with chgtol 5e-14); its figures agree with A where both exist, offsets after trim 0.003 to 1.47 % FS over the 30 samples (doc/offset_samples.csv now holds this run's samples) |
 | E | `bash .ci/run` in a fresh clone at 8cb9efb (the R5 row trim_null_tt and its planted fault added; offset bench at tt reading its open-loop figures from the trim's runs); every figure it shares with D is equal, and it exited 0 |
 | F | `bash .ci/run` in a fresh clone at 496ecde (2026-12-25; the offset bench's window after trim at 64 clocks, track_tb read 15 us after the step, cmp_tb at the replica's common mode); every trim code and offset before trim equals E's, the offsets after trim moved by -0.19 to +0.19 nA (doc/offset_samples.csv now holds this run's samples) |
-| C | `signoff sim signoff/argic.toml BENCH --corner C` at tt, ss_cold and ff_hot for dac_tb and noise_tb, and at tt for thd, at ca58844 (no device has changed since) |
+| C | `signoff sim signoff/argic.toml BENCH --corner C` at tt, ss_cold and ff_hot for noise_tb, and at tt for thd, at ca58844 (no device of theirs has changed since) |
+| H | block benches over the kit's mismatch, `signoff sim signoff/argic.toml BENCH --corner C --samples 10` at tt, ss_cold and ff_hot: dac_tb at af0bd58 (doc/dac_samples.csv), trim_tb at 727f5c5 (doc/trim_samples.csv), cmp_tb at e293ed1 (tt) |
 
 The source names what was simulated. "Extracted core" means the memory core from its extracted layout
 (capacitance only) with every other block from its schematic. Figures are at tt unless a corner is named.
@@ -120,15 +124,18 @@ Offsets are input-referred and absolute. The last rows compare the real-number m
 | Memory-cell THD | ss_cold | | -63.1 | | dBc | extracted core | A |
 | Memory-cell THD | ff_hot | | -57.4 | | dBc | extracted core | A |
 | Supply current | converting at zero input, 1.8 V, 27 C | | 7.04 | | uA | extracted core | A |
-| Feedback DAC current against IREF/4 | tt | | -0.008 | | % FS | schematic | C |
-| Feedback DAC current against IREF/4 | ss_cold / ff_hot | -0.103 | | +0.090 | % FS | schematic | C |
+| Feedback DAC current against IREF/4 | mean over a rotation, 10 mismatch samples, tt | -0.029 | | +0.010 | % FS | schematic | H |
+| Feedback DAC current against IREF/4 | ss_cold / ff_hot, 10 samples each | -0.038 | | +0.011 | % FS | schematic | H |
+| Feedback DAC single unit against IREF/4 | 10 samples a corner, every unit (averaged by the rotation) | -3.96 | | +3.62 | % | schematic | H |
+| Comparator offset as summing-node current | 3 sigma over 10 samples, tt, replica node voltage | -134.6 | | +122.8 | nA | schematic | H |
 | Sampled noise, count over 256 clocks | estimate from .noise, tt, ss_cold, ff_hot | | 0.030 | | % FS rms | schematic | C |
 | Retention rho | open loop, 64 clocks, worst corner ff_hot | 0.99800 | 0.99834 | | per clock | extracted core | A |
 | Common-mode peak | loop runs, worst corner ff_hot | | 0.032 | 0.042 | uA | extracted core | A |
-| Trim DAC step | tt | | 2.24 | | nA | schematic | B |
-| Trim DAC step | ss_cold / ff_hot | 1.81 | | 2.62 | nA | schematic | B |
-| Trim DAC range | code 0 to 63, tt | | 141 | | nA | schematic | B |
-| Trim DAC DNL | every step, worst corner ss_cold | | 0.004 | 0.34 | LSB | schematic | E |
+| Trim DAC step | 10 mismatch samples, tt | 2.14 | | 2.60 | nA | schematic | H |
+| Trim DAC step | ss_cold / ff_hot, 10 samples each | 1.67 | | 3.03 | nA | schematic | H |
+| Trim DAC range | code 0 to 63, 10 samples, tt | 134.9 | | 163.9 | nA | schematic | H |
+| Trim DAC DNL | every step, 10 samples a corner, worst corner ss_cold | | | 0.170 | LSB | schematic | H |
+| Trim DAC current at code 32 | 10 samples a corner | | | 0.008 | LSB | schematic | H |
 | Half-LSB sink | FBEN low, code 32 | 0.52 | 0.54 | 0.55 | LSB | schematic | A |
 | Memory-gate switch on-resistance | node 0.5 to 1.05 V, ff_hot | | 3.70 | | kOhm | switch devices in the bench | A |
 | Memory-gate switch on-resistance | node 0.5 to 1.05 V, ss_cold | | 1060 | | kOhm | switch devices in the bench | A |
@@ -154,6 +161,14 @@ The offset of each mismatch sample before and after trim is plotted in doc/offse
 doc/plot_offset.py with its input doc/offset_samples.csv). The dashed lines are the 2 % FS limit after trim.
 
 ![Offset before and after trim](offset_trim.png)
+
+The feedback DAC's ten rotation steps and their mean, for each sample and corner, are plotted in
+doc/dac_rotation.png (run H, generator doc/plot_dac.py with its input doc/dac_samples.csv); the trim DAC's
+transfer and DNL over its samples in doc/trim_dnl.png (run H, doc/plot_trim.py, doc/trim_samples.csv).
+
+![Feedback DAC rotation steps and mean](dac_rotation.png)
+
+![Trim DAC transfer and DNL](trim_dnl.png)
 
 The count ratio and its INL against the input are plotted in doc/linearity.png, which `make linearity` makes
 from the real-number model (33 levels, 65536 clocks each).

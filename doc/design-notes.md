@@ -123,7 +123,7 @@ At the node's own 0.76 and 0.80 V the switch is 112 and 294 kOhm, and the cell s
    trim_tb deck). Fix: PMOS L=0.3, 281 nA at ff_hot and 92 to 238 nA at tt over the codes.
 10. W=2 L=8 NMOS units read a 30-sample DNL of 0.377 LSB at ss_cold, and the W=0.42 L=4 half-LSB mirror 0.762
     LSB (`trim_tb --samples 30`). Fix: units W=2 L=16, mirror W=2 L=8: 0.259 LSB and 0.46 to 0.58 LSB; over 10
-    samples a corner trim_dnl 0.130 / 0.170 / 0.122 LSB and trim_zero 0.004 / 0.004 / 0.008 LSB (07a2818).
+    samples a corner trim_dnl 0.130 / 0.170 / 0.122 LSB and trim_zero 0.004 / 0.004 / 0.008 LSB (727f5c5).
 
 ## 6. Corners: bias start-up, tracking step, crossings
 
