@@ -45,6 +45,9 @@ CELL_HALF_STEPS = 4
 # At 0.9 FS the loop's |s| reaches 2 FS + 2 |i| = 0.95 uA: a copy carries up to J + 0.475 uA and its own gain
 # error on top (1.513 uA read at tt), past argic.residue's default 1.5 J.
 COPY_RANGE_NEAR_FS = (0.4 * residue.J, 1.6 * residue.J)
+# Past full scale BS starts low from reset, so the first step is 2 (i + FS), about 1.06 uA: a copy carries up
+# to J + 0.53 uA (1.605 uA read at ff_hot in window 1). The fit takes only the steps after BS settles.
+COPY_RANGE_OVER = (0.3 * residue.J, 1.7 * residue.J)
 DAC_NODES = (0.6, 0.75, 0.9)
 DAC_NODE = 0.75
 
@@ -277,7 +280,7 @@ def over_run(session, run_dir, name, sign, vdd, temp):
     iin = sign * (FS + OVER_DELTA)
     setup(session, OVER_CODE, 1, iin, vdd)
     checked_tran(session, name, ob.stop_time(CLOCKS_OVER), temp)
-    _, (s, y) = record(session, run_dir, name, CLOCKS_OVER, vdd, COPY_RANGE_NEAR_FS)
+    _, (s, y) = record(session, run_dir, name, CLOCKS_OVER, vdd, COPY_RANGE_OVER)
     off = np.nonzero(y[:CLOCKS_OVER] != sign)[0]
     first = int(off[-1]) + 1 if len(off) else 0
     steps = np.diff(s)[first:]
