@@ -45,9 +45,10 @@ CELL_HALF_STEPS = 4
 # At 0.9 FS the loop's |s| reaches 2 FS + 2 |i| = 0.95 uA: a copy carries up to J + 0.475 uA and its own gain
 # error on top (1.513 uA read at tt), past argic.residue's default 1.5 J.
 COPY_RANGE_NEAR_FS = (0.4 * residue.J, 1.6 * residue.J)
-# Past full scale BS starts low from reset, so the first step is 2 (i + FS), about 1.06 uA: a copy carries up
-# to J + 0.53 uA (1.605 uA read at ff_hot in window 1). The fit takes only the steps after BS settles.
-COPY_RANGE_OVER = (0.3 * residue.J, 1.7 * residue.J)
+# Past full scale BS starts low from reset, so the first step is 2 (i + FS), about 1.06 uA, and s then ramps by
+# 2 OVER_DELTA a clock: a copy carries up to J + 0.53 + 0.19 uA by the last clock, and J is about 5 % high at
+# ff_hot (1.605 uA read in window 1, 1.701 in window 11). The fit takes only the steps after BS settles.
+COPY_RANGE_OVER = (0.2 * residue.J, 1.8 * residue.J)
 DAC_NODES = (0.6, 0.75, 0.9)
 DAC_NODE = 0.75
 
