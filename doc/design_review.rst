@@ -345,7 +345,8 @@ mismatch and of track_tb's measure lines. H1 and H2 are built; H3's comparator i
 ------------------------------------------------------
 
 One reader reviewed the work for the two-core sign-off and for mismatch against the leaf netlists, the
-configuration and signoff's rules, with short runs of cmp_tb and trim_tb.
+configuration and signoff's rules, with short runs of cmp_tb and trim_tb. The rows named below were judged in
+the clean-clone CI at 37c0952, whose figures the README's results give.
 
 .. list-table::
    :header-rows: 1

@@ -42,12 +42,10 @@ with I_FB = FS = IREF/4 and y = BS; the count ratio (ups - downs)/N is the input
 
 ## 2. Results
 
-Every figure below comes from one run: `bash .ci/run` in a fresh clone at 496ecde (2026-12-25, CI=true, empty
-HOME), which took 45 min 15 s on 8 cores and 263.5 CPU-minutes, and exited 0. In part of its last 20 minutes
-the machine also ran other simulations (block decks and a decimator flow), so its CPU figure is, if anything,
-high.
+Every figure below comes from one run: `bash .ci/run` in a fresh clone at 37c0952 (2026-12-25, CI=true, empty
+HOME), which took 64 min 20 s on 8 cores and 449.1 CPU-minutes, and exited 0.
 signoff/argic_sicore.toml ended SIGNOFF PASS and signoff/argic.toml SIGNOFF OPEN: every failed item stands in
-signoff/pending, and all six planted faults were caught. Source: the memory core is its **extracted layout**
+signoff/pending, and all seven planted faults were caught. Source: the memory core is its **extracted layout**
 in every bench; the other blocks are **schematic**; model rows compare the **model** (Icarus) with the
 transistors.
 
@@ -56,59 +54,69 @@ The specification's rows, in that run:
 | row | limit | tt | ss_cold | ff_hot | state |
 |---|---|---|---|---|---|
 | ratio_tt / ratio_corners: count ratio error after trim, +-0.125 uA, 256 clocks | <= 1.5 / 3 % FS | 0.0 (code 32) | 0.0 | 0.0 | met |
-| offset_after_trim, 10 samples a corner, 27 C code held | <= 2 % FS | max 0.98 | max 1.47 | max 1.49 | met (30 samples, 0.001 to 1.49) |
-| offset_before_trim (reported) | | | | | 0.25 to 4.75 over 30 samples |
-| offset_tt_stretch | <= 0.5 % FS | max 0.98 | | | missed (stretch) |
-| thd_cell | <= -50 dBc | -77.3 | -63.1 | -57.4 | met (stretch -60 missed at ff_hot) |
-| idd_tt | <= 12 uA | 7.04 | | | met |
+| offset_after_trim, 10 samples a corner, 27 C code held | <= 2 % FS | max 1.05 | max 1.45 | max 0.75 | met (30 samples, 0.012 to 1.45) |
+| offset_before_trim (reported) | | | | | 0.016 to 3.40 over 30 samples |
+| offset_tt_stretch | <= 0.5 % FS | max 1.05 | | | missed (stretch) |
+| thd_cell | <= -50 dBc | -77.3 | -63.2 | -57.3 | met (stretch -60 missed at ff_hot) |
+| idd_tt | <= 12 uA | 6.98 | | | met |
 | model_ratio: model against transistors | <= 2 % FS | 0.0 | 0.0 | 0.0 | met |
 | dec_bench / dec_reset | 0 | 0 / 0 | | | met |
 | dec_setup / dec_hold / dec_route (slow and fast Liberty corners, 5 % derate) | >= 0 / >= 0 / 0 | 24398 ns / 0.115 ns / 0 | | | met |
 | thd_core (signoff/argic_sicore.toml) | <= -50 dBc | -77.5 | -63.0 | -57.7 | met, SIGNOFF PASS |
 
-Against the run at 8cb9efb, the offset after trim moved by -0.19 to +0.19 nA a sample (at most 0.076 % FS), and
-nothing else in this table moved: every trim code and every offset before trim is the same, and the closed-loop
-residue window after trim is now 64 clocks instead of 128 (doc/design-notes.md, 9.1), within the 0.2 nA that
-the residue read's error was expected to stay under there. The per-sample figures are in doc/offset_samples.csv.
+The rows over mismatch samples of the blocks made exact over mismatch (doc/design-notes.md, 1 and 5), in the
+same run:
 
-The project's own rows in the same run include: trim_null_tt 0.062 % FS (<= 0.6, R5; its planted fault, 64 nA
-of comparator offset, was caught); model_resid_half 0.090 / 0.005 / 0.100 % FS (<= 0.2) and model_resid_09
-0.027 / 0.093 / 0.020 (<= 0.3), met; model_zero_half 0.168 / 0.186 / 0.433 (>= 0.2) and model_zero_09 0.244 /
-0.318 / 0.612 (>= 0.3), missed at tt (and ss_cold for the first), and out of reach after three recorded
-attempts (doc/design-notes.md, 13.4; printed as unmet and pending); residue_known 0.22 nA (<= 0.3, 64 clocks);
-ret_rho 0.99834 / 0.99843 / 0.99800; loop_cm_peak 0.043 / 0.032 / 0.042 uA; every spurious_bs row 0;
-dac_weight 0.008 / 0.103 / 0.090 % FS (<= 0.65); track_settle 0.018 / 0.005 / 0.029 % of the step 15 us after
-it (<= 0.1; its planted slow cell in the layout was caught); cmp_settle 6.3 / 9.6 / 5.1 ns at the summing
-nodes' replica common mode; noise_256 0.030 % FS, an estimate from .noise; sw_ron 1060.5 kOhm at ss_cold (<= 50,
-pending after three attempts). `make linearity` (model, tt parameters): largest INL 0.104 % FS
-(doc/linearity.csv, doc/linearity.png).
+| row | limit | tt | ss_cold | ff_hot | state |
+|---|---|---|---|---|---|
+| dac_weight_tt / dac_weight: feedback DAC, mean over a rotation, 10 samples | <= 0.15 / 0.65 % FS | max 0.042 | max 0.052 | max 0.036 | met |
+| gain_mc: loop gain against the IREF pin, 64 clocks at +0.125 uA, 10 samples | +-0.5 % | -0.469 to +0.025 | | | met |
+| trim_dnl / trim_zero: trim DAC, 10 samples | <= 0.5 / 0.5 LSB | 0.131 / 0.0046 | 0.159 / 0.0039 | 0.121 / 0.0083 | met |
+| null_diff_na: R2's null difference, 10 samples | +-1 nA | -0.389 to +0.440 | | | met |
+| cmp_offset_na: comparator offset as node current, 3 sigma of 10 samples | +-15 nA | -82.0 / +54.1 | -94.1 / +62.7 | -74.3 / +48.8 | missed, pending (six attempts) |
+| dac_rotation / dem_idd | 5 units / <= 0.05 uA | 5 / 0.00015 | 0.00011 | 0.00032 | met |
+
+The project's own rows in the same run include: trim_null_tt 0.047 % FS (<= 0.6, R5; its planted fault, 64 nA
+of comparator offset, was caught); model_resid_half 0.079 / 0.084 / 0.033 % FS (<= 0.2) and model_resid_09 0.024 / 0.027 / 0.087 (<= 0.3);
+model_zero_half 0.136 / 0.108 / 0.158 (>= 0.2) and model_zero_09 0.192 / 0.125 / 0.274 (>= 0.3), missed at every corner and out of reach after
+three recorded attempts (doc/attempts/, printed as unmet and pending); residue_known 0.21 nA (<= 0.3, 64
+clocks); ret_rho 0.99834 / 0.99843 / 0.99800; loop_cm_peak 0.032 / 0.032 / 0.037 uA; every spurious_bs row 0;
+track_settle 0.018 / 0.005 / 0.029 % of the step 15 us after it (<= 0.1; its planted slow cell in the layout
+was caught); cmp_settle 6.3 / 9.6 / 5.1 ns at the summing nodes' replica common mode; noise_256 0.030 % FS, an
+estimate from .noise; sw_ron 1060.5 kOhm at ss_cold (<= 50, pending after three attempts). `make linearity`
+(model, tt parameters): largest INL 0.104 % FS (doc/linearity.csv, doc/linearity.png).
+
+Against the run at 496ecde, the rotated feedback DAC and the sign-magnitude trim DAC moved every trim code and
+offset: the largest offset after trim went from 0.98 / 1.47 / 1.49 to 1.05 / 1.45 / 0.75 % FS, so the aim of
+1 % FS at every corner is missed at tt and ss_cold; the per-sample figures are in doc/offset_samples.csv.
 
 ### 2.1 CI time
 
 CI's bound is 220 CPU-minutes (aim 180), so that a run lands within 120 minutes on a two-core machine. This
-run took 263.5 CPU-minutes, over the bound: the figure stands in signoff/pending (ci-cpu) with the three means
-tried, and CI does not fail on it. The table below gives the cost of each macro bench in that run, from the
-"# cost:" line that each prints (`python3 doc/cpu_table.py build/signoff/argic --ci-cpu-s 15809`); the rest
-is the block decks, layout, DRC, LVS, extraction, the decimator's flow, the faults' other reruns, the tests
-and the installs.
+run took 449.1 CPU-minutes, over the bound: the figure stands in signoff/pending (ci-cpu) with the three means
+tried, and CI does not fail on it. The rotation pointers and the sign-magnitude trim DAC (J5) added about 200
+devices to every macro deck: the time points a clock grew by 8 % (loop bench 276 to 297 at tt) and the CPU a
+clock more than doubled. The table below gives the cost of each macro bench in that run, from the "# cost:"
+line that each prints (`python3 doc/cpu_table.py build/signoff/argic --ci-cpu-s 26947`); the rest is the block
+decks, layout, DRC, LVS, extraction, the decimator's flow, the faults' other reruns, the tests and the installs.
 
 | bench | runs | clocks a run | time points a clock | CPU-s a clock | CPU-s | CPU-minutes |
 |---|---|---|---|---|---|---|
-| offset | 30 | 225 | 267 | 1.05 | 7070 | 117.8 |
-| model | 3 | 694 | 326 | 1.61 | 3348 | 55.8 |
-| loop | 3 | 664 | 276 | 1.25 | 2487 | 41.5 |
-| trim_null | 1 | 148 | 261 | 1.55 | 230 | 3.8 |
-| residue_tb | 1 | 133 | 284 | 1.69 | 226 | 3.8 |
-| faults/cmp_offset_64na: trim_null | 1 | 148 | 262 | 1.07 | 158 | 2.6 |
-| macro benches listed | | | | | 13519 | 225.3 |
-| the rest | | | | | 2290 | 38.2 |
-| whole CI | | | | | 15809 | 263.5 |
+| offset | 30 | 247 | 288 | 1.91 | 14128 | 235.5 |
+| loop | 3 | 664 | 297 | 2.30 | 4587 | 76.4 |
+| model | 3 | 694 | 346 | 1.89 | 3928 | 65.5 |
+| residue_tb | 1 | 133 | 305 | 2.23 | 297 | 5.0 |
+| trim_null | 1 | 148 | 278 | 1.96 | 291 | 4.8 |
+| faults/cmp_offset_64na: trim_null | 1 | 148 | 279 | 1.35 | 200 | 3.3 |
+| macro benches listed | | | | | 23431 | 390.5 |
+| the rest | | | | | 3516 | 58.6 |
+| whole CI | | | | | 26947 | 449.1 |
 
 The offset bench's sample is the trim's eight readings of 18.5 clocks (148), 64 clocks closed loop after trim,
-and at ss_cold and ff_hot the 16-clock open-loop reading before trim with its lead-in; at tt the bench reads
-the figures before trim from the trim's own runs. The macro decks run at reltol 1e-4 with gear, KLU and
-chgtol 5e-14, with the same decisions as reltol 1e-5 (doc/design-notes.md, 8). An earlier run at 8cb9efb took
-392 CPU-minutes with a window of 128 clocks after trim.
+at tt a second 64-clock window at +0.125 uA (gain_mc), and at ss_cold and ff_hot the 16-clock open-loop reading
+before trim with its lead-in. The macro decks run at reltol 1e-4 with gear, KLU and chgtol 5e-14, with the same
+decisions as reltol 1e-5 (doc/design-notes.md, 8). The run at 496ecde took 263.5 CPU-minutes before the
+rotated DAC and the sign-magnitude trim DAC.
 
 ## 3. Getting started and sign-off
 

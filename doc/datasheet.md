@@ -102,11 +102,11 @@ The runs named in the table below are these seven.
 |---|---|
 | A | `bash .ci/run` in a fresh clone at a111d80, `signoff run` on signoff/argic_sicore.toml and signoff/argic.toml |
 | B | the same in a fresh clone at d8fccc7, with the same figures as A (per-sample offsets in doc/offset_samples.csv) |
-| D | `bash .ci/run` in a fresh clone at 4e54c0d (trim DAC bits 1 and 2 as unit devices, macro decks with chgtol 5e-14); its figures agree with A where both exist, offsets after trim 0.003 to 1.47 % FS over the 30 samples (doc/offset_samples.csv now holds this run's samples) |
+| D | `bash .ci/run` in a fresh clone at 4e54c0d (trim DAC bits 1 and 2 as unit devices, macro decks with chgtol 5e-14); its figures agree with A where both exist, offsets after trim 0.003 to 1.47 % FS over the 30 samples |
 | E | `bash .ci/run` in a fresh clone at 8cb9efb (the R5 row trim_null_tt and its planted fault added; offset bench at tt reading its open-loop figures from the trim's runs); every figure it shares with D is equal, and it exited 0 |
-| F | `bash .ci/run` in a fresh clone at 496ecde (2026-12-25; the offset bench's window after trim at 64 clocks, track_tb read 15 us after the step, cmp_tb at the replica's common mode); every trim code and offset before trim equals E's, the offsets after trim moved by -0.19 to +0.19 nA (doc/offset_samples.csv now holds this run's samples) |
+| F | `bash .ci/run` in a fresh clone at 496ecde (2026-12-25; the offset bench's window after trim at 64 clocks, track_tb read 15 us after the step, cmp_tb at the replica's common mode); every trim code and offset before trim equals E's, the offsets after trim moved by -0.19 to +0.19 nA |
 | C | `signoff sim signoff/argic.toml BENCH --corner C` at tt, ss_cold and ff_hot for noise_tb, and at tt for thd, at ca58844 (no device of theirs has changed since) |
-| H | block benches over the kit's mismatch, `signoff sim signoff/argic.toml BENCH --corner C --samples 10` at tt, ss_cold and ff_hot: dac_tb at af0bd58 (doc/dac_samples.csv), trim_tb at 727f5c5 (doc/trim_samples.csv), cmp_tb at e293ed1 (tt) |
+| G | `bash .ci/run` in a fresh clone at 37c0952 (2026-12-25; the rotated feedback DAC, the sign-magnitude trim DAC, the rows over mismatch samples of H1 to H3); trim codes and offsets moved with the new DACs (doc/offset_samples.csv, doc/dac_samples.csv and doc/trim_samples.csv hold this run's samples) |
 
 The source names what was simulated. "Extracted core" means the memory core from its extracted layout
 (capacitance only) with every other block from its schematic. Figures are at tt unless a corner is named.
@@ -115,40 +115,43 @@ Offsets are input-referred and absolute. The last rows compare the real-number m
 | Parameter | Conditions | Min | Typ | Max | Unit | Source | Run |
 |---|---|---|---|---|---|---|---|
 | Count ratio error after trim | +-0.125 uA, 256 clocks from reset, tt, ss_cold, ff_hot, code 32 | | 0.0 | | % FS | extracted core | A |
-| Offset after trim | 10 mismatch samples a corner, 27 C code held, tt | 0.162 | | 0.983 | % FS | extracted core | F |
-| Offset after trim | ss_cold | 0.154 | | 1.467 | % FS | extracted core | F |
-| Offset after trim | ff_hot | 0.001 | | 1.489 | % FS | extracted core | F |
-| Offset left by the trim | nominal devices, 27 C, 1.8 V, residue at the found code | | 0.062 | | % FS | extracted core | E, F |
-| Offset before trim | code 32, 30 samples over the three corners | 0.248 | | 4.75 | % FS | extracted core | E, F |
-| Memory-cell THD | 0.25 uA at 1.024 kHz on 1 uA, tt | | -77.3 | | dBc | extracted core | A, C |
-| Memory-cell THD | ss_cold | | -63.1 | | dBc | extracted core | A |
-| Memory-cell THD | ff_hot | | -57.4 | | dBc | extracted core | A |
-| Supply current | converting at zero input, 1.8 V, 27 C | | 7.04 | | uA | extracted core | A |
-| Feedback DAC current against IREF/4 | mean over a rotation, 10 mismatch samples, tt | -0.029 | | +0.010 | % FS | schematic | H |
-| Feedback DAC current against IREF/4 | ss_cold / ff_hot, 10 samples each | -0.038 | | +0.011 | % FS | schematic | H |
-| Feedback DAC single unit against IREF/4 | 10 samples a corner, every unit (averaged by the rotation) | -3.96 | | +3.62 | % | schematic | H |
-| Comparator offset as summing-node current | 3 sigma over 10 samples, tt, replica node voltage | -134.6 | | +122.8 | nA | schematic | H |
+| Offset after trim | 10 mismatch samples a corner, 27 C code held, tt | 0.012 | | 1.049 | % FS | extracted core | G |
+| Offset after trim | ss_cold | 0.083 | | 1.451 | % FS | extracted core | G |
+| Offset after trim | ff_hot | 0.018 | | 0.754 | % FS | extracted core | G |
+| Offset left by the trim | nominal devices, 27 C, 1.8 V, residue at the found code | | 0.047 | | % FS | extracted core | G |
+| Offset before trim | code 32, 30 samples over the three corners | 0.016 | | 3.40 | % FS | extracted core | G |
+| Loop gain error against the IREF pin's current | +0.125 uA less zero input, 64 clocks after trim, 10 samples, tt | -0.469 | | +0.025 | % | extracted core | G |
+| Open- less closed-loop null | at the found code, 10 samples, tt | -0.389 | | +0.440 | nA | extracted core | G |
+| Memory-cell THD | 0.25 uA at 1.024 kHz on 1 uA, tt | | -77.3 | | dBc | extracted core | G, C |
+| Memory-cell THD | ss_cold | | -63.2 | | dBc | extracted core | G |
+| Memory-cell THD | ff_hot | | -57.3 | | dBc | extracted core | G |
+| Supply current | converting at zero input, 1.8 V, 27 C | | 6.98 | | uA | extracted core | G |
+| Feedback DAC current against IREF/4 | mean over a rotation, 10 mismatch samples, tt | -0.042 | | +0.015 | % FS | schematic | G |
+| Feedback DAC current against IREF/4 | ss_cold / ff_hot, 10 samples each | -0.052 | | +0.016 | % FS | schematic | G |
+| Feedback DAC single unit against IREF/4 | 10 samples a corner, every unit (averaged by the rotation) | -3.97 | | +3.62 | % | schematic | G |
+| Comparator offset as summing-node current | 3 sigma over 10 samples, replica node voltage, tt | -82.0 | | +54.1 | nA | schematic | G |
+| Comparator offset as summing-node current | ss_cold / ff_hot | -94.1 | | +62.7 | nA | schematic | G |
 | Sampled noise, count over 256 clocks | estimate from .noise, tt, ss_cold, ff_hot | | 0.030 | | % FS rms | schematic | C |
-| Retention rho | open loop, 64 clocks, worst corner ff_hot | 0.99800 | 0.99834 | | per clock | extracted core | A |
-| Common-mode peak | loop runs, worst corner ff_hot | | 0.032 | 0.042 | uA | extracted core | A |
-| Trim DAC step | 10 mismatch samples, tt | 2.14 | | 2.60 | nA | schematic | H |
-| Trim DAC step | ss_cold / ff_hot, 10 samples each | 1.67 | | 3.03 | nA | schematic | H |
-| Trim DAC range | code 0 to 63, 10 samples, tt | 134.9 | | 163.9 | nA | schematic | H |
-| Trim DAC DNL | every step, 10 samples a corner, worst corner ss_cold | | | 0.170 | LSB | schematic | H |
-| Trim DAC current at code 32 | 10 samples a corner | | | 0.008 | LSB | schematic | H |
+| Retention rho | open loop, 64 clocks, worst corner ff_hot | 0.99800 | 0.99834 | | per clock | extracted core | G |
+| Common-mode peak | loop runs, worst corner ff_hot | | 0.032 | 0.037 | uA | extracted core | G |
+| Trim DAC step | 10 mismatch samples, tt | 2.11 | | 2.52 | nA | schematic | G |
+| Trim DAC step | ss_cold / ff_hot, 10 samples each | 1.65 | | 2.95 | nA | schematic | G |
+| Trim DAC range | code 0 to 63, 10 samples, tt | 133.1 | | 159.0 | nA | schematic | G |
+| Trim DAC DNL | every step, 10 samples a corner, worst corner ss_cold | | | 0.159 | LSB | schematic | G |
+| Trim DAC current at code 32 | 10 samples a corner | | | 0.008 | LSB | schematic | G |
 | Half-LSB sink | FBEN low, code 32 | 0.52 | 0.54 | 0.55 | LSB | schematic | A |
 | Memory-gate switch on-resistance | node 0.5 to 1.05 V, ff_hot | | 3.70 | | kOhm | switch devices in the bench | A |
 | Memory-gate switch on-resistance | node 0.5 to 1.05 V, ss_cold | | 1060 | | kOhm | switch devices in the bench | A |
 | Memory-cell tracking settling | 0.25 uA step to 0.1 %, worst corner ff_hot | | 1.75 | 1.89 | us | extracted core | A |
-| Memory-cell tracking error 15 us after a 0.25 uA step | against the end of a 60 us hold, every cell, both signs, summing nodes loaded as in the macro; tt / ss_cold / ff_hot | | 0.018 / 0.005 / 0.029 | 0.1 | % of step | extracted core | F |
+| Memory-cell tracking error 15 us after a 0.25 uA step | against the end of a 60 us hold, every cell, both signs, summing nodes loaded as in the macro; tt / ss_cold / ff_hot | | 0.018 / 0.005 / 0.029 | 0.1 | % of step | extracted core | F, G |
 | Bias start-up | bias nets within 1 % after a 10 us supply ramp, 10 samples, macro as load | | 10.75 | 10.81 | us | extracted core | A |
-| Model count ratio against transistors | +-0.125 uA, same code, every corner | | 0.0 | | % FS | model against extracted core | D |
-| Model residue-corrected ratio against transistors | +-0.125 uA / +-0.9 FS, worst corner | | 0.100 / 0.093 | | % FS | model against extracted core | D |
+| Model count ratio against transistors | +-0.125 uA, same code, every corner | | 0.0 | | % FS | model against extracted core | G |
+| Model residue-corrected ratio against transistors | +-0.125 uA / +-0.9 FS, worst corner | | 0.084 / 0.087 | | % FS | model against extracted core | G |
 | Model INL | 33 levels, 65536 clocks each, tt parameters | | | 0.104 | % FS | model | `make linearity` |
 
 The switch on-resistance at ss_cold is far above its 50 kOhm budget (signoff/pending, sw_ron), but the memory
-cell still settles within 1.5 us there. The offset after trim at tt misses the 0.5 % FS stretch goal in 5 of
-10 samples, and the THD at ff_hot misses the -60 dBc stretch goal. The noise figure is an estimate, made by
+cell still settles within 1.5 us there. The offset after trim at tt misses the 0.5 % FS stretch goal in 6 of
+10 samples, the comparator's offset misses its +-15 nA at every corner (signoff/pending, cmp_offset_na), and the THD at ff_hot misses the -60 dBc stretch goal. The noise figure is an estimate, made by
 weighting the .noise density of a cell in track with the cancellation of its slow noise over half a clock
 (benches/noise_tb.sp, doc/design-notes.md), since ngspice has no periodic noise analysis.
 
@@ -157,14 +160,14 @@ generator doc/plot_thd.py with its input doc/thd_samples_tt.csv).
 
 ![Memory-cell THD spectrum at tt](thd_spectrum.png)
 
-The offset of each mismatch sample before and after trim is plotted in doc/offset_trim.png (run F, generator
+The offset of each mismatch sample before and after trim is plotted in doc/offset_trim.png (run G, generator
 doc/plot_offset.py with its input doc/offset_samples.csv). The dashed lines are the 2 % FS limit after trim.
 
 ![Offset before and after trim](offset_trim.png)
 
 The feedback DAC's ten rotation steps and their mean, for each sample and corner, are plotted in
-doc/dac_rotation.png (run H, generator doc/plot_dac.py with its input doc/dac_samples.csv); the trim DAC's
-transfer and DNL over its samples in doc/trim_dnl.png (run H, doc/plot_trim.py, doc/trim_samples.csv).
+doc/dac_rotation.png (run G, generator doc/plot_dac.py with its input doc/dac_samples.csv); the trim DAC's
+transfer and DNL over its samples in doc/trim_dnl.png (run G, doc/plot_trim.py, doc/trim_samples.csv).
 
 ![Feedback DAC rotation steps and mean](dac_rotation.png)
 
@@ -190,8 +193,8 @@ input. BS = 1 means the code is too high.
 5. Store the code on T0..T5 and set FBEN high for conversion.
 
 The half-LSB sink makes the search round to the nearest code rather than truncate. The code is held over supply
-and temperature. In run F the code found at 27 C kept the offset after trim within 1.489 % FS at ss_cold and
-ff_hot. The comparator's own offset, referred to the state s, moves the null by 1/32 of itself, since s is read
+and temperature. In run G the code found at 27 C kept the offset after trim within 1.451 % FS at ss_cold and
+0.754 % FS at ff_hot. The comparator's own offset, referred to the state s, moves the null by 1/32 of itself, since s is read
 after 16 clocks of 2 i each: a test copy with 64 nA of comparator offset left 2.40 nA after trim where the
 product leaves 0.16 nA (doc/design-notes.md, "Offset measurement and results", 9.6).
 
@@ -205,7 +208,7 @@ falls. At the summing nodes' own common mode (0.723, 0.765 and 0.686 V at tt, ss
 replica cell) cmp_tb reads BS settled 5.1 to 9.6 ns after P1 falls, over inputs down to +-0.1 mV, inside the
 12 to 26 ns gap; a smaller input takes longer, and the B cells sample only at the end of phase 2.
 
-The following table gives the clock generator's timing and the comparator's settling in run F.
+The following table gives the clock generator's timing and the comparator's settling in run G.
 
 | Parameter | tt | ss_cold | ff_hot | Limit | Unit |
 |---|---|---|---|---|---|

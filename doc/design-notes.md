@@ -102,8 +102,8 @@ At the node's own 0.76 and 0.80 V the switch is 112 and 294 kOhm, and the cell s
    Fix: argic_dem takes the DAC's unit in turn among five W=2 L=8 units of the IREF diode (the other four are
    the diode), with one Johnson pointer for up decisions and one for down, so each unit serves equally often
    in each direction, and the alternating bitstream at zero input meets an odd count. dac_tb reads the mean
-   over a rotation: at most 0.029, 0.038 and 0.024 % over 10 samples at tt, ss_cold and ff_hot (`signoff sim
-   signoff/argic.toml dac_tb --corner C --samples 10` at af0bd58, doc/dac_rotation.png), single units to 2.1 %.
+   over a rotation: at most 0.042, 0.052 and 0.036 % over 10 samples at tt, ss_cold and ff_hot (clean-clone CI
+   at 37c0952, doc/dac_rotation.png), single units up to 4.0 %.
 4. The pointers' static latches with a weak L=4 feedback held the master against its input at ss_cold. Fix:
    feedback clocked off while a latch is open.
 5. With the pointers in the macro the offset bench failed in 9 of 10 samples at tt and the loop bench read a
@@ -123,7 +123,7 @@ At the node's own 0.76 and 0.80 V the switch is 112 and 294 kOhm, and the cell s
    trim_tb deck). Fix: PMOS L=0.3, 281 nA at ff_hot and 92 to 238 nA at tt over the codes.
 10. W=2 L=8 NMOS units read a 30-sample DNL of 0.377 LSB at ss_cold, and the W=0.42 L=4 half-LSB mirror 0.762
     LSB (`trim_tb --samples 30`). Fix: units W=2 L=16, mirror W=2 L=8: 0.259 LSB and 0.46 to 0.58 LSB; over 10
-    samples a corner trim_dnl 0.130 / 0.170 / 0.122 LSB and trim_zero 0.004 / 0.004 / 0.008 LSB (727f5c5).
+    samples a corner trim_dnl 0.131 / 0.159 / 0.121 LSB and trim_zero 0.005 / 0.004 / 0.008 LSB (CI at 37c0952).
 
 ## 6. Corners: bias start-up, tracking step, crossings
 

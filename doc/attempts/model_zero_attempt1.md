@@ -14,9 +14,8 @@ The table below gives the ideal model's difference from the transistors, in % FS
 |---|---|---|---|---|---|---|
 | `signoff sim signoff/argic.toml model --corner tt` and a copy at ss_cold, 2026-12-24 | 0.1673 | 0.1860 | 0.4336 | 0.2432 | 0.3090 | 0.6135 |
 | clean-clone CI runs at 4e54c0d and 8cb9efb | 0.1679 | 0.1858 | 0.433 | 0.244 | 0.3179 | 0.6116 |
-| clean-clone CI trial at 5ba6821 (rotated DAC, sign-magnitude trim DAC; ff_hot not read) | 0.1364 | 0.1083 | | 0.1924 | 0.1251 | |
+| clean-clone CI at 37c0952 (rotated DAC, sign-magnitude trim DAC) | 0.1364 | 0.1083 | 0.158 | 0.1924 | 0.1251 | 0.2735 |
 
 ## 3. Result
 
-Missed at tt and ss_cold (half scale) and at tt (0.9 FS) in every run; at 5ba6821 also at ss_cold near full
-scale. The analysis is in doc/design-notes.md, "Real-number model", 13.4.
+Missed at tt and ss_cold (half scale) and at tt (0.9 FS) in every run; at 37c0952 at every corner. The analysis is in doc/design-notes.md, "Real-number model", 13.4.
